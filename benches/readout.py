@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Read-outs of the TIA testbenches: tone transimpedance, loop margins and settling.
+
+Each subcommand reads the files that its deck wrote in $SIGNOFF_DIR (or the
+folder given) and prints figures as "name = value". Anything missing or
+malformed raises, so the bench fails instead of printing a figure.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.measure import (ReadoutError, middlebrook, peak_deviation, phase_margin,  # noqa: E402
+                           read_log_value, read_table, settle_time, tone_amplitude)
+
+TONE_REFERENCE_A = 2e-6
+TONE_TEST_A = 20e-6
+CM_WINDOW_V = 20e-3
+DIFF_WINDOW_V = 25e-3
+
+
+def _vd(table, positive, negative):
+    return table[f"v({positive})"] - table[f"v({negative})"]
+
+
+def run_tone(folder, compression):
+    log = os.path.join(folder, "run.log")
+    frequency = read_log_value(log, "tone_hz")
+    start = read_log_value(log, "window_start_s")
+    test = read_table(os.path.join(folder, "tone_test.txt"))
+    gain_test = tone_amplitude(test["time"], _vd(test, "outp", "outn"), frequency, start) / TONE_TEST_A
+    figures = {}
+    if not compression:
+        figures["tone_dbohm"] = 20 * math.log10(gain_test)
+        return figures
+    reference = read_table(os.path.join(folder, "tone_reference.txt"))
+    gain_reference = tone_amplitude(reference["time"], _vd(reference, "outp", "outn"),
+                                    frequency, start) / TONE_REFERENCE_A
+    figures["compression_db"] = 20 * math.log10(gain_reference / gain_test)
+    figures["tone_dbohm"] = 20 * math.log10(gain_test)
+    count = int(np.sum(test["time"] >= start))
+    for label, nodes in (("opampa", ("outp", "outn")),
+                         ("opampb", ("xdut.b1", "xdut.b2")),
+                         ("opampc", ("xdut.c1", "xdut.c2")),
+                         ("input", ("iinp", "iinn"))):
+        peak = max(peak_deviation(test[f"v({node})"], count) for node in nodes)
+        figures[f"peak_{label}_mv"] = peak * 1e3
+    return figures
+
+
+def run_stability(folder):
+    figures = {}
+    names = {"a": "opampa", "b": "opampb", "c": "opampc", "k": "outer"}
+    cmfb = []
+    for mode, loops in (("diff", "abck"), ("cm", "abc")):
+        for loop in loops:
+            voltage = read_table(os.path.join(folder, f"loop_{loop}_{mode}_voltage.txt"))
+            current = read_table(os.path.join(folder, f"loop_{loop}_{mode}_current.txt"))
+            freqs = voltage["frequency"]
+            if len(freqs) != len(current["frequency"]) or np.any(freqs != current["frequency"]):
+                raise ReadoutError(f"loop {loop} {mode}: runs differ in frequency")
+            gain = middlebrook(voltage["vb_re"] + 1j * voltage["vb_im"],
+                               current["ia_re"] + 1j * current["ia_im"])
+            margin = phase_margin(freqs, gain)
+            if mode == "diff":
+                figures[f"pm_{names[loop]}_deg"] = margin
+            else:
+                figures[f"pm_cmfb_{names[loop]}_deg"] = margin
+                cmfb.append(margin)
+    figures["pm_cmfb_deg"] = min(cmfb)
+    return figures
+
+
+def run_startup(folder):
+    ramp_end = read_log_value(os.path.join(folder, "run.log"), "ramp_end_s")
+    worst = 0.0
+    for order in (1, 0):
+        table = read_table(os.path.join(folder, f"startup_{order}.txt"))
+        vcm = table["v(xdut.xcore.vcm)"]
+        deviations = [
+            (table["v(outp)"] + table["v(outn)"]) / 2 - vcm,
+            (table["v(xdut.b1)"] + table["v(xdut.b2)"]) / 2 - vcm,
+            (table["v(xdut.c1)"] + table["v(xdut.c2)"]) / 2 - vcm,
+            table["v(outp)"] - table["v(outn)"],
+        ]
+        limits = [CM_WINDOW_V] * 3 + [DIFF_WINDOW_V]
+        worst = max(worst, settle_time(table["time"], deviations, limits, ramp_end))
+    return {"settle_us": worst * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="TIA testbench read-outs")
+    parser.add_argument("bench", choices=("function", "compression", "stability", "startup"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    if args.bench in ("function", "compression"):
+        figures = run_tone(args.folder, args.bench == "compression")
+    elif args.bench == "stability":
+        figures = run_stability(args.folder)
+    else:
+        figures = run_startup(args.folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ReadoutError as error:
+        print(f"readout error: {error}", file=sys.stderr)
+        sys.exit(1)
