@@ -10,6 +10,9 @@ ipd pdn pdp dc 0 ac 0.5
 .control
 ac dec 200 10k 1g
 let zdb = db(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt zdb
 meas ac gain_dbohm find zdb at=100e3
 let edge = gain_dbohm - 3.0103
 meas ac f3db when zdb=edge fall=1

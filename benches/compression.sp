@@ -11,7 +11,7 @@ set wr_vecnames
 alterparam tone_amp = 1u
 alterparam blocker_amp = 0
 reset
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 $&tmaxstep
 linearize v(outp) v(outn)
 wrdata tone_reference.txt v(outp) v(outn)
 
@@ -19,7 +19,7 @@ wrdata tone_reference.txt v(outp) v(outn)
 alterparam tone_amp = 10u
 alterparam blocker_amp = 100u
 reset
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 $&tmaxstep
 linearize v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(iinp) v(iinn)
 wrdata tone_test.txt v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(iinp) v(iinn)
 echo "tone_hz = $&ftone"

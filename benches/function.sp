@@ -4,7 +4,7 @@
 .include benches/tone.inc
 
 .control
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 $&tmaxstep
 linearize v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -8,10 +8,12 @@
 .param tsettle = {3 * tone_period}
 .param tstop = {tsettle + 2 * tone_period}
 .param tstep = {1 / (bw_nominal * 1000)}
+.param tmaxstep = {4 * tstep}
 ipd pdn pdp dc 0 sin(0 {tone_amp} {ftone})
 iblock pdn pdp dc 0 sin(0 {blocker_amp} {fblock})
 xdut iinp iinn outp outn sel1m park1m iref vdd 0 tia
 .csparam tstop = tstop
 .csparam tstep = tstep
+.csparam tmaxstep = tmaxstep
 .csparam tsettle = tsettle
 .csparam ftone = ftone

@@ -78,11 +78,15 @@ Rows C1 and C2 come from a second reading of the revised plan.
        4 MHz range gave 29 dB at 12 MHz, passing the 25 dB rows as a plain
        low-pass filter.
      - medium
-     - The biquad poles are restored to a Q of 20 at 2.95 times the bandwidth
-       (R1 = 100 kOhm), and Cf, C_IN, R4 and R5 are refitted in the
-       macro-model for finite GBW. The ac bench prints the notch frequency over
-       the bandwidth and the notch depth, held by the project's own rows.
-     - ac bench rows notch_ratio and notch_depth in both ranges.
+     - The biquad poles are restored as nearly undamped. The finite GBW of
+       OpampB and OpampC enhances the Q of the two-integrator loop, so R1 is
+       17.4 kOhm (a design Q near 4) and R2 = R3 are 14 % under their ideal
+       value, which puts the notch at 2.84 and 2.95 times the nominal
+       bandwidth (4 and 1 MHz ranges, typical schematic run). Cf, C_IN, R4 and
+       R5 are refitted for finite GBW. The ac bench prints the notch frequency
+       over the nominal bandwidth and the notch depth.
+     - ac bench figures notch_ratio and notch_depth_db, held by the project's
+       rows notch_position and notch_depth in both ranges.
    * - C2
      - The extracted OpampB was checked only for its own margin. Parasitics
        that lower its GBW move its closed-loop pole into OpampA's loop, where

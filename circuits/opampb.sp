@@ -1,0 +1,109 @@
+* OpampB, lossy integrator of the Tow-Thomas biquad
+.subckt opampb inp inn outp outn sensep sensen vcm ib sel1m park1m vdd vss
+
+* bias reference
+xbp0 ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; unit of every PMOS mirror
+xbn0 vbn vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; unit of every NMOS mirror
+xbp1 vbn ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; 10 uA into the NMOS reference
+
+* cascode gate bias
+xbp2 vbcn ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; 10 uA for the NMOS cascode bias
+xbcn vbcn vbcn xcn vss sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u  ; quarter of the NMOS cascode
+xbcnt xcn vbcn vss vss sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; narrow and long, sets the sink drain voltage
+xbn1 vbcp vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; 10 uA for the PMOS cascode bias
+xbcp vbcp vbcp xcp vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; same density as the PMOS cascode
+xbcpt xcp vbcp vdd vdd sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; narrow and long, sets the top source drain voltage
+
+* class-AB replica strings
+xbp3 vgfn ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u m=4  ; 40 uA, matches the floating pair current
+xrfn vgfn vgfn rn vss sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; same as the floating NMOS
+xrno rn rn vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58u m=4  ; one of 13.5 parts of the output NMOS
+xrpo rp rp vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u pd=8.08u m=4  ; one of 13.5 parts of the output PMOS
+xrfp vgfp vgfp rp rp sg13_lv_pmos w=40u l=0.5u as=11.6p ad=11.6p ps=80.58u pd=80.58u ng=4  ; same as the floating PMOS
+xbn2 vgfp vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4  ; 40 uA, matches the floating pair current
+
+* input pair
+xtail tail ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u m=28  ; 280 uA tail, sets gm and noise
+xinp0 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2  ; input unit, L=0.5u for headroom at 0.43 V common mode
+xinp1 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp2 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp3 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp4 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp5 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp6 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp7 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp8 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp9 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp10 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinp11 fp inp tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn0 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2  ; input unit, L=0.5u for headroom at 0.43 V common mode
+xinn1 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn2 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn3 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn4 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn5 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn6 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn7 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn8 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn9 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn10 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+xinn11 fn inn tail vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2
+
+* folded cascode, side p
+xspp sp ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u m=8  ; 80 uA, doubles the cascode gm to lift the folding node pole
+xcpp ap vbcp sp vdd sg13_lv_pmos w=40u l=0.5u as=11.6p ad=11.6p ps=80.58u pd=80.58u ng=4  ; PMOS cascode, wide for headroom
+xfnp ap vgfn bp vss sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; floating NMOS
+xfpp bp vgfp ap ap sg13_lv_pmos w=40u l=0.5u as=11.6p ad=11.6p ps=80.58u pd=80.58u ng=4  ; floating PMOS
+xcnp bp vbcn fp vss sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; NMOS cascode
+xsnp fp vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=6  ; fixed 60 uA, under the 80 uA top source so a cut-off input pair cannot latch the outputs
+xscp fp cmd vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=9.28p ad=9.28p ps=66.32u pd=66.32u  ; CMFB share of the sink, about 160 uA at balance
+* output stage
+xpop outp ap vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u pd=8.08u m=54  ; short L cuts the gate load on ap, 0.6 mA quiescent
+xnop outp bp vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58u m=54  ; 0.6 mA quiescent, longer L for headroom at slow_cold
+* compensation
+xcabp ap bp cap_cmim w=15u l=15u
+xrzp bp zp vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
+xccp zp outp cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
+xcwp cpa cpb cap_cmim w=41.6u l=41.6u  ; switched Miller part
+xswp bp cpa cpb outp vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing
+
+* folded cascode, side n
+xspn sn ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u m=8  ; 80 uA, doubles the cascode gm to lift the folding node pole
+xcpn an vbcp sn vdd sg13_lv_pmos w=40u l=0.5u as=11.6p ad=11.6p ps=80.58u pd=80.58u ng=4  ; PMOS cascode, wide for headroom
+xfnn an vgfn bn vss sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; floating NMOS
+xfpn bn vgfp an an sg13_lv_pmos w=40u l=0.5u as=11.6p ad=11.6p ps=80.58u pd=80.58u ng=4  ; floating PMOS
+xcnn bn vbcn fn vss sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u  ; NMOS cascode
+xsnn fn vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=6  ; fixed 60 uA, under the 80 uA top source so a cut-off input pair cannot latch the outputs
+xscn fn cmd vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=9.28p ad=9.28p ps=66.32u pd=66.32u  ; CMFB share of the sink, about 160 uA at balance
+* output stage
+xpon outn an vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u pd=8.08u m=54  ; short L cuts the gate load on ap, 0.6 mA quiescent
+xnon outn bn vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58u m=54  ; 0.6 mA quiescent, longer L for headroom at slow_cold
+* compensation
+xcabn an bn cap_cmim w=15u l=15u
+xrzn bn zn vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
+xccn zn outn cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
+xcwn cna cnb cap_cmim w=41.6u l=41.6u  ; switched Miller part
+xswn bn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing
+
+* CMFB
+* The sense resistors hang on sensep and sensen, which the top joins to the outputs
+* on the load side of the stability testbench's break.
+xrcp sensep vcms vss rppd w=0.5u l=77u
+xrcn sensen vcms vss rppd w=0.5u l=77u
+xcsp sensep vcms cap_cmim w=12u l=12u
+xcsn sensen vcms cap_cmim w=12u l=12u
+xcmt tcm ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u m=4  ; 40 uA CMFB tail
+xcm1 cmd vcms tcm vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2  ; CMFB pair, sense side
+xcm2 cmx vcm tcm vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2  ; CMFB pair, reference side
+xcmd1 cmd cmd vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; CMFB diode, half the sink width
+xcmd2 cmx cmx vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; dummy diode for equal drain voltages
+
+* wire loads
+xwfp fp vss cparasitic c=10f
+xwfn fn vss cparasitic c=10f
+xwap ap vss cparasitic c=10f
+xwan an vss cparasitic c=10f
+xwbp bp vss cparasitic c=10f
+xwbn bn vss cparasitic c=10f
+xwtail tail vss cparasitic c=10f
+.ends opampb

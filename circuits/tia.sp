@@ -1,0 +1,154 @@
+* tia: fully differential TIA with embedded third-order inverse Chebyshev feedback
+
+* Half 1 runs iinn, x1 (OpampA inn), outp; half 2 runs iinp, x2, outn. A current
+* into iinp raises outp, so v(outp) - v(outn) = +Rf (i(iinp) - i(iinn)) in band.
+* The biquad output vb drives C_IN back into the TIA inputs crossed (b2 into x1),
+* which makes the outer loop negative for differential signals.
+*
+* tia_core brings the loop-break points out as ports so that the stability
+* testbench can put its probes in place. Each op-amp drives its outputs (aop,
+* bop, cop ...) and the loads hang on the load side (outp, b1, c1 ...). k1 and
+* k2 are the driven plates of the C_IN banks. tia joins every pair. Each
+* op-amp senses its output common mode on the load side, so a common-mode
+* break at its outputs opens the CMFB loop together with every outer path.
+
+.subckt tia iinp iinn outp outn sel1m park1m iref vdd vss
+xcore iinp iinn outp outn sel1m park1m iref vdd vss
++ outp outn b1 b2 b1 b2 c1 c2 c1 c2 b2 b1 tia_core
+.ends tia
+
+.subckt tia_core iinp iinn outp outn sel1m park1m iref vdd vss
++ aop aon bop bon b1 b2 cop con c1 c2 k1 k2
+
+* bias and common mode
+xbias iref iba ibb ibc vcm vdd vss tia_bias
+
+* TIA: OpampA with Rf // Cf
+xopa iinp iinn aop aon outp outn vcm iba sel1m park1m vdd vss opampa
+* Rf 10 kOhm sets the 80 dBOhm passband; w = 2 um for matching
+xrf1 iinn outp vss rppd w=2u l=77.12u
+xrf2 iinp outn vss rppd w=2u l=77.12u
+* Cf 1.55 pF fixed, about 0.4 of 1/(Rf D w0): finite GBW adds the rest and sets
+* the 4 MHz bandwidth to 3.86 MHz at typical
+xcf1 iinn outp cap_cmim w=32.1u l=32.1u
+xcf2 iinp outn cap_cmim w=32.1u l=32.1u
+* Cf 1 MHz part, 6.25 pF, trimmed for 0.965 MHz at typical
+xcfs1 iinn cfa1 cfb1 outp vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
+xcfs2 iinp cfa2 cfb2 outn vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
+xcfc1 cfa1 cfb1 cap_cmim w=64.5u l=64.5u
+xcfc2 cfa2 cfb2 cap_cmim w=64.5u l=64.5u
+
+* OpampB lossy integrator: summing nodes y1 (inn) and y2 (inp)
+xopb y2 y1 bop bon b1 b2 vcm ibb sel1m park1m vdd vss opampb
+* C1 2.80 pF fixed; with C2, R2 and R3 it places the biquad poles, the notch
+xc1a y1 b1 cap_cmim w=43.15u l=43.15u
+xc1b y2 b2 cap_cmim w=43.15u l=43.15u
+xc1s1 y1 c1a1 c1b1 b1 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
+xc1s2 y2 c1a2 c1b2 b2 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
+xc1c1 c1a1 c1b1 cap_cmim w=74.78u l=74.78u
+xc1c2 c1a2 c1b2 cap_cmim w=74.78u l=74.78u
+* R1 17.4 kOhm: a design Q near 4, which the finite-GBW Q enhancement of the
+* two-integrator loop raises to a deep notch
+xr1a y1 b1 vss rppd w=0.5u l=34u
+xr1b y2 b2 vss rppd w=0.5u l=34u
+* C3 2.80 pF feedforward from the TIA output
+xc3a y1 outp cap_cmim w=43.15u l=43.15u
+xc3b y2 outn cap_cmim w=43.15u l=43.15u
+xc3s1 y1 c3a1 c3b1 outp vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
+xc3s2 y2 c3a2 c3b2 outn vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
+xc3c1 c3a1 c3b1 cap_cmim w=74.78u l=74.78u
+xc3c2 c3a2 c3b2 cap_cmim w=74.78u l=74.78u
+* R4 20 kOhm, the zeros' s term, refitted for finite GBW
+xr4a y1 outp vss rppd w=1u l=77.57u
+xr4b y2 outn vss rppd w=1u l=77.57u
+* R2 4.31 kOhm from OpampC, crossed to close the biquad loop negative; 14 % under
+* 1/(wp C) because the integrators' phase lag pulls the notch down
+xr2a y1 c2 vss rppd w=1u l=16.5u
+xr2b y2 c1 vss rppd w=1u l=16.5u
+
+* OpampC integrator: summing nodes z1 (inn) and z2 (inp)
+xopc z2 z1 cop con c1 c2 vcm ibc sel1m park1m vdd vss opampc
+* C2 2.80 pF
+xc2a z1 c1 cap_cmim w=43.15u l=43.15u
+xc2b z2 c2 cap_cmim w=43.15u l=43.15u
+xc2s1 z1 c2a1 c2b1 c1 vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
+xc2s2 z2 c2a2 c2b2 c2 vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
+xc2c1 c2a1 c2b1 cap_cmim w=74.78u l=74.78u
+xc2c2 c2a2 c2b2 cap_cmim w=74.78u l=74.78u
+* R3 4.31 kOhm from OpampB
+xr3a z1 b1 vss rppd w=1u l=16.5u
+xr3b z2 b2 vss rppd w=1u l=16.5u
+* R5 29.8 kOhm, the zeros' constant term
+xr5a z1 outp vss rppd w=1u l=115.72u
+xr5b z2 outn vss rppd w=1u l=115.72u
+
+* C_IN: 35.8 pF fixed as five 7.16 pF units per side, bottom plate on the driven side
+xcin1a iinn k1 cap_cmim w=69.04u l=69.04u
+xcin1b iinn k1 cap_cmim w=69.04u l=69.04u
+xcin1c iinn k1 cap_cmim w=69.04u l=69.04u
+xcin1d iinn k1 cap_cmim w=69.04u l=69.04u
+xcin1e iinn k1 cap_cmim w=69.04u l=69.04u
+xcin2a iinp k2 cap_cmim w=69.04u l=69.04u
+xcin2b iinp k2 cap_cmim w=69.04u l=69.04u
+xcin2c iinp k2 cap_cmim w=69.04u l=69.04u
+xcin2d iinp k2 cap_cmim w=69.04u l=69.04u
+xcin2e iinp k2 cap_cmim w=69.04u l=69.04u
+* C_IN 1 MHz part: seventeen more units per side behind a low-resistance switch;
+* two more than four times the fixed part, because the photodiode does not
+* scale with the range
+xcins1 iinn cina1 cinb1 k1 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
+xcins2 iinp cina2 cinb2 k2 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
+xcs1a cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1b cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1c cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1d cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1e cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1f cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1g cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1h cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1i cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1j cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1k cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1l cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1m cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1n cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1o cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1p cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs1q cina1 cinb1 cap_cmim w=69.04u l=69.04u
+xcs2a cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2b cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2c cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2d cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2e cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2f cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2g cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2h cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2i cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2j cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2k cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2l cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2m cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2n cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2o cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2p cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs2q cina2 cinb2 cap_cmim w=69.04u l=69.04u
+
+* wire loads
+xw1 iinn vss cparasitic c=40f
+xw2 iinp vss cparasitic c=40f
+xw3 outp vss cparasitic c=40f
+xw4 outn vss cparasitic c=40f
+xw5 y1 vss cparasitic c=20f
+xw6 y2 vss cparasitic c=20f
+xw7 b1 vss cparasitic c=30f
+xw8 b2 vss cparasitic c=30f
+xw9 z1 vss cparasitic c=20f
+xw10 z2 vss cparasitic c=20f
+xw11 c1 vss cparasitic c=20f
+xw12 c2 vss cparasitic c=20f
+* MIM bottom plates of the C_IN banks to substrate
+xw13 k1 vss cparasitic c=180f
+xw14 k2 vss cparasitic c=180f
+xw15 cinb1 vss cparasitic c=610f
+xw16 cinb2 vss cparasitic c=610f
+.ends tia_core
