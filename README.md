@@ -2,7 +2,7 @@
 
 A fully differential transimpedance amplifier for the receive channel of a lock-in optical sensor, on IHP SG13G2. It turns the baseband current of a passive current-mode demodulator into a differential voltage for the ADC with 80 dBOhm in band and a third-order inverse Chebyshev response. One pin selects a bandwidth of 1 MHz or 4 MHz. The supply is 1.08 to 1.32 V and the temperature range -20 to 85 C.
 
-The filter is embedded in the TIA's feedback, so T(s) = A(s) / (1 + A(s) H(s)). OpampA with Rf // Cf is a single-pole TIA, A(s). A fully differential Tow-Thomas biquad with finite zeros (OpampB, lossy integrator, and OpampC, integrator) takes the TIA output and drives the shunt capacitors C_IN back into the TIA inputs, crossed, so H(s) = s C_IN H2(s). Out-of-band current returns to the input through C_IN and never swings OpampA. The biquad's poles are the notch of T, at about three times the bandwidth. The method follows C. P. Sekyiamah, "Design of a 20 MHz Transimpedance Amplifier with Embedded Low-Pass Filter for a Direct Conversion Wireless Receiver", M.S. thesis, Texas A&M University, 2011: section 3.2 for the synthesis of the third-order inverse Chebyshev feedback and section 3.3 for its Tow-Thomas implementation. Here OpampB, which drives C_IN, is the fast amplifier and OpampA the slow one, because OpampA's loop contains OpampB's closed-loop pole (doc/loop_budget.md).
+The filter is embedded in the TIA's feedback, so T(s) = A(s) / (1 + A(s) H(s)). OpampA with Rf // Cf is a single-pole TIA, A(s). A fully differential Tow-Thomas biquad with finite zeros (OpampB, lossy integrator, and OpampC, integrator) takes the TIA output and drives the shunt capacitors C_IN back into the TIA inputs, crossed, so H(s) = s C_IN H2(s). Out-of-band current returns to the input through C_IN and never swings OpampA. The biquad's poles are the notch of T, at about three times the bandwidth. The method follows C. P. Sekyiamah, "Design of a 20 MHz Transimpedance Amplifier with Embedded Low-Pass Filter for a Direct Conversion Wireless Receiver", M.S. thesis, Texas A&M University, 2011: section 3.2 for the synthesis of the third-order inverse Chebyshev feedback and section 3.3 for its Tow-Thomas implementation. Here OpampB, which drives C_IN, is the fast amplifier and OpampA the slow one, because OpampA's loop contains OpampB's closed-loop pole, as the loop budget document in doc/ shows.
 
 ```
             +----------- Rf // Cf -----------+
