@@ -57,7 +57,7 @@ make main    # loop budget, then every testbench at the typical corner, printing
 make test    # unit tests, the loop budget gate, and `signoff run` on each configuration in signoff/
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner.
+`.ci/run` installs what the checks use and calls `make test`. A whole CI run on a clean clone took 503 s on 8 cores (2026-12-22), of which `signoff run` is about 480 s. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner.
 
 `signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml.
 
