@@ -20,7 +20,7 @@ OpampB's first cut had 62 deg in its own testbench but 17 deg in the whole TIA a
 ## OpampB latched at a rail at start-up
 With iref up before the supply, OpampB settled with both outputs at VDD. Its fixed folding sinks (170 uA) were larger than the top sources (80 uA), so when the input common mode rose beyond the PMOS pair's range and cut the pair off, the sinks pulled the folding nodes down and held the outputs high, and the CMFB could only remove its own share. The fixed sinks are now 60 uA, under the top sources, and the CMFB share carries the rest (about 160 uA at balance). Both ramp orders now settle before the ramp ends at typical.
 
-## Notch shallow and low with the plan's biquad values
+## Notch shallow and low with the first biquad values
 With R1 = 100 kOhm (a design Q of 20) and R2 = R3 = 1/(wp C), the notch was only 35 dB deep and sat at 2.59 times the bandwidth. The excess phase of OpampB and OpampC in the two-integrator loop enhances the Q past infinity and pulls the resonance down, so a higher design Q made the notch shallower, not deeper. R1 is now 17.4 kOhm, which the enhancement brings close to an undamped pole, and R2 = R3 are 14 % low. The notch is 45 dB (4 MHz) and 61 dB (1 MHz) deep at 2.84 and 2.95 times the nominal bandwidth, typical schematic run.
 
 ## Bandwidth of the 1 MHz range off by 7 %
