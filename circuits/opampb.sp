@@ -61,10 +61,13 @@ xscp fp cmd vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=9.28p ad=9.28p ps=66.32u p
 xpop outp ap vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u pd=8.08u m=54  ; short L cuts the gate load on ap, 0.6 mA quiescent
 xnop outp bp vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58u m=54  ; 0.6 mA quiescent, longer L for headroom at slow_cold
 * compensation
-xcabp ap bp cap_cmim w=15u l=15u
+* The 1 MHz part equals the fixed part, so the 1 MHz range has twice the Miller
+* capacitance, not four times: four times pulled OpampA and the outer loop under
+* 45 deg there, and OpampB keeps 65 deg with twice.
+xcabp ap bp cap_cmim w=15u l=15u  ; 0.34 pF keeps ap following bp at high frequency
 xrzp bp zp vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
 xccp zp outp cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
-xcwp cpa cpb cap_cmim w=41.6u l=41.6u  ; switched Miller part
+xcwp cpa cpb cap_cmim w=41.6u l=41.6u  ; switched part equal to the fixed one, see below
 xswp bp cpa cpb outp vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing
 
 * folded cascode, side n
@@ -76,26 +79,26 @@ xcnn bn vbcn fn vss sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58
 xsnn fn vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=6  ; fixed 60 uA, under the 80 uA top source so a cut-off input pair cannot latch the outputs
 xscn fn cmd vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=9.28p ad=9.28p ps=66.32u pd=66.32u  ; CMFB share of the sink, about 160 uA at balance
 * output stage
-xpon outn an vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u pd=8.08u m=54  ; short L cuts the gate load on ap, 0.6 mA quiescent
+xpon outn an vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u pd=8.08u m=54  ; short L cuts the gate load on an, 0.6 mA quiescent
 xnon outn bn vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58u m=54  ; 0.6 mA quiescent, longer L for headroom at slow_cold
 * compensation
-xcabn an bn cap_cmim w=15u l=15u
+xcabn an bn cap_cmim w=15u l=15u  ; 0.34 pF keeps an following bn at high frequency
 xrzn bn zn vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
 xccn zn outn cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
-xcwn cna cnb cap_cmim w=41.6u l=41.6u  ; switched Miller part
+xcwn cna cnb cap_cmim w=41.6u l=41.6u  ; switched part equal to the fixed one, see below
 xswn bn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing
 
 * CMFB
 * The sense resistors hang on sensep and sensen, which the top joins to the outputs
 * on the load side of the stability testbench's break.
-xrcp sensep vcms vss rppd w=0.5u l=77u
-xrcn sensen vcms vss rppd w=0.5u l=77u
-xcsp sensep vcms cap_cmim w=12u l=12u
-xcsn sensen vcms cap_cmim w=12u l=12u
+xrcp sensep vcms vss rppd w=0.5u l=77u  ; 39 kOhm, light load on the output
+xrcn sensen vcms vss rppd w=0.5u l=77u  ; 39 kOhm, light load on the output
+xcsp sensep vcms cap_cmim w=12u l=12u  ; 0.2 pF bypass, lead in the CMFB loop
+xcsn sensen vcms cap_cmim w=12u l=12u  ; 0.2 pF bypass, lead in the CMFB loop
 xcmt tcm ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u m=4  ; 40 uA CMFB tail
 xcm1 cmd vcms tcm vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2  ; CMFB pair, sense side
 xcm2 cmx vcm tcm vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u ng=2  ; CMFB pair, reference side
-xcmd1 cmd cmd vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; CMFB diode, half the sink width
+xcmd1 cmd cmd vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; CMFB diode, an eighth of the CMFB sink
 xcmd2 cmx cmx vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; dummy diode for equal drain voltages
 
 * wire loads

@@ -15,13 +15,13 @@ The first stability bench broke each op-amp at its output pins, differential and
 The function bench's read-out refused its own data. The time step was passed to the transient as a printed number with six significant digits (1.78571 ns for 1/(40 x 14 MHz)), so two tone periods held 1120.003 samples, not a whole number, and the read-out rejects a window that is not whole. The step is now 1/(1000 x the range), 1 ns or 4 ns, which prints exactly.
 
 ## OpampB unstable in place
-OpampB's first cut had 62 deg in its own testbench but 17 deg in the whole TIA at typical in the 4 MHz range. In place its output drives C_IN into the TIA input, which above about 50 MHz is no virtual ground but the photodiode's 10 pF behind 100 Ohm, so the output pole sits near the 90 MHz crossover. The output PMOS was also 250 um at L = 0.4 um, and its 1.1 pF of gate capacitance on the Miller node pulled the output pole down further. The fix tripled the fixed Miller capacitor (to 2.6 pF), cut the output PMOS to 3.75u/0.15u units, doubled the top sources to lift the folding-node pole, and moved the nulling resistor to 1.4 kOhm. The margin is now 58 deg (4 MHz) and 70 deg (1 MHz) at typical. Quadrupling the Miller capacitor in the 1 MHz range pulled OpampA and the outer loop under 45 deg there, so OpampB's switched Miller part equals its fixed part and the 1 MHz range has twice, not four times, its Miller capacitance.
+OpampB's first cut had 62 deg in its own testbench but 17 deg in the whole TIA at typical in the 4 MHz range (schematic runs of the stability testbench). In place its output drives C_IN into the TIA input, which above about 50 MHz is no virtual ground but the photodiode's 10 pF behind 100 Ohm, so the output pole sits near the 90 MHz crossover. The output PMOS was also 250 um at L = 0.4 um, and its 1.1 pF of gate capacitance on the Miller node pulled the output pole down further. The fix tripled the fixed Miller capacitor (to 2.6 pF), cut the output PMOS to 3.75u/0.15u units, doubled the top sources to lift the folding-node pole, and moved the nulling resistor to 1.4 kOhm. The margin is now 58 deg (4 MHz) and 65 deg (1 MHz) at typical in the signoff run of 2026-12-22 (schematic). Quadrupling the Miller capacitor in the 1 MHz range pulled OpampA and the outer loop under 45 deg there, so OpampB's switched Miller part equals its fixed part and the 1 MHz range has twice, not four times, its Miller capacitance.
 
 ## OpampB latched at a rail at start-up
-With iref up before the supply, OpampB settled with both outputs at VDD. Its fixed folding sinks (170 uA) were larger than the top sources (80 uA), so when the input common mode rose beyond the PMOS pair's range and cut the pair off, the sinks pulled the folding nodes down and held the outputs high, and the CMFB could only remove its own share. The fixed sinks are now 60 uA, under the top sources, and the CMFB share carries the rest (about 160 uA at balance). Both ramp orders now settle before the ramp ends at typical.
+With iref up before the supply, OpampB settled with both outputs at VDD. Its fixed folding sinks (170 uA) were larger than the top sources (80 uA), so when the input common mode rose beyond the PMOS pair's range and cut the pair off, the sinks pulled the folding nodes down and held the outputs high, and the CMFB could only remove its own share. The fixed sinks are now 60 uA, under the top sources, and the CMFB share carries the rest (about 160 uA at balance). Both ramp orders now settle before the ramp ends at every corner (startup row, signoff run of 2026-12-22, schematic).
 
 ## Notch shallow and low with the first biquad values
-With R1 = 100 kOhm (a design Q of 20) and R2 = R3 = 1/(wp C), the notch was only 35 dB deep and sat at 2.59 times the bandwidth. The excess phase of OpampB and OpampC in the two-integrator loop enhances the Q past infinity and pulls the resonance down, so a higher design Q made the notch shallower, not deeper. R1 is now 17.4 kOhm, which the enhancement brings close to an undamped pole, and R2 = R3 are 14 % low. The notch is 45 dB (4 MHz) and 61 dB (1 MHz) deep at 2.84 and 2.95 times the nominal bandwidth, typical schematic run.
+With R1 = 100 kOhm (a design Q of 20) and R2 = R3 = 1/(wp C), the notch was only 35 dB deep and sat at 2.59 times the bandwidth. The excess phase of OpampB and OpampC in the two-integrator loop enhances the Q past infinity and pulls the resonance down, so a higher design Q made the notch shallower, not deeper. R1 is now 17.4 kOhm, which the enhancement brings close to an undamped pole, and R2 = R3 are 14 % low. The notch is 45 dB (4 MHz) and 61 dB (1 MHz) deep at 2.84 and 2.95 times the nominal bandwidth (typical, signoff run of 2026-12-22, schematic).
 
 ## Bandwidth of the 1 MHz range off by 7 %
-With Cf and C_IN scaled by exactly four, the 1 MHz range came out 7 % wider than the 4 MHz range's scaled copy, because the photodiode's 10 pF and the switch resistance do not scale and OpampA's in-place crossover is relatively higher there. The 1 MHz parts of Cf and C_IN were trimmed up on their own (C_IN by two more units), which puts both ranges within 0.3 % of 3.86 and 0.965 MHz at typical.
+With Cf and C_IN scaled by exactly four, the 1 MHz range came out 7 % wider than the 4 MHz range's scaled copy, because the photodiode's 10 pF and the switch resistance do not scale and OpampA's in-place crossover is relatively higher there. The 1 MHz parts of Cf and C_IN were trimmed up on their own (C_IN by two more units), which puts both ranges within 0.3 % of 3.86 and 0.965 MHz at typical (3.862 and 0.967 MHz, signoff run of 2026-12-22, schematic).
