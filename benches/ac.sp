@@ -1,13 +1,14 @@
 * ac: passband transimpedance, bandwidth, stop band and notch
 .include circuits/tia.sp
 .include benches/fixture.inc
-xdut iinp iinn outp outn sel1m park1m iref vdd 0 tia
+xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 
 * unit differential current: 0.5 A each way between the sides
-ipd pdn pdp dc 0 ac 0.5
+ipd pdn pdp dc 0 ac 0
 
 .csparam bw = bw_nominal
 .control
+alter @ipd[acmag] = 0.5
 ac dec 200 10k 1g
 let zdb = db(v(outp) - v(outn))
 set wr_singlescale

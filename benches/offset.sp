@@ -1,7 +1,7 @@
 * offset: differential output with no input, from a settled transient
 .include circuits/tia.sp
 .include benches/fixture.inc
-xdut iinp iinn outp outn sel1m park1m iref vdd 0 tia
+xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 ipd pdn pdp dc 0
 
 .param tsettle = {8 / bw_nominal * 4}

@@ -1,7 +1,7 @@
 * startup: supply and reference ramped over 10 us, in both orders
 .include circuits/tia.sp
 .include benches/source_load.inc
-xdut iinp iinn outp outn sel1m park1m iref vdd 0 tia
+xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 ipd pdn pdp dc 0
 
 * iref_first: iref rises over 0 to 2 us, vdd over 2 to 10 us
@@ -13,18 +13,16 @@ ipd pdn pdp dc 0
 .param vdd_end = {iref_first ? 10u : 8u}
 .param iref_start = {iref_first ? 0 : 8u}
 .param iref_end = {iref_first ? 2u : 10u}
-.param sel_level = {range_mhz < 2 ? 1 : 0}
 
-vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_end} {vdd})
-vrefsup refsup 0 {vdd}
-iref refsup iref pwl(0 0 {iref_start} 0 {iref_end} {iref})
-* range pins follow the supply, as the controller's outputs would
-bsel selsrc 0 v = {sel_level} * v(vdd)
-rsel selsrc sel1m 2k
-csel sel1m 0 0.25p
-bpark parksrc 0 v = {1 - sel_level} * v(vdd)
-rpark parksrc park1m 2k
-cpark park1m 0 0.25p
+* A ramp has no DC value of its own, so each ramped source also carries the
+* steady one that the trim search runs on.
+vdd vdd 0 dc {vdd} pwl(0 0 {vdd_start} 0 {vdd_end} {vdd})
+vrefsup refsup 0 dc {vdd}
+iref refsup iref dc {iref} pwl(0 0 {iref_start} 0 {iref_end} {iref})
+
+.include benches/pins.inc
+.param trim_force = -1
+.include benches/trim.inc
 
 .csparam tstop = tstop
 .control

@@ -11,7 +11,7 @@
 .param tmaxstep = {4 * tstep}
 ipd pdn pdp dc 0 sin(0 {tone_amp} {ftone})
 iblock pdn pdp dc 0 sin(0 {blocker_amp} {fblock})
-xdut iinp iinn outp outn sel1m park1m iref vdd 0 tia
+xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 .csparam tstop = tstop
 .csparam tstep = tstep
 .csparam tmaxstep = tmaxstep

@@ -12,12 +12,12 @@
 * op-amp senses its output common mode on the load side, so a common-mode
 * break at its outputs opens the CMFB loop together with every outer path.
 
-.subckt tia iinp iinn outp outn sel1m park1m iref vdd vss
-xcore iinp iinn outp outn sel1m park1m iref vdd vss
+.subckt tia iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd vss
+xcore iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd vss
 + outp outn b1 b2 b1 b2 c1 c2 c1 c2 b2 b1 tia_core
 .ends tia
 
-.subckt tia_core iinp iinn outp outn sel1m park1m iref vdd vss
+.subckt tia_core iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd vss
 + aop aon bop bon b1 b2 cop con c1 c2 k1 k2
 
 * bias and common mode
@@ -82,56 +82,116 @@ xr3b z2 b2 vss rppd w=1u l=16.5u
 xr5a z1 outp vss rppd w=1u l=115.72u
 xr5b z2 outn vss rppd w=1u l=115.72u
 
-* C_IN: 35.8 pF fixed as five 7.16 pF units per side, bottom plate on the driven side
-xcin1a iinn k1 cap_cmim w=69.04u l=69.04u
-xcin1b iinn k1 cap_cmim w=69.04u l=69.04u
-xcin1c iinn k1 cap_cmim w=69.04u l=69.04u
-xcin1d iinn k1 cap_cmim w=69.04u l=69.04u
-xcin1e iinn k1 cap_cmim w=69.04u l=69.04u
-xcin2a iinp k2 cap_cmim w=69.04u l=69.04u
-xcin2b iinp k2 cap_cmim w=69.04u l=69.04u
-xcin2c iinp k2 cap_cmim w=69.04u l=69.04u
-xcin2d iinp k2 cap_cmim w=69.04u l=69.04u
-xcin2e iinp k2 cap_cmim w=69.04u l=69.04u
-* C_IN 1 MHz part: seventeen more units per side behind a low-resistance switch;
-* two more than four times the fixed part, because the photodiode does not
-* scale with the range
+* C_IN, fixed part: 22.2 pF per side, 0.62 of the value that centres the first
+* circuit, as three units with the bottom plate on the driven side
+xcin1a iinn k1 cap_cmim w=70.18u l=70.18u
+xcin1b iinn k1 cap_cmim w=70.18u l=70.18u
+xcin1c iinn k1 cap_cmim w=70.18u l=70.18u
+xcin2a iinp k2 cap_cmim w=70.18u l=70.18u
+xcin2b iinp k2 cap_cmim w=70.18u l=70.18u
+xcin2c iinp k2 cap_cmim w=70.18u l=70.18u
+
+* C_IN, 1 MHz fixed part: ten 7.55 pF units per side, 97.7 pF with the part above
+* behind a low-resistance switch
 xcins1 iinn cina1 cinb1 k1 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
 xcins2 iinp cina2 cinb2 k2 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
-xcs1a cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1b cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1c cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1d cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1e cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1f cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1g cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1h cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1i cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1j cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1k cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1l cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1m cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1n cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1o cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1p cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs1q cina1 cinb1 cap_cmim w=69.04u l=69.04u
-xcs2a cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2b cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2c cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2d cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2e cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2f cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2g cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2h cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2i cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2j cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2k cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2l cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2m cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2n cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2o cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2p cina2 cinb2 cap_cmim w=69.04u l=69.04u
-xcs2q cina2 cinb2 cap_cmim w=69.04u l=69.04u
+xcs1a cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1b cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1c cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1d cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1e cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1f cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1g cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1h cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1i cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs1j cina1 cinb1 cap_cmim w=70.87u l=70.87u
+xcs2a cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2b cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2c cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2d cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2e cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2f cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2g cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2h cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2i cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs2j cina2 cinb2 cap_cmim w=70.87u l=70.87u
+
+* C_IN trim, 4 MHz units: binary weights of 1.865 pF (0.052 of the centred
+* value), in use in both ranges. Code 1 gives 0.67 and code 14 gives 1.35 of
+* the centred value, with a spare code at each end; one step moves the
+* bandwidth by under 6 %. The switches are about 7 um per pF, four times
+* the 1 MHz bank's, because the 4 MHz loop crosses over four times higher.
+xtm0 iinn tm0a1 tm0b1 k1 iinp tm0a2 tm0b2 k2 vcm trim0 vdd vdd vss tia_trim wser=14u wtgn=14u wtgp=4u
+xtm1 iinn tm1a1 tm1b1 k1 iinp tm1a2 tm1b2 k2 vcm trim1 vdd vdd vss tia_trim wser=28u wtgn=28u wtgp=7u
+xtm2 iinn tm2a1 tm2b1 k1 iinp tm2a2 tm2b2 k2 vcm trim2 vdd vdd vss tia_trim wser=56u wtgn=56u wtgp=14u
+xtm3 iinn tm3a1 tm3b1 k1 iinp tm3a2 tm3b2 k2 vcm trim3 vdd vdd vss tia_trim wser=110u wtgn=110u wtgp=28u
+xtm0c1 tm0a1 tm0b1 cap_cmim w=35.21u l=35.21u
+xtm0c2 tm0a2 tm0b2 cap_cmim w=35.21u l=35.21u
+xtm1c1a tm1a1 tm1b1 cap_cmim w=35.21u l=35.21u
+xtm1c1b tm1a1 tm1b1 cap_cmim w=35.21u l=35.21u
+xtm1c2a tm1a2 tm1b2 cap_cmim w=35.21u l=35.21u
+xtm1c2b tm1a2 tm1b2 cap_cmim w=35.21u l=35.21u
+xtm2c1a tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
+xtm2c1b tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
+xtm2c1c tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
+xtm2c1d tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
+xtm2c2a tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
+xtm2c2b tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
+xtm2c2c tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
+xtm2c2d tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
+xtm3c1a tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c1b tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c1c tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c1d tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c1e tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c1f tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c1g tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c1h tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
+xtm3c2a tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+xtm3c2b tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+xtm3c2c tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+xtm3c2d tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+xtm3c2e tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+xtm3c2f tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+xtm3c2g tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+xtm3c2h tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
+
+* C_IN trim, 1 MHz units: 6.34 pF more for each 4 MHz unit, enabled by sel1m,
+* so that one step is 0.052 of the 1 MHz value as well
+xto0 iinn to0a1 to0b1 k1 iinp to0a2 to0b2 k2 vcm trim0 sel1m vdd vss tia_trim wser=8u wtgn=8u wtgp=2u
+xto1 iinn to1a1 to1b1 k1 iinp to1a2 to1b2 k2 vcm trim1 sel1m vdd vss tia_trim wser=16u wtgn=16u wtgp=4u
+xto2 iinn to2a1 to2b1 k1 iinp to2a2 to2b2 k2 vcm trim2 sel1m vdd vss tia_trim wser=32u wtgn=32u wtgp=8u
+xto3 iinn to3a1 to3b1 k1 iinp to3a2 to3b2 k2 vcm trim3 sel1m vdd vss tia_trim wser=64u wtgn=64u wtgp=16u
+xto0c1 to0a1 to0b1 cap_cmim w=64.96u l=64.96u
+xto0c2 to0a2 to0b2 cap_cmim w=64.96u l=64.96u
+xto1c1a to1a1 to1b1 cap_cmim w=64.96u l=64.96u
+xto1c1b to1a1 to1b1 cap_cmim w=64.96u l=64.96u
+xto1c2a to1a2 to1b2 cap_cmim w=64.96u l=64.96u
+xto1c2b to1a2 to1b2 cap_cmim w=64.96u l=64.96u
+xto2c1a to2a1 to2b1 cap_cmim w=64.96u l=64.96u
+xto2c1b to2a1 to2b1 cap_cmim w=64.96u l=64.96u
+xto2c1c to2a1 to2b1 cap_cmim w=64.96u l=64.96u
+xto2c1d to2a1 to2b1 cap_cmim w=64.96u l=64.96u
+xto2c2a to2a2 to2b2 cap_cmim w=64.96u l=64.96u
+xto2c2b to2a2 to2b2 cap_cmim w=64.96u l=64.96u
+xto2c2c to2a2 to2b2 cap_cmim w=64.96u l=64.96u
+xto2c2d to2a2 to2b2 cap_cmim w=64.96u l=64.96u
+xto3c1a to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c1b to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c1c to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c1d to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c1e to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c1f to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c1g to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c1h to3a1 to3b1 cap_cmim w=64.96u l=64.96u
+xto3c2a to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+xto3c2b to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+xto3c2c to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+xto3c2d to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+xto3c2e to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+xto3c2f to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+xto3c2g to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+xto3c2h to3a2 to3b2 cap_cmim w=64.96u l=64.96u
 
 * wire loads
 xw1 iinn vss cparasitic c=40f
@@ -146,9 +206,25 @@ xw9 z1 vss cparasitic c=20f
 xw10 z2 vss cparasitic c=20f
 xw11 c1 vss cparasitic c=20f
 xw12 c2 vss cparasitic c=20f
-* MIM bottom plates of the C_IN banks to substrate
-xw13 k1 vss cparasitic c=180f
-xw14 k2 vss cparasitic c=180f
-xw15 cinb1 vss cparasitic c=610f
-xw16 cinb2 vss cparasitic c=610f
+* MIM bottom plates of the C_IN banks to substrate, about 0.5 % of each
+xw13 k1 vss cparasitic c=110f
+xw14 k2 vss cparasitic c=110f
+xw15 cinb1 vss cparasitic c=380f
+xw16 cinb2 vss cparasitic c=380f
+xw_tm0_1 tm0b1 vss cparasitic c=9f
+xw_to0_1 to0b1 vss cparasitic c=32f
+xw_tm0_2 tm0b2 vss cparasitic c=9f
+xw_to0_2 to0b2 vss cparasitic c=32f
+xw_tm1_1 tm1b1 vss cparasitic c=19f
+xw_to1_1 to1b1 vss cparasitic c=64f
+xw_tm1_2 tm1b2 vss cparasitic c=19f
+xw_to1_2 to1b2 vss cparasitic c=64f
+xw_tm2_1 tm2b1 vss cparasitic c=37f
+xw_to2_1 to2b1 vss cparasitic c=128f
+xw_tm2_2 tm2b2 vss cparasitic c=37f
+xw_to2_2 to2b2 vss cparasitic c=128f
+xw_tm3_1 tm3b1 vss cparasitic c=74f
+xw_to3_1 to3b1 vss cparasitic c=256f
+xw_tm3_2 tm3b2 vss cparasitic c=74f
+xw_to3_2 to3b2 vss cparasitic c=256f
 .ends tia_core
