@@ -26,7 +26,7 @@ ctrim1 trim1 0 0.25p
 ctrim2 trim2 0 0.25p
 ctrim3 trim3 0 0.25p
 
-* search excitation
+* search excitation: 0.5 A each way, so the response reads in Ohm
 isearch pdn pdp dc 0 ac 0
 
 .csparam search_nominal = bw_nominal
@@ -42,7 +42,7 @@ else
   option temp = 27
   alter vdd dc = 1.2
   alter vrefsup dc = 1.2
-  alter @isearch[acmag] = 1
+  alter @isearch[acmag] = 0.5
 
   * Successive approximation for the largest code whose bandwidth is still at
   * or above the nominal (more C_IN, less bandwidth). The last rejected try is
@@ -71,8 +71,13 @@ else
     meas ac search_gain find search_vd at=100e3
     let search_edge = search_gain - 3.0103
     meas ac search_f3db when search_vd=search_edge fall=1
-    if search_f3db <= 0
-      echo "trim search failed: no -3 dB point at code $search_try_code"
+    * A dead or broken die can still show a passive roll-off, so a -3 dB
+    * point counts only with a passband near 80 dBOhm and within a factor of
+    * two of the nominal, as a production test would demand.
+    let search_valid = (search_f3db gt search_nominal / 2) and (search_f3db lt search_nominal * 2)
+    let search_valid = search_valid and (abs(search_gain - 80) lt 6)
+    if search_valid = 0
+      echo "trim search failed: no valid -3 dB point at code $search_try_code"
       quit 1
     end
     echo "trim search: code $search_try_code, bandwidth $&search_f3db Hz"
