@@ -2,9 +2,11 @@
 .subckt tia_trim a1 pa1 pb1 b1 a2 pa2 pb2 b2 vcm trim en vdd vss wser=10u wtgn=10u wtgp=4u
 
 * The park gates are made here from the trim pin, so the trim needs no park
-* pins. Each path waits for the other's buffered gate line (cross-coupled
-* NOR), so a unit is parked only after its series switches have opened, and
-* connected only after its park switches have opened.
+* pins. The park request waits for the buffered series gate line, so a unit
+* is parked only after its series switches have opened. On the way in, the
+* small park lines fall well before the large series lines rise. There is no
+* loop back into the series path, because a cross-coupled pair made the
+* operating point fail at slow_cold.
 
 * enable: trim and en (en is sel1m for the 1 MHz units, vdd for the others)
 * minimum gates, the load is the next gate
@@ -14,28 +16,20 @@ xpa1 nand trim vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2
 xpa2 nand en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xns on nand vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xps on nand vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xnsb off on vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpsb off on vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* series request: nor(off, parkp), high only once the park lines are low
-* series PMOS at twice the width for the stacked pull-up
-xng1 sreq off vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xng2 sreq parkp vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpg1 sx off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpg2 sreq parkp sx vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* series gate lines
+* 4u/8u drives up to about 1 pF of switch gates on both sides in a few ns
+xnd1 selb on vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpd1 selb on vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xnd2 selp selb vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpd2 selp selb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * park request: nor(on, selp), high only once the series lines are low
+* series PMOS at twice the width for the stacked pull-up
 xnk1 kreq on vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xnk2 kreq selp vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpk1 kx on vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xpk2 kreq selp kx vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* series gate lines
-* 4u/8u drives up to about 1 pF of switch gates on both sides in a few ns
-xnd1 selb sreq vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpd1 selb sreq vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xnd2 selp selb vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpd2 selp selb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * park gate lines
 * minimum inverters, four small park gates

@@ -2,7 +2,9 @@
 
 Every in-place phase margin must be 55 deg or more at nominal GBW and 45 deg
 or more with each op-amp's GBW spread by 0.7 and 1.3 on its own, in both
-ranges. Run as python3 -m model.loop_budget [--write FILE].
+ranges, and 45 deg or more at the trim's end codes: the top code with every
+GBW fast and the bottom code with every GBW slow.
+Run as python3 -m model.loop_budget [--write FILE].
 """
 
 import argparse
@@ -17,6 +19,9 @@ from . import tia
 NOMINAL_LIMIT_DEG = 55.0
 SPREAD_LIMIT_DEG = 45.0
 SPREADS = (0.7, 1.0, 1.3)
+# trim end codes and the GBW scale that goes with each: the fast die picks
+# the most C_IN, the slow die the least
+END_CODES = ((15, 1.3), (0, 0.7))
 LOOPS = ("opampa", "opampb", "opampc", "outer")
 FREQS = np.logspace(4, 10, 900)
 
@@ -41,7 +46,10 @@ def evaluate(params):
                 value = result[name]
                 if value is None or value < worst[name][0]:
                     worst[name] = (value, scale)
-        rows.append(dict(range_mhz=range_mhz,
+        ends = {}
+        for code, scale in END_CODES:
+            ends[code] = tia.margins(params, range_mhz, (scale,) * 3, freqs=FREQS, code=code)
+        rows.append(dict(range_mhz=range_mhz, ends=ends,
                          values=tia.component_values(params, range_mhz),
                          bw_mhz=tia.bandwidth(FREQS, response) / 1e6,
                          gain_dbohm=20 * math.log10(abs(response[0]) * 1.0),
@@ -60,6 +68,10 @@ def passed(rows):
                 ok = False
             if worst is None or worst < SPREAD_LIMIT_DEG:
                 ok = False
+            for code, _ in END_CODES:
+                value = row["ends"][code][name]
+                if value is None or value < SPREAD_LIMIT_DEG:
+                    ok = False
     return ok
 
 
@@ -108,6 +120,17 @@ def report(params, rows):
             worst, scale = row["worst"][name]
             lines.append(f"{head} {name} | {_deg(row['nominal'][name])} | {_deg(worst)} |"
                          f" {scale[0]}, {scale[1]}, {scale[2]} |")
+    lines += ["", "## Trim end codes", "",
+              f"Limit: {SPREAD_LIMIT_DEG:.0f} deg. C_IN is {params.trim_fixed:.2f} of its centred value"
+              f" plus {params.trim_step:.4f} of it for each code; the trim part sits behind"
+              f" switches of {params.trim_rc_4m * 1e9:.0f} ns (4 MHz) and"
+              f" {params.trim_rc_1m * 1e9:.0f} ns (1 MHz) time constant.", "",
+              "| Range | code | GBW scale | " + " | ".join(LOOPS) + " |",
+              "|---|---|---|" + "---|" * len(LOOPS)]
+    for row in rows:
+        for code, scale in END_CODES:
+            values = " | ".join(_deg(row["ends"][code][name]) for name in LOOPS)
+            lines.append(f"| {row['range_mhz']} MHz | {code} | {scale} | {values} |")
     lines += ["", f"Gate: {'PASS' if passed(rows) else 'FAIL'}", ""]
     return "\n".join(lines)
 

@@ -61,6 +61,12 @@ class TiaParams:
     r4_scale: float = 2.95
     r5_scale: float = 0.81
     ron_cin: float = 100.0
+    # C_IN trim: fixed share, step per code, and the switch time constant of
+    # the trim part in each range (series R times the trim capacitance)
+    trim_fixed: float = 0.62
+    trim_step: float = 0.0521
+    trim_rc_4m: float = 3e-9
+    trim_rc_1m: float = 15e-9
     ron_bank: float = 200.0
     parked_cap: float = 0.15e-12
     opampa: OpampMacro = field(
@@ -69,6 +75,10 @@ class TiaParams:
         default_factory=lambda: OpampMacro(250e6, 1.0e-12, 2.5, 12e-12))
     opampc: OpampMacro = field(
         default_factory=lambda: OpampMacro(100e6, 0.5e-12, 2.5, 4e-12))
+
+    def centred_code(self):
+        """Trim code, fractional, at which C_IN is its centred value."""
+        return (1.0 - self.trim_fixed) / self.trim_step
 
     def w0(self, range_mhz):
         return 2 * math.pi * self.bw_hz * (range_mhz / 4.0) / W3_PROTOTYPE
@@ -135,8 +145,33 @@ def _bank(circuit, a, b, total, range_mhz, ron, parked_cap, crossed=False,
         circuit.capacitor(b, "0", parked_cap)
 
 
-def build(params, range_mhz, gbw_scale=(1.0, 1.0, 1.0)):
-    """Half circuit of the TIA in one range, driven by a unit input current."""
+def _cin_bank(circuit, params, cin, range_mhz, code):
+    """C_IN: fixed part, the 1 MHz part behind its switch, and the trim units."""
+    fixed = params.trim_fixed * cin
+    trim = code * params.trim_step * cin
+    parts = []
+    if range_mhz == 4:
+        parts.append((fixed, 0.0))
+        rc = params.trim_rc_4m
+    else:
+        parts.append((fixed / 4.0, 0.0))
+        parts.append((fixed * 3.0 / 4.0, params.ron_cin))
+        rc = params.trim_rc_1m
+    if trim > 0:
+        parts.append((trim, rc / trim))
+    for index, (c, r) in enumerate(parts):
+        circuit.crossed("x", "vb", lambda s, c=c, r=r: s * c / (1 + s * c * r),
+                        name=f"cin_{index}")
+    if range_mhz == 4:
+        circuit.capacitor("x", "0", params.parked_cap)
+        circuit.capacitor("vb", "0", params.parked_cap)
+
+
+def build(params, range_mhz, gbw_scale=(1.0, 1.0, 1.0), code=None):
+    """Half circuit of the TIA in one range, driven by a unit input current.
+
+    code is the C_IN trim code (fractional allowed); None is the centred value.
+    """
     v = component_values(params, range_mhz)
     c = Circuit()
 
@@ -166,14 +201,13 @@ def build(params, range_mhz, gbw_scale=(1.0, 1.0, 1.0)):
     c.resistor("z", "vo", v["r5"])
 
     # C_IN back into the TIA input, crossed
-    _bank(c, "x", "vb", v["cin"], range_mhz, params.ron_cin, params.parked_cap,
-          crossed=True, name="cin")
+    _cin_bank(c, params, v["cin"], range_mhz, params.centred_code() if code is None else code)
     return c, v
 
 
-def transimpedance(params, range_mhz, freqs, gbw_scale=(1.0, 1.0, 1.0)):
+def transimpedance(params, range_mhz, freqs, gbw_scale=(1.0, 1.0, 1.0), code=None):
     """Differential output over differential input current, in Ohm."""
-    circuit, _ = build(params, range_mhz, gbw_scale)
+    circuit, _ = build(params, range_mhz, gbw_scale, code)
     solution = circuit.solve(freqs)
     # a unit current per side is a differential current of 2 and gives
     # a differential output of 2 v(vo); the input flows out of the node
@@ -181,20 +215,16 @@ def transimpedance(params, range_mhz, freqs, gbw_scale=(1.0, 1.0, 1.0)):
     return circuit.voltage(solution, "vo")
 
 
-def margins(params, range_mhz, gbw_scale=(1.0, 1.0, 1.0), freqs=None):
+def margins(params, range_mhz, gbw_scale=(1.0, 1.0, 1.0), freqs=None, code=None):
     """In-place phase margins of every op-amp and of the outer loop."""
     if freqs is None:
         freqs = np.logspace(4, 10, 1200)
-    circuit, _ = build(params, range_mhz, gbw_scale)
+    circuit, _ = build(params, range_mhz, gbw_scale, code)
     result = {}
     for name in ("opampa", "opampb", "opampc"):
         result[name] = _margin(freqs, circuit.loop_gain(freqs, name))
-    # the outer loop: break the fixed part of C_IN at the TIA input, with
-    # the switched part broken too in the 1 MHz range
-    loop = circuit.loop_gain(freqs, "cin_0")
-    if range_mhz == 1:
-        loop = _outer_both_parts(circuit, freqs)
-    result["outer"] = _margin(freqs, loop)
+    # the outer loop: every part of C_IN broken at the TIA input together
+    result["outer"] = _margin(freqs, _outer_all_parts(circuit, freqs))
     return result
 
 
@@ -205,21 +235,21 @@ def _margin(freqs, loop):
         return None
 
 
-def _outer_both_parts(circuit, freqs):
-    """Outer loop with both C_IN parts driven by one test variable."""
+def _outer_all_parts(circuit, freqs):
+    """Outer loop with every C_IN part driven by one test variable."""
+    others = [element for element in circuit.elements
+              if element[4] and element[4].startswith("cin_") and element[4] != "cin_0"]
+    ia = circuit.nodes["x"]
+    ib = circuit.nodes["vb"]
     total = np.zeros(len(freqs), dtype=complex)
     for f_index, f in enumerate(freqs):
         s = 2j * np.pi * f
         y, rhs, _ = circuit._matrices(s, "cin_0")
-        _, rhs1, _ = circuit._matrices(s, "cin_1")
-        # undo the second part's closed path and drive it by the test too
-        ia = circuit.nodes["x"]
-        ib = circuit.nodes["vb"]
-        for kind, a, b, value, name in circuit.elements:
-            if name == "cin_1":
-                adm = value(s)
-                y[ia, ib] -= adm
-                rhs[ia] += adm
+        # undo each other part's closed path and drive it by the test too
+        for _, _, _, value, _ in others:
+            adm = value(s)
+            y[ia, ib] -= adm
+            rhs[ia] += adm
         solution = np.linalg.solve(y, rhs)
         total[f_index] = solution[ib]
     return total

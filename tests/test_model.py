@@ -52,7 +52,7 @@ def ideal(params):
                        first_stage_cap=1e-18, dc_gain=1e6)
     return replace(params, opampa=big(params.opampa), opampb=big(params.opampb),
                    opampc=big(params.opampc), photodiode_cap=1e-15, parked_cap=1e-18,
-                   q_h2=1e4, ron_cin=1e-3, ron_bank=1e-3, cf_scale=1.0, cin_scale=1.0, r4_scale=1.0, r5_scale=1.0)
+                   q_h2=1e4, ron_cin=1e-3, ron_bank=1e-3, trim_rc_4m=1e-15, trim_rc_1m=1e-15, cf_scale=1.0, cin_scale=1.0, r4_scale=1.0, r5_scale=1.0)
 
 
 @pytest.mark.parametrize("range_mhz", [4, 1])
@@ -71,3 +71,14 @@ def test_gate_fails_when_opampb_is_as_slow_as_opampa():
     slow = replace(params, opampb=replace(params.opampb, gbw_hz=params.opampa.gbw_hz))
     rows = loop_budget.evaluate(slow)
     assert not loop_budget.passed(rows)
+
+
+def test_gate_fails_when_the_top_code_carries_too_much_c_in():
+    # a trim step six times too large: the centred C_IN is unchanged, the
+    # top code carries 5.1 times it
+    params = replace(tia.TiaParams(), trim_step=0.3)
+    rows = loop_budget.evaluate(params)
+    assert not loop_budget.passed(rows)
+    four = next(row for row in rows if row["range_mhz"] == 4)
+    assert four["ends"][15]["outer"] < loop_budget.SPREAD_LIMIT_DEG
+    assert four["worst"]["outer"][0] >= loop_budget.SPREAD_LIMIT_DEG

@@ -23,13 +23,24 @@ Limits: 55 deg at nominal GBW, 45 deg with each GBW at 0.7 or 1.3 of nominal (27
 
 | Range | BW | attenuation 3.5 to 20 BW | peaking | loop | nominal | worst | worst at (A, B, C) |
 |---|---|---|---|---|---|---|---|
-| 4 MHz | 3.847 MHz | 33.3 dB | 0.05 dB | opampa | 58.0 | 51.6 | 0.7, 0.7, 0.7 |
-| | | | | opampb | 72.0 | 57.4 | 1.3, 0.7, 1.3 |
-| | | | | opampc | 95.3 | 92.9 | 1.3, 1.3, 1.3 |
-| | | | | outer | 57.9 | 51.2 | 0.7, 0.7, 0.7 |
-| 1 MHz | 1.002 MHz | 33.5 dB | 0.00 dB | opampa | 59.9 | 52.5 | 1.3, 0.7, 1.0 |
-| | | | | opampb | 74.5 | 60.0 | 1.3, 0.7, 1.3 |
+| 4 MHz | 3.816 MHz | 32.9 dB | 0.00 dB | opampa | 56.2 | 50.0 | 1.3, 0.7, 1.3 |
+| | | | | opampb | 75.0 | 59.6 | 1.3, 0.7, 1.3 |
+| | | | | opampc | 95.4 | 92.9 | 1.3, 1.3, 1.3 |
+| | | | | outer | 55.8 | 49.3 | 0.7, 0.7, 0.7 |
+| 1 MHz | 1.001 MHz | 33.4 dB | 0.00 dB | opampa | 59.9 | 52.5 | 1.3, 0.7, 1.0 |
+| | | | | opampb | 74.3 | 59.7 | 1.3, 0.7, 1.3 |
 | | | | | opampc | 97.6 | 95.5 | 1.3, 1.3, 1.3 |
-| | | | | outer | 58.0 | 49.9 | 1.3, 0.7, 1.3 |
+| | | | | outer | 57.9 | 49.8 | 1.3, 0.7, 1.3 |
+
+## Trim end codes
+
+Limit: 45 deg. C_IN is 0.62 of its centred value plus 0.0521 of it for each code; the trim part sits behind switches of 3 ns (4 MHz) and 15 ns (1 MHz) time constant.
+
+| Range | code | GBW scale | opampa | opampb | opampc | outer |
+|---|---|---|---|---|---|---|
+| 4 MHz | 15 | 1.3 | 56.9 | 73.4 | 92.9 | 55.3 |
+| 4 MHz | 0 | 0.7 | 53.0 | 77.9 | 100.3 | 54.0 |
+| 1 MHz | 15 | 1.3 | 61.1 | 73.0 | 95.5 | 57.7 |
+| 1 MHz | 0 | 0.7 | 57.1 | 76.7 | 101.8 | 57.0 |
 
 Gate: PASS
