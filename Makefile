@@ -5,13 +5,21 @@ BENCHES := ac compression offset noise supply function stability startup
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup build main sim check-model pytest signoff pending test plots clean
+.PHONY: setup layout layout-plot build main sim check-model pytest signoff pending test plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# OpampB's GDS from the kit's KLayout Python (not committed)
+layout:
+	$(PYTHON_EXE) layout/opampb.py
+
+# layout picture, committed
+layout-plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
 # netlists are source: building checks every configuration and the loop budget
-build: setup
+build: setup layout
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 	$(PYTHON) -m model.loop_budget > /dev/null
 

@@ -53,20 +53,24 @@ def run_tone(folder, compression):
     return figures
 
 
+def loop_margin(folder, loop, mode):
+    voltage = read_table(os.path.join(folder, f"loop_{loop}_{mode}_voltage.txt"))
+    current = read_table(os.path.join(folder, f"loop_{loop}_{mode}_current.txt"))
+    freqs = voltage["frequency"]
+    if len(freqs) != len(current["frequency"]) or np.any(freqs != current["frequency"]):
+        raise ReadoutError(f"loop {loop} {mode}: runs differ in frequency")
+    gain = middlebrook(voltage["vb_re"] + 1j * voltage["vb_im"],
+                       current["ia_re"] + 1j * current["ia_im"])
+    return phase_margin(freqs, gain)
+
+
 def run_stability(folder):
     figures = {}
     names = {"a": "opampa", "b": "opampb", "c": "opampc", "k": "outer"}
     cmfb = []
     for mode, loops in (("diff", "abck"), ("cm", "abc")):
         for loop in loops:
-            voltage = read_table(os.path.join(folder, f"loop_{loop}_{mode}_voltage.txt"))
-            current = read_table(os.path.join(folder, f"loop_{loop}_{mode}_current.txt"))
-            freqs = voltage["frequency"]
-            if len(freqs) != len(current["frequency"]) or np.any(freqs != current["frequency"]):
-                raise ReadoutError(f"loop {loop} {mode}: runs differ in frequency")
-            gain = middlebrook(voltage["vb_re"] + 1j * voltage["vb_im"],
-                               current["ia_re"] + 1j * current["ia_im"])
-            margin = phase_margin(freqs, gain)
+            margin = loop_margin(folder, loop, mode)
             if mode == "diff":
                 figures[f"pm_{names[loop]}_deg"] = margin
             else:
@@ -74,6 +78,10 @@ def run_stability(folder):
                 cmfb.append(margin)
     figures["pm_cmfb_deg"] = min(cmfb)
     return figures
+
+
+def run_opampb_loop(folder):
+    return {"pm_deg": loop_margin(folder, "b", "diff")}
 
 
 def run_startup(folder):
@@ -95,13 +103,15 @@ def run_startup(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="TIA testbench read-outs")
-    parser.add_argument("bench", choices=("function", "compression", "stability", "startup"))
+    parser.add_argument("bench", choices=("function", "compression", "stability", "opampb_loop", "startup"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     if args.bench in ("function", "compression"):
         figures = run_tone(args.folder, args.bench == "compression")
     elif args.bench == "stability":
         figures = run_stability(args.folder)
+    elif args.bench == "opampb_loop":
+        figures = run_opampb_loop(args.folder)
     else:
         figures = run_startup(args.folder)
     for name, value in figures.items():

@@ -101,12 +101,4 @@ xcm2 cmx vcm tcm vdd sg13_lv_pmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.5
 xcmd1 cmd cmd vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; CMFB diode, an eighth of the CMFB sink
 xcmd2 cmx cmx vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; dummy diode for equal drain voltages
 
-* wire loads
-xwfp fp vss cparasitic c=10f
-xwfn fn vss cparasitic c=10f
-xwap ap vss cparasitic c=10f
-xwan an vss cparasitic c=10f
-xwbp bp vss cparasitic c=10f
-xwbn bn vss cparasitic c=10f
-xwtail tail vss cparasitic c=10f
 .ends opampb

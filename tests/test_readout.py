@@ -104,6 +104,21 @@ def test_stability_reports_each_loop_and_worst_cmfb(tmp_path, order):
     assert figures["pm_cmfb_deg"] == pytest.approx(50, abs=0.5)
 
 
+def test_opampb_loop_reads_its_margin(tmp_path):
+    loop_files(tmp_path, "b", "diff", 58)
+    assert readout.run_opampb_loop(str(tmp_path))["pm_deg"] == pytest.approx(58, abs=0.5)
+
+
+def test_opampb_loop_refuses_a_garbled_run(tmp_path):
+    loop_files(tmp_path, "b", "diff", 58)
+    current = tmp_path / "loop_b_diff_current.txt"
+    lines = current.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    current.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ReadoutError):
+        readout.run_opampb_loop(str(tmp_path))
+
+
 def startup_file(folder, order, settle_at):
     time = np.linspace(0, 30e-6, 1501)
     vcm = np.full_like(time, 0.432)

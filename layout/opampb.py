@@ -1,0 +1,412 @@
+"""OpampB layout from the IHP SG13G2 PCells, written to build/layout/opampb.gds."""
+
+import math
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = "build/layout/opampb.gds"
+
+# sizes as in circuits/opampb.sp: kind, w, l, ng, m, drain, gate, source, bulk (um)
+DEVICES = {
+    "bp0": ("pmos", 10, 0.5, 1, 1, "ib", "ib", "vdd", "vdd"),
+    "bp1": ("pmos", 10, 0.5, 1, 1, "vbn", "ib", "vdd", "vdd"),
+    "bp2": ("pmos", 10, 0.5, 1, 1, "vbcn", "ib", "vdd", "vdd"),
+    "bp3": ("pmos", 10, 0.5, 1, 4, "vgfn", "ib", "vdd", "vdd"),
+    "bcp": ("pmos", 10, 0.5, 1, 1, "vbcp", "vbcp", "xcp", "vdd"),
+    "bcpt": ("pmos", 2, 2, 1, 1, "xcp", "vbcp", "vdd", "vdd"),
+    "bn0": ("nmos", 4, 1, 1, 1, "vbn", "vbn", "vss", "vss"),
+    "bn1": ("nmos", 4, 1, 1, 1, "vbcp", "vbn", "vss", "vss"),
+    "bn2": ("nmos", 4, 1, 1, 4, "vgfp", "vbn", "vss", "vss"),
+    "bcn": ("nmos", 2.5, 0.5, 1, 1, "vbcn", "vbcn", "xcn", "vss"),
+    "bcnt": ("nmos", 1, 2, 1, 1, "xcn", "vbcn", "vss", "vss"),
+    "rfn": ("nmos", 10, 0.5, 1, 1, "vgfn", "vgfn", "rn", "vss"),
+    "rno": ("nmos", 3, 0.4, 1, 4, "rn", "rn", "vss", "vss"),
+    "rpo": ("pmos", 3.75, 0.15, 1, 4, "rp", "rp", "vdd", "vdd"),
+    "rfp": ("pmos", 40, 0.5, 4, 1, "vgfp", "vgfp", "rp", "rp"),
+    "tail": ("pmos", 10, 0.5, 1, 28, "tail", "ib", "vdd", "vdd"),
+    "spp": ("pmos", 10, 0.5, 1, 8, "sp", "ib", "vdd", "vdd"),
+    "cpp": ("pmos", 40, 0.5, 4, 1, "ap", "vbcp", "sp", "vdd"),
+    "fnp": ("nmos", 10, 0.5, 1, 1, "ap", "vgfn", "bp", "vss"),
+    "fpp": ("pmos", 40, 0.5, 4, 1, "bp", "vgfp", "ap", "ap"),
+    "cnp": ("nmos", 10, 0.5, 1, 1, "bp", "vbcn", "fp", "vss"),
+    "snp": ("nmos", 4, 1, 1, 6, "fp", "vbn", "vss", "vss"),
+    "scp": ("nmos", 32, 0.5, 4, 1, "fp", "cmd", "vss", "vss"),
+    "pop": ("pmos", 3.75, 0.15, 1, 54, "outp", "ap", "vdd", "vdd"),
+    "nop": ("nmos", 3, 0.4, 1, 54, "outp", "bp", "vss", "vss"),
+    "spn": ("pmos", 10, 0.5, 1, 8, "sn", "ib", "vdd", "vdd"),
+    "cpn": ("pmos", 40, 0.5, 4, 1, "an", "vbcp", "sn", "vdd"),
+    "fnn": ("nmos", 10, 0.5, 1, 1, "an", "vgfn", "bn", "vss"),
+    "fpn": ("pmos", 40, 0.5, 4, 1, "bn", "vgfp", "an", "an"),
+    "cnn": ("nmos", 10, 0.5, 1, 1, "bn", "vbcn", "fn", "vss"),
+    "snn": ("nmos", 4, 1, 1, 6, "fn", "vbn", "vss", "vss"),
+    "scn": ("nmos", 32, 0.5, 4, 1, "fn", "cmd", "vss", "vss"),
+    "pon": ("pmos", 3.75, 0.15, 1, 54, "outn", "an", "vdd", "vdd"),
+    "non": ("nmos", 3, 0.4, 1, 54, "outn", "bn", "vss", "vss"),
+    "cmt": ("pmos", 10, 0.5, 1, 4, "tcm", "ib", "vdd", "vdd"),
+    "cm1": ("pmos", 20, 0.5, 2, 1, "cmd", "vcms", "tcm", "vdd"),
+    "cm2": ("pmos", 20, 0.5, 2, 1, "cmx", "vcm", "tcm", "vdd"),
+    "cmd1": ("nmos", 4, 0.5, 1, 1, "cmd", "cmd", "vss", "vss"),
+    "cmd2": ("nmos", 4, 0.5, 1, 1, "cmx", "cmx", "vss", "vss"),
+}
+
+# input pair: units of each side in sections of ABBA groups, one dummy finger at each end of a section
+PAIR = {"units": 12, "sections": 2, "w": 20, "l": 0.5, "ng": 2,
+        "a": ("fp", "inp"), "b": ("fn", "inn"), "tail": "tail"}
+
+# tia_switch parameters of xswp and xswn, and their pins a, pa, pb, b
+SWITCH = {"wser": 50, "lser": 0.25, "wtgn": 60, "wtgp": 20, "ltg": 0.3, "wpark": 2, "lpark": 0.5}
+SWITCHES = {"swp": ("bp", "cpa", "cpb", "outp"), "swn": ("bn", "cna", "cnb", "outn")}
+
+# MIM capacitors: top plate, bottom plate, side (um)
+CAPS = {
+    "ccp": ("zp", "outp", 41.6), "cwp": ("cpa", "cpb", 41.6),
+    "cabp": ("ap", "bp", 15), "csp": ("sensep", "vcms", 12),
+    "ccn": ("zn", "outn", 41.6), "cwn": ("cna", "cnb", 41.6),
+    "cabn": ("an", "bn", 15), "csn": ("sensen", "vcms", 12),
+}
+CAP_COLUMNS = [["ccp", "cwp", "cabp", "csp"], ["ccn", "cwn", "cabn", "csn"]]
+
+# resistors: PCell, first and second terminal, w, total l, series segments (even)
+RESISTORS = {
+    "rzp": ("rsil", "bp", "zp", 1, 200, 4),
+    "rzn": ("rsil", "bn", "zn", 1, 200, 4),
+    "rcp": ("rppd", "sensep", "vcms", 0.5, 77, 2),
+    "rcn": ("rppd", "sensen", "vcms", 0.5, 77, 2),
+}
+
+# rows from bottom to top; the output stages and switches sit level with the Miller capacitors
+ROWS = [
+    ["rzp", "rcp", "rcn", "rzn"],
+    ["nop", "non"],
+    ["pop", "rpo", "pon"],
+    ["swp.sa", "swp.sbn", "swp.ka", "swp.kb", "swp.ds1", "swp.ds3", "swp.dp1", "swp.dp3",
+     "swn.sa", "swn.sbn", "swn.ka", "swn.kb", "swn.ds1", "swn.ds3", "swn.dp1", "swn.dp3"],
+    ["swp.sbp", "swp.ds2", "swp.ds4", "swp.dp2", "swp.dp4",
+     "swn.sbp", "swn.ds2", "swn.ds4", "swn.dp2", "swn.dp4"],
+    ["fnp", "cnp", "scp", "rfn", "bcn", "scn", "cnn", "fnn"],
+    ["snp", "bn0", "bn1", "bn2", "rno", "bcnt", "cmd1", "cmd2", "snn"],
+    ["cpp", "cpn", "rfp", "fpp", "fpn"],
+    ["spp", "tail", "spn"],
+    ["pair"],
+    ["bp0", "bp1", "bp2", "bcp", "bcpt", "bp3", "cmt", "cm1", "cm2"],
+]
+
+PORTS = ["inp", "inn", "outp", "outn", "sensep", "sensen", "vcm", "ib", "sel1m", "park1m", "vdd", "vss"]
+WIDE = {"vdd": 1.2, "vss": 1.2, "outp": 0.6, "outn": 0.6}
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "m3pin": (30, 2), "m3text": (30, 25),
+}
+
+TRACK = 0.56  # pitch of M2 row tracks
+DEVICE_GAP = 1.2
+WELL_GAP = 3.0  # NWell to NWell of another net, clears the taps' nBuLay too
+ROW_GAP = 1.5
+TRUNK_SPACE = 0.35
+CAP_SPACE = 4.0
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("opampb")
+sketch = layout.create_cell("sketch")
+target = [top]
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def rect(name, x1, y1, x2, y2):
+    target[0].shapes(layer[name]).insert(db.DBox(grid(x1), grid(y1), grid(x2), grid(y2)))
+
+
+def pcell(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    target[0].insert(db.DCellInstArray(cell.cell_index(), db.DTrans(grid(x), grid(y))))
+
+
+def via1_pad(x, y):
+    rect("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def switch_devices(prefix, a, pa, pb, b):
+    s = SWITCH
+    fingers = {key: math.ceil(s[key] / 10.001) for key in ("wser", "wtgn", "wtgp", "wpark")}
+    net = {name: f"{prefix}_{name}" for name in ("selb", "selp", "parkb", "parkp")}
+    return {
+        f"{prefix}.ds1": ("nmos", 1, 0.13, 1, 1, net["selb"], "sel1m", "vss", "vss"),
+        f"{prefix}.ds2": ("pmos", 2, 0.13, 1, 1, net["selb"], "sel1m", "vdd", "vdd"),
+        f"{prefix}.ds3": ("nmos", 2, 0.13, 1, 1, net["selp"], net["selb"], "vss", "vss"),
+        f"{prefix}.ds4": ("pmos", 4, 0.13, 1, 1, net["selp"], net["selb"], "vdd", "vdd"),
+        f"{prefix}.dp1": ("nmos", 1, 0.13, 1, 1, net["parkb"], "park1m", "vss", "vss"),
+        f"{prefix}.dp2": ("pmos", 2, 0.13, 1, 1, net["parkb"], "park1m", "vdd", "vdd"),
+        f"{prefix}.dp3": ("nmos", 1, 0.13, 1, 1, net["parkp"], net["parkb"], "vss", "vss"),
+        f"{prefix}.dp4": ("pmos", 2, 0.13, 1, 1, net["parkp"], net["parkb"], "vdd", "vdd"),
+        f"{prefix}.sa": ("nmos", s["wser"], s["lser"], fingers["wser"], 1, a, net["selp"], pa, "vss"),
+        f"{prefix}.sbn": ("nmos", s["wtgn"], s["ltg"], fingers["wtgn"], 1, b, net["selp"], pb, "vss"),
+        f"{prefix}.sbp": ("pmos", s["wtgp"], s["ltg"], fingers["wtgp"], 1, b, net["selb"], pb, "vdd"),
+        f"{prefix}.ka": ("nmos", s["wpark"], s["lpark"], fingers["wpark"], 1, pa, net["parkp"], "vcm", "vss"),
+        f"{prefix}.kb": ("nmos", s["wpark"], s["lpark"], fingers["wpark"], 1, pb, net["parkp"], "vcm", "vss"),
+    }
+
+
+for prefix, pins in SWITCHES.items():
+    DEVICES.update(switch_devices(prefix, *pins))
+
+
+class Row:
+    """Devices on one baseline; S/D and bulk reach M2 tracks below, gates M2 tracks above."""
+
+    def __init__(self, y):
+        self.y = y
+        self.x = 0.0
+        self.height = 0.0
+        self.below = []  # (net, x, y where the M1 stub starts)
+        self.above = []
+        self.wells = []  # (bulk net, x1, x2)
+
+    def mos(self, kind, width, length, strips, gates):
+        """One PCell; strips and gates list the nets finger by finger, None for a dummy gate."""
+        fingers = len(gates)
+        x, y = self.x, self.y
+        pitch = length + 0.38
+        pcell(kind, {"w": um(width * fingers), "l": um(length), "ng": str(fingers)}, x, y)
+        self.height = max(self.height, width)
+        for index, net in enumerate(strips):
+            self.below.append((net, x + 0.15 + index * pitch, y + 0.05))
+        centres = [x + 0.34 + length / 2 + index * pitch for index in range(fingers)]
+        half = max(length, 0.3) / 2
+        nets = [net for net in dict.fromkeys(gates) if net is not None]
+
+        # gate bar above, on M1 over a poly bar
+        upper = [c for c, net in zip(centres, gates) if net == nets[0]]
+        top_y = y + width
+        for c in upper:
+            rect("poly", c - length / 2, top_y, c + length / 2, top_y + 0.4)
+            rect("cont", c - 0.08, top_y + 0.47, c + 0.08, top_y + 0.63)
+        rect("poly", upper[0] - half, top_y + 0.4, upper[-1] + half, top_y + 0.7)
+        rect("m1", upper[0] - 0.13, top_y + 0.42, upper[-1] + 0.13, top_y + 0.68)
+        self.above.append((nets[0], upper[0], top_y + 0.6))
+
+        # second gate net on a poly bar below, contacted beyond both ends
+        if len(nets) > 1:
+            lower = [c for c, net in zip(centres, gates) if net == nets[1]]
+            ends = (x - 0.45, x + fingers * pitch + 0.3 + 0.45)
+            for c in lower:
+                rect("poly", c - length / 2, y - 0.4, c + length / 2, y)
+            rect("poly", ends[0] - 0.15, y - 0.7, ends[1] + 0.15, y - 0.4)
+            for end in ends:
+                rect("cont", end - 0.08, y - 0.63, end + 0.08, y - 0.47)
+                rect("m1", end - 0.13, y - 0.68, end + 0.13, y - 0.42)
+                self.below.append((nets[1], end, y - 0.5))
+
+        # dummy gates tied to their outer strip
+        for index, net in enumerate(gates):
+            if net is not None:
+                continue
+            c = centres[index]
+            strip = x + 0.15 + (0 if index == 0 else fingers) * pitch
+            rect("poly", c - length / 2, top_y, c + length / 2, top_y + 0.4)
+            rect("poly", c - half, top_y + 0.4, c + half, top_y + 0.7)
+            rect("cont", c - 0.08, top_y + 0.47, c + 0.08, top_y + 0.63)
+            rect("m1", min(c, strip) - 0.13, top_y + 0.42, max(c, strip) + 0.13, top_y + 0.68)
+            rect("m1", strip - 0.08, top_y - 0.1, strip + 0.08, top_y + 0.68)
+        self.x = x + fingers * pitch + 0.3
+
+    def tap(self, bulk, nwell):
+        length = max(self.height, 1.0)
+        self.x += DEVICE_GAP
+        pcell("ntap1" if nwell else "ptap1", {"w": um(1), "l": um(length)}, self.x, self.y)
+        self.below.append((bulk, self.x + 0.5, self.y + 0.3))
+        self.x += 1.0 + DEVICE_GAP
+
+    def device(self, name):
+        kind, width, length, ng, m, drain, gate, source, bulk = DEVICES[name]
+        fingers = ng * m
+        strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        self.mos(kind, width / ng, length, strips, [gate] * fingers)
+
+    def pair(self, units):
+        p = PAIR
+        width = p["w"] / p["ng"]
+        strips, gates = [p["tail"]], [None]
+        for unit in range(units):
+            drain, gate = p["a"] if unit % 4 in (0, 3) else p["b"]
+            strips += [p["tail"], drain] * (p["ng"] // 2)
+            gates += [gate] * p["ng"]
+        strips += [p["tail"], p["tail"]]
+        gates += [None]
+        self.x += 0.6
+        self.mos("pmos", width, p["l"], strips, gates)
+        self.x += 0.6
+
+    def resistor(self, name):
+        kind, first, second, width, length, segments = RESISTORS[name]
+        piece = length / segments
+        pitch = width + 1.4
+        pad = (0.13, 0.43) if kind == "rppd" else (0.07, 0.33)
+        for index in range(segments):
+            pcell(kind, {"w": um(width), "l": um(piece)}, self.x + index * pitch, self.y)
+        for index in range(segments - 1):
+            left = self.x + index * pitch + 0.02
+            right = left + pitch + width - 0.04
+            if index % 2 == 0:
+                rect("m1", left, self.y + piece + pad[0], right, self.y + piece + pad[1])
+            else:
+                rect("m1", left, self.y - pad[1], right, self.y - pad[0])
+        self.below.append((first, self.x + width / 2, self.y - pad[0]))
+        self.below.append((second, self.x + (segments - 1) * pitch + width / 2, self.y - pad[0]))
+        self.height = max(self.height, piece)
+        self.x += segments * pitch + DEVICE_GAP
+
+
+def build_row(names, y, x0):
+    row = Row(y)
+    row.x = x0
+    group = None  # current bulk: (net, nwell, start x)
+    for name in names:
+        if name in RESISTORS:
+            row.resistor(name)
+            continue
+        kind, bulk = ("pmos", "vdd") if name == "pair" else (DEVICES[name][0], DEVICES[name][8])
+        nwell = kind == "pmos"
+        if group and (group[0], group[1]) != (bulk, nwell):
+            if group[1]:
+                row.wells.append((group[0], group[2], row.x - DEVICE_GAP + 0.9))
+            row.x += WELL_GAP
+            group = None
+        if group is None:
+            group = (bulk, nwell, row.x)
+            row.x += 0.9 - DEVICE_GAP
+            row.tap(bulk, nwell)
+        if name == "pair":
+            # sections keep every PMOS within latch-up reach of a tap
+            for section in range(PAIR["sections"]):
+                if section:
+                    row.tap(bulk, nwell)
+                row.pair(2 * PAIR["units"] // PAIR["sections"])
+        else:
+            row.device(name)
+        row.tap(bulk, nwell)
+    if group and group[1]:
+        row.wells.append((group[0], group[2], row.x - DEVICE_GAP + 0.9))
+    return row
+
+
+def zone_nets(points):
+    return list(dict.fromkeys(net for net, _, _ in points))
+
+
+# rows, stacked with room for their tracks; a sketch of each row gives its nets and height
+rows = []
+y = 0.0
+target[0] = sketch
+for names in ROWS:
+    probe = build_row(names, 0.0, 0.0)
+    below, above = zone_nets(probe.below), zone_nets(probe.above)
+    y += 1.2 + (len(below) - 1) * TRACK + 0.15
+    rows.append((names, y, below, above, probe.height))
+    y += probe.height + 1.3 + max(len(above) - 1, 0) * TRACK + 0.15 + ROW_GAP
+
+target[0] = top
+
+# capacitors on the left, feeds on M4
+feeds = []  # (net, x from, y)
+cap_right = 0.0
+for column, names in enumerate(CAP_COLUMNS):
+    # the second column sits 1 um higher so that no two M4 feeds share a level
+    x = column * (max(CAPS[n][2] for n in CAP_COLUMNS[0]) + CAP_SPACE)
+    y = 1.0 * column
+    for name in names:
+        top_net, bottom_net, side = CAPS[name]
+        pcell("cmim", {"w": um(side), "l": um(side)}, x, y)
+        for index in range(int((side - 0.8) // 1.0) + 1):
+            vx = x + 0.4 + index * 1.0
+            rect("via4", vx - 0.095, y - 0.395, vx + 0.095, y - 0.205)
+        feeds.append((bottom_net, x - 0.6, y - 0.3))
+        # The top plate tab starts 2 um inside the plate. TopMetal1 that merely
+        # touches the MIM edge is flagged by MIM.e and TM1.b.
+        centre = x + side / 2
+        rect("tm1", centre - 0.82, y + side - 2.0, centre + 0.82, y + side + 2.2)
+        rect("m5", centre - 0.6, y + side + 0.9, centre + 0.6, y + side + 2.1)
+        rect("topvia1", centre - 0.21, y + side + 1.29, centre + 0.21, y + side + 1.71)
+        rect("via4", centre - 0.095, y + side + 1.405, centre + 0.095, y + side + 1.595)
+        feeds.append((top_net, centre - 0.3, y + side + 1.5))
+        y += side + CAP_SPACE
+        cap_right = max(cap_right, x + side + 0.6)
+levels = sorted(y for _, _, y in feeds)
+if min(b - a for a, b in zip(levels, levels[1:])) < 0.6:
+    raise SystemExit("two capacitor feeds share an M4 level")
+
+# one M3 trunk per net, in a channel between the capacitors and the rows
+nets = list(dict.fromkeys([net for _, _, below, above, _ in rows for net in below + above]
+                          + [net for net, _, _ in feeds]))
+trunk = {}
+x = cap_right + 2.0
+for net in nets:
+    width = WIDE.get(net, 0.3)
+    trunk[net] = (x + width / 2, width)
+    x += width + TRUNK_SPACE
+rows_x = x + 2.0
+reach = {net: [] for net in nets}
+
+for net, start, y in feeds:
+    centre, width = trunk[net]
+    rect("m4", start, y - 0.15, centre + width / 2, y + 0.15)
+    rect("via3", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+    reach[net].append(y)
+
+for names, y, below, above, height in rows:
+    row = build_row(names, y, rows_x)
+    for _, x1, x2 in row.wells:
+        rect("nwell", x1, y - 0.9, x2, y + height + 0.9)
+    for points, order, first in ((row.below, below, y - 1.2), (row.above, above, y + height + 1.3)):
+        step = -TRACK if points is row.below else TRACK
+        level = {net: first + index * step for index, net in enumerate(order)}
+        ends = {}
+        for net, x, start in points:
+            track = level[net]
+            rect("m1", x - 0.08, min(start, track), x + 0.08, max(start, track))
+            via1_pad(x, track)
+            ends[net] = max(ends.get(net, x), x)
+        for net, track in level.items():
+            centre, width = trunk[net]
+            rect("m2", centre - width / 2, track - 0.15, ends[net] + 0.145, track + 0.15)
+            rect("via2", centre - 0.095, track - 0.095, centre + 0.095, track + 0.095)
+            reach[net].append(track)
+
+for net, levels in reach.items():
+    centre, width = trunk[net]
+    low, high = min(levels) - 0.3, max(max(levels) + 0.3, min(levels) + 0.6)
+    rect("m3", centre - width / 2, low, centre + width / 2, high)
+    if net in PORTS:
+        middle = (low + high) / 2
+        rect("m3pin", centre - width / 2, low, centre + width / 2, high)
+        top.shapes(layer["m3text"]).insert(db.DText(net, db.DTrans(grid(centre), grid(middle))))
+
+missing = set(PORTS) - set(nets)
+if missing:
+    raise SystemExit(f"ports without a net: {sorted(missing)}")
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.clear_cells()
+options.add_cell(top.cell_index())
+layout.write(OUTPUT, options)
+print(f"{OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
