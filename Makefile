@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout layout-plot build main sim check-model pytest signoff pending test plots clean
+.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,12 +14,17 @@ setup:
 layout:
 	$(PYTHON_EXE) layout/opampb.py
 
+# Magic's extraction with the parallel fingers merged, which the TIA rows simulate
+extract: layout
+	signoff extract signoff/opampb.toml opampb
+	$(PYTHON) layout/merge_fingers.py build/extracted/opampb.spice build/extracted/opampb_merged.spice
+
 # layout picture, committed
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 
 # netlists are source: building checks every configuration and the loop budget
-build: setup layout
+build: setup extract
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 	$(PYTHON) -m model.loop_budget > /dev/null
 

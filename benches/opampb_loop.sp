@@ -1,6 +1,8 @@
 * opampb_loop: OpampB differential loop gain in its biquad network and C_IN load, by double injection
 .include circuits/tia_switch.sp
-.include benches/fixture.inc
+.include benches/source_load.inc
+.include benches/supplies.inc
+.include benches/pins.inc
 
 * OpampB, broken at its outputs: drive_b1/2 drive, b1/b2 carry the load and the CMFB sense
 xopb y2 y1 drive_b1 drive_b2 b1 b2 vcm ibb sel1m park1m vdd 0 opampb

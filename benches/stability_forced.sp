@@ -3,9 +3,7 @@
 * bottom code the least, so these are the two ends of the outer loop's lag.
 .include circuits/tia.sp
 .include benches/source_load.inc
-vdd vdd 0 dc {vdd}
-vrefsup refsup 0 dc {vdd}
-iref refsup iref dc {iref}
+.include benches/supplies.inc
 .include benches/pins.inc
 .include benches/trim.inc
 .include benches/stability.inc
