@@ -5,7 +5,9 @@ The plan was read against the requirements with hand calculation and small
 macro-models of the half circuit, looking for faults in normal operation, at the
 limits and at mode changes. Each row below is a case that failed in the plan as
 first written, the fix that the design now carries, and the run that covers it.
-Rows C1 and C2 come from a second reading of the revised plan.
+Rows C1 and C2 come from a second reading of the revised plan, and rows R8 to
+R12 from the review of the bandwidth trim that the first transistor runs made
+necessary.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +95,63 @@ Rows C1 and C2 come from a second reading of the revised plan.
        OpampA's margin, the bandwidth or the compression can fail with every
        block row still passing.
      - medium
-     - Once OpampB is drawn, its layout key in the TIA configuration makes
-       every bench of every row run on the extracted OpampB.
-     - not built yet: the OpampB layout is on the pending list.
+     - OpampB's layout key in the TIA configuration makes every bench of every
+       row run on the extracted OpampB (capacitance only, parallel fingers
+       merged into multiplied devices, which signoff matches against the
+       schematic).
+     - Every row of signoff/tia.toml, reported as extracted, at every corner
+       and in both ranges; signoff/opampb.toml for DRC, LVS and OpampB's own
+       margin.
+   * - R8
+     - The fast die picks about 1.25 times the first C_IN at its 27 C trim,
+       where the 1 MHz outer loop (37.5 deg) and OpampA (44.2 deg) were already
+       under 45 deg at fast_cold, and the trim units put part of C_IN behind
+       switch resistance in the 4 MHz range for the first time.
+     - high
+     - The loops must hold at the searched code at every corner and with the
+       code forced to its top at fast_cold and its bottom at slow_hot, in both
+       ranges. OpampB is sized by the GBW_B / (1 + k) rule for k up to 1.35.
+     - stability rows at every corner; the project's rows pm_*_top_code
+       (fast_cold, code 15) and pm_*_bottom_code (slow_hot, code 0); the
+       macro-model loop gate at both end codes with the GBW spread
+       (``make check-model``).
+   * - R9
+     - The first circuit's MIM is 0.333 mm2 and the trim's top code adds about
+       47 pF per side, over the 0.35 mm2 area budget before any device.
+     - medium
+     - The area budget is 0.5 mm2, with OpampA's Miller bank as the first place
+       to save MIM.
+     - OpampB's layout area (signoff/opampb.toml); the MIM sum of the netlists
+       goes into the datasheet, which is not built yet.
+   * - R10
+     - One production code for both ranges, while the same C_IN factor moves
+       the ranges differently, so the benches ran codes that the silicon would
+       not have.
+     - medium
+     - A trim word for each range. The 4 MHz units serve both ranges, and the
+       1 MHz units add to them only while sel1m is high, so each range has its
+       own 4-bit code on the same pins trim0 to trim3.
+     - trim_headroom in both ranges; the search runs in each bench's own
+       range. The controller's checks of the word that follows the range are
+       not built yet.
+   * - R11
+     - After a 27 C search with half a step left, the drift to 85 C and -20 C
+       leaves about 12.5 % of error, so 10 % after the trim could not hold, and
+       a search at the corner's supply would hide what production sees.
+     - medium
+     - The budget after the trim is 15 %. The search runs at 27 C and 1.20 V
+       with the corner's process, passives, reference and mismatch sample; the
+       bench then runs at the corner's supply and temperature.
+     - bw_1m and bw_4m at every corner and in every mismatch sample, with
+       trim_code printed by every bench.
+   * - R12
+     - A search shared by every bench found no -3 dB point in the start-up
+       bench, whose supplies ramp from 0 V, and would leave its excitation in
+       the stability bench's injection runs.
+     - medium
+     - The search carries its own 1.20 V supplies (the ramped sources carry a
+       steady value too), its own excitation, and ends with a reset of the
+       circuit that restores the corner's supplies and temperature and removes
+       the excitation. It fails when it finds no valid -3 dB point.
+     - tests/test_search.py (the search fails on an unpowered circuit); the
+       startup and stability rows with the search in place.

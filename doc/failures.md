@@ -25,3 +25,12 @@ With R1 = 100 kOhm (a design Q of 20) and R2 = R3 = 1/(wp C), the notch was only
 
 ## Bandwidth of the 1 MHz range off by 7 %
 With Cf and C_IN scaled by exactly four, the 1 MHz range came out 7 % wider than the 4 MHz range's scaled copy, because the photodiode's 10 pF and the switch resistance do not scale and OpampA's in-place crossover is relatively higher there. The 1 MHz parts of Cf and C_IN were trimmed up on their own (C_IN by two more units), which puts both ranges within 0.3 % of 3.86 and 0.965 MHz at typical (3.862 and 0.967 MHz, signoff run of 2026-12-22, schematic).
+
+## Trim driver that stopped the operating point at slow_cold
+The first trim driver made each unit's park gate and series gate wait for each other through a cross-coupled pair of NOR gates. At slow_cold in the 4 MHz range the operating point then failed in gmin and source stepping, ngspice fell back to a transient operating point, and the ac run gave 61.7 dBOhm and a 0.38 MHz bandwidth (ac bench, slow_cold, 2026-12-23, schematic). Only the park path now waits for the buffered series line. The series path has no feedback, and on the way in the small park lines fall well before the large series lines rise. With that change the same run gave 80.8 dBOhm and 4.27 MHz.
+
+## Trim search that accepted a dead circuit
+The first trim search took the first -3 dB point it found. On an unpowered TIA the passive path through Rf into the ADC capacitor still showed 81.6 dBOhm at 100 kHz and a roll-off at 164 kHz, and the search picked code 0 (tests/cases/search_unpowered.sp, 2026-12-23). The search now accepts a -3 dB point only with a passband within 6 dB of 80 dBOhm and within a factor of two of the nominal bandwidth, and stops the run otherwise, as a production test would reject the die.
+
+## ngspice comparisons read as redirections
+A `let` line with `>` or `<` in a control block is cut at the sign and its tail taken as a file name, so the search's first validity test always came out true. Comparisons in `let` now use `gt` and `lt`.
