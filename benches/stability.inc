@@ -37,6 +37,12 @@ set wr_vecnames
 set loops = ( a b c k )
 set loads1 = ( outp load_b1 load_c1 load_k1 )
 set loads2 = ( outn load_b2 load_c2 load_k2 )
+
+* Each op-amp's own input pair, for its gain in place. Loop k has no op-amp of
+* its own and records OpampB's inputs again.
+set inputs1 = ( iinp xdut.y2 xdut.z2 xdut.y2 )
+set inputs2 = ( iinn xdut.y1 xdut.z1 xdut.y1 )
+
 foreach differential 1 0
   if $differential = 1
     set mode = diff
@@ -54,6 +60,8 @@ foreach differential 1 0
       set loop = $loops[$index]
       set load1 = $loads1[$index]
       set load2 = $loads2[$index]
+      set input1 = $inputs1[$index]
+      set input2 = $inputs2[$index]
 
       alter @vt{$loop}1[acmag] = 1
       alter @vt{$loop}2[acmag] = 1
@@ -62,7 +70,10 @@ foreach differential 1 0
       let vb = v($load1) + sign * v($load2)
       let vb_re = real(vb)
       let vb_im = imag(vb)
-      wrdata loop_{$loop}_{$mode}_voltage.txt vb_re vb_im
+      let vin = v($input1) + sign * v($input2)
+      let vin_re = real(vin)
+      let vin_im = imag(vin)
+      wrdata loop_{$loop}_{$mode}_voltage.txt vb_re vb_im vin_re vin_im
       alter @vt{$loop}1[acmag] = 0
       alter @vt{$loop}2[acmag] = 0
       alter @vt{$loop}2[acphase] = 0

@@ -45,29 +45,33 @@ xcnn xn vbnc fn vss sg13_lv_nmos w=14u l=0.5u ng=3 as=3.36p ad=3.36p ps=20.11u p
 xcpn xn vbpc tn vdd sg13_lv_pmos w=28u l=0.5u ng=3 as=6.72p ad=6.72p ps=38.77u pd=38.77u
 xtopn tn vbt vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
-* output stage: 100 uA per side
+* output stage: 200 uA per side
 * short NMOS at gm/Id 10 holds the first-stage nodes near 0.56 V, which gives both cascode stacks room
-xop outp xp vss vss sg13_lv_nmos w=5u l=0.2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
-xlp outp ib vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u
-xon outn xn vss vss sg13_lv_nmos w=5u l=0.2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
-xln outn ib vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u
+* At 100 uA the output pole sat under the 1 MHz range's crossover, where Cf, C3 and the ADC
+* load the output with about 24 pF.
+xop outp xp vss vss sg13_lv_nmos w=10u l=0.2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+xlp outp ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
+xon outn xn vss vss sg13_lv_nmos w=10u l=0.2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+xln outn ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
 
-* Miller compensation, 4 MHz part: 8.2 pF with 2.6k, zero placed on the output pole of the 12 pF load
-xrzp xp mp vss rsil w=1u l=370.1u
-xccp mp outp cap_cmim w=73.88u l=73.88u
-xrzn xn mn vss rsil w=1u l=370.1u
-xccn mn outn cap_cmim w=73.88u l=73.88u
+* Miller compensation, 4 MHz part: 9.1 pF with 1.34k
+* The zero sits near the output pole. A larger resistor pushes OpampA's crossover up into
+* OpampB's closed-loop pole and costs OpampB its margin in the 4 MHz range.
+xrzp xp mp vss rsil w=1u l=190u
+xccp mp outp cap_cmim w=78u l=78u
+xrzn xn mn vss rsil w=1u l=190u
+xccn mn outn cap_cmim w=78u l=78u
 
-* Miller compensation, 1 MHz part: three more 8.2 pF units in their own 2.8k branch
+* Miller compensation, 1 MHz part: three more 8.2 pF units in their own 1.69k branch
 * The switch's NMOS side sits on the branch node, which stays at the first-stage level (0.5 to 0.65 V)
 * and hardly moves, while the output swings 250 mV. The transmission gate is therefore on the output.
 * A shared nulling resistor would put the 1 MHz zero well below the output pole, because the photodiode load does not scale with the range.
-xrwp xp wp vss rsil w=1u l=398.7u
+xrwp xp wp vss rsil w=1u l=240u
 xcsp0 cpa cpb cap_cmim w=73.88u l=73.88u
 xcsp1 cpa cpb cap_cmim w=73.88u l=73.88u
 xcsp2 cpa cpb cap_cmim w=73.88u l=73.88u
 xswp wp cpa cpb outp vcm sel1m park1m vdd vss tia_switch wser=40u lser=0.5u wtgn=40u wtgp=80u ltg=0.5u
-xrwn xn wn vss rsil w=1u l=398.7u
+xrwn xn wn vss rsil w=1u l=240u
 xcsn0 cna cnb cap_cmim w=73.88u l=73.88u
 xcsn1 cna cnb cap_cmim w=73.88u l=73.88u
 xcsn2 cna cnb cap_cmim w=73.88u l=73.88u

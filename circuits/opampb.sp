@@ -61,13 +61,13 @@ xscp fp cmd vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=9.28p ad=9.28p ps=66.32u p
 xpop outp ap vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u pd=8.08u m=54  ; short L cuts the gate load on ap, 0.6 mA quiescent
 xnop outp bp vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58u m=54  ; 0.6 mA quiescent, longer L for headroom at slow_cold
 * compensation
-* The 1 MHz part equals the fixed part, so the 1 MHz range has twice the Miller
-* capacitance, not four times: four times pulled OpampA and the outer loop under
-* 45 deg there, and OpampB keeps 65 deg with twice.
+* The 1 MHz part is about a quarter of the fixed part. OpampB's closed-loop pole
+* sits in OpampA's loop and in the outer loop, and with a switched part equal to
+* the fixed one it came within twice OpampA's crossover in the 1 MHz range.
 xcabp ap bp cap_cmim w=15u l=15u  ; 0.34 pF keeps ap following bp at high frequency
 xrzp bp zp vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
 xccp zp outp cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
-xcwp cpa cpb cap_cmim w=41.6u l=41.6u  ; switched part equal to the fixed one, see below
+xcwp cpa cpb cap_cmim w=20u l=20u  ; 0.6 pF switched part, see above
 xswp bp cpa cpb outp vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing
 
 * folded cascode, side n
@@ -85,7 +85,7 @@ xnon outn bn vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58
 xcabn an bn cap_cmim w=15u l=15u  ; 0.34 pF keeps an following bn at high frequency
 xrzn bn zn vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
 xccn zn outn cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
-xcwn cna cnb cap_cmim w=41.6u l=41.6u  ; switched part equal to the fixed one, see below
+xcwn cna cnb cap_cmim w=20u l=20u  ; 0.6 pF switched part, see above
 xswn bn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing
 
 * CMFB

@@ -40,17 +40,31 @@ xcfc2 cfa2 cfb2 cap_cmim w=64.5u l=64.5u
 
 * OpampB lossy integrator: summing nodes y1 (inn) and y2 (inp)
 xopb y2 y1 bop bon b1 b2 vcm ibb sel1m park1m vdd vss opampb
-* C1 2.80 pF fixed; with C2, R2 and R3 it places the biquad poles, the notch
-xc1a y1 b1 cap_cmim w=43.15u l=43.15u
-xc1b y2 b2 cap_cmim w=43.15u l=43.15u
+* C1 2.71 pF fixed, 9.0 pF more in the 1 MHz range; with C2, R2 and R3 it
+* places the biquad poles, the notch. Both parts centre the notch in its
+* window (2.25 to 3.75 times the bandwidth) over the corners, the 1 MHz part
+* 4 % lower than a scaled copy because its switches and wiring add lag there.
+xc1a y1 b1 cap_cmim w=42.45u l=42.45u
+xc1b y2 b2 cap_cmim w=42.45u l=42.45u
 xc1s1 y1 c1a1 c1b1 b1 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
 xc1s2 y2 c1a2 c1b2 b2 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
-xc1c1 c1a1 c1b1 cap_cmim w=74.78u l=74.78u
-xc1c2 c1a2 c1b2 cap_cmim w=74.78u l=74.78u
-* R1 17.4 kOhm: a design Q near 4, which the finite-GBW Q enhancement of the
-* two-integrator loop raises to a deep notch
-xr1a y1 b1 vss rppd w=0.5u l=34u
-xr1b y2 b2 vss rppd w=0.5u l=34u
+xc1c1 c1a1 c1b1 cap_cmim w=77.3u l=77.3u
+xc1c2 c1a2 c1b2 cap_cmim w=77.3u l=77.3u
+* R1, the biquad's damping: 13 kOhm in the 4 MHz range (a design Q near 3) and
+* 17.4 kOhm in the 1 MHz range (Q near 4), which the finite-GBW Q enhancement of
+* the two-integrator loop raises to a deep notch. With 17.4 kOhm in the 4 MHz
+* range, where the op-amps' lag raises Q most, a 300 pC input pulse left the
+* biquad in a rail-to-rail oscillation (overload bench); 13 kOhm damps it with
+* margin (14.8 kOhm still recovers). The 1 MHz range recovers with 17.4 kOhm and
+* needs it for 40 dB of notch at slow_cold.
+xr1a r1m1 b1 vss rppd w=0.5u l=25.5u
+xr1b r1m2 b2 vss rppd w=0.5u l=25.5u
+* 4.4 kOhm more in series on the virtual-ground side, shorted in the 4 MHz range
+* by an NMOS whose ends both sit at the summing node's level (about 0.2 kOhm on)
+xr1a1 y1 r1m1 vss rppd w=0.5u l=8.5u
+xr1b1 y2 r1m2 vss rppd w=0.5u l=8.5u
+xr1s1 y1 park1m r1m1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr1s2 y2 park1m r1m2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * C3 2.80 pF feedforward from the TIA output
 xc3a y1 outp cap_cmim w=43.15u l=43.15u
 xc3b y2 outn cap_cmim w=43.15u l=43.15u
@@ -68,13 +82,13 @@ xr2b y2 c1 vss rppd w=1u l=16.5u
 
 * OpampC integrator: summing nodes z1 (inn) and z2 (inp)
 xopc z2 z1 cop con c1 c2 vcm ibc sel1m park1m vdd vss opampc
-* C2 2.80 pF
-xc2a z1 c1 cap_cmim w=43.15u l=43.15u
-xc2b z2 c2 cap_cmim w=43.15u l=43.15u
+* C2 2.71 pF, 9.0 pF more in the 1 MHz range, as C1
+xc2a z1 c1 cap_cmim w=42.45u l=42.45u
+xc2b z2 c2 cap_cmim w=42.45u l=42.45u
 xc2s1 z1 c2a1 c2b1 c1 vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
 xc2s2 z2 c2a2 c2b2 c2 vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
-xc2c1 c2a1 c2b1 cap_cmim w=74.78u l=74.78u
-xc2c2 c2a2 c2b2 cap_cmim w=74.78u l=74.78u
+xc2c1 c2a1 c2b1 cap_cmim w=77.3u l=77.3u
+xc2c2 c2a2 c2b2 cap_cmim w=77.3u l=77.3u
 * R3 4.31 kOhm from OpampB
 xr3a z1 b1 vss rppd w=1u l=16.5u
 xr3b z2 b2 vss rppd w=1u l=16.5u

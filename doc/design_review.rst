@@ -5,9 +5,10 @@ The plan was read against the requirements with hand calculation and small
 macro-models of the half circuit, looking for faults in normal operation, at the
 limits and at mode changes. Each row below is a case that failed in the plan as
 first written, the fix that the design now carries, and the run that covers it.
-Rows C1 and C2 come from a second reading of the revised plan, and rows R8 to
+Rows C1 and C2 come from a second reading of the revised plan, rows R8 to
 R12 from the review of the bandwidth trim that the first transistor runs made
-necessary.
+necessary, and row R13 from the review of the damping change that a start-up
+run on the extracted OpampB made necessary.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +156,20 @@ necessary.
        the excitation. It fails when it finds no valid -3 dB point.
      - tests/test_search.py (the search fails on an unpowered circuit); the
        startup and stability rows with the search in place.
+   * - R13
+     - The notch needs nearly undamped biquad poles, so the outer loop's gain
+       is about 19 dB where its phase turns through 180 deg: the loop is
+       conditionally stable. A 30 pC input pulse (100 uA for 300 ns)
+       saturated OpampA, and the 4 MHz biquad with R1 = 17.4 kOhm then held a
+       rail-to-rail oscillation near 6.4 MHz that never ended (typical,
+       schematic and extracted OpampB); the start-up run on the extracted
+       OpampB never settled for the same reason.
+     - high
+     - R1 is 13 kOhm in the 4 MHz range and stays 17.4 kOhm in the 1 MHz
+       range, where the op-amps add less lag and the notch at slow_cold needs
+       the higher Q. The biquad capacitors are re-centred for the notch
+       window. Diode clamps across C1 or C2 and twice the output current in
+       OpampC were tried and did not stop the oscillation.
+     - the project's row overload_recovery (overload bench, a 30 pC and a
+       300 pC pulse, every corner, both ranges); the startup row; notch_depth
+       and notch_position.

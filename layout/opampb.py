@@ -65,9 +65,9 @@ SWITCHES = {"swp": ("bp", "cpa", "cpb", "outp"), "swn": ("bn", "cna", "cnb", "ou
 
 # MIM capacitors: top plate, bottom plate, side (um)
 CAPS = {
-    "ccp": ("zp", "outp", 41.6), "cwp": ("cpa", "cpb", 41.6),
+    "ccp": ("zp", "outp", 41.6), "cwp": ("cpa", "cpb", 20.0),
     "cabp": ("ap", "bp", 15), "csp": ("sensep", "vcms", 12),
-    "ccn": ("zn", "outn", 41.6), "cwn": ("cna", "cnb", 41.6),
+    "ccn": ("zn", "outn", 41.6), "cwn": ("cna", "cnb", 20.0),
     "cabn": ("an", "bn", 15), "csn": ("sensen", "vcms", 12),
 }
 CAP_COLUMNS = [["ccp", "cwp", "cabp", "csp"], ["ccn", "cwn", "cabn", "csn"]]

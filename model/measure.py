@@ -124,6 +124,38 @@ def phase_margin(freqs, loop):
     return float((margin + 180.0) % 360.0 - 180.0)
 
 
+def crossover(freqs, loop):
+    """Frequency of the highest unity-gain crossing going down, the one that phase_margin reads."""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.abs(np.asarray(loop, dtype=complex))
+    above = magnitude >= 1.0
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(crossings) == 0:
+        raise ReadoutError("loop gain never crosses unity")
+    k = crossings[-1]
+    m0, m1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    fraction = m0 / (m0 - m1)
+    return float(math.exp(math.log(freqs[k]) + fraction * math.log(freqs[k + 1] / freqs[k])))
+
+
+def gain_bandwidth(freqs, gain, tolerance=0.1, floor=2.0):
+    """Gain-bandwidth product of an amplifier's response, from its -20 dB/dec region.
+
+    Takes the median of |A| f over the points whose local slope is within
+    tolerance of -1 decade per decade while |A| is above floor. Raises when
+    no point qualifies.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if len(freqs) < 3 or np.any(magnitude <= 0):
+        raise ReadoutError("no amplifier gain to read")
+    slope = np.gradient(np.log(magnitude), np.log(freqs))
+    region = (np.abs(slope + 1.0) <= tolerance) & (magnitude >= floor)
+    if not np.any(region):
+        raise ReadoutError("amplifier gain has no -20 dB/dec region")
+    return float(np.median(magnitude[region] * freqs[region]))
+
+
 def settle_time(time, deviations, limits, ramp_end):
     """Time after ramp_end until every deviation stays within its limit.
 

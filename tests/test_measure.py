@@ -4,8 +4,8 @@ import os
 import numpy as np
 import pytest
 
-from model.measure import (ReadoutError, middlebrook, peak_deviation, phase_margin,
-                           read_log_value, read_table, settle_time, tone_amplitude)
+from model.measure import (ReadoutError, crossover, gain_bandwidth, middlebrook, peak_deviation,
+                           phase_margin, read_log_value, read_table, settle_time, tone_amplitude)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -84,6 +84,25 @@ def test_phase_margin_without_crossing_fails():
     freqs = np.logspace(3, 9, 100)
     with pytest.raises(ReadoutError):
         phase_margin(freqs, 0.5 / (1 + 1j * freqs / 1e6))
+
+
+def test_crossover_takes_highest_falling_crossing():
+    freqs = np.logspace(3, 10, 4000)
+    loop = two_pole_loop(freqs, 1000, 1e5, 2e8)
+    expected = freqs[np.argmin(np.abs(np.abs(loop) - 1))]
+    assert crossover(freqs, loop) == pytest.approx(expected, rel=0.01)
+
+
+def test_gain_bandwidth_reads_the_plateau_not_the_second_pole():
+    freqs = np.logspace(3, 10, 400)
+    amplifier = two_pole_loop(freqs, 1e4, 1e4, 2e8)
+    assert gain_bandwidth(freqs, amplifier) == pytest.approx(1e8, rel=0.02)
+
+
+def test_gain_bandwidth_of_flat_gain_fails():
+    freqs = np.logspace(3, 9, 100)
+    with pytest.raises(ReadoutError):
+        gain_bandwidth(freqs, np.full(100, 50.0))
 
 
 def test_middlebrook_recovers_return_ratio():

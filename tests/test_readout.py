@@ -68,25 +68,55 @@ def test_function_needs_its_data(tmp_path):
         readout.run_tone(str(tmp_path), compression=False)
 
 
-def loop_files(folder, loop, mode, margin_deg):
-    """Double-injection data of a loop with one pole and a delay setting its margin.
+def injection_files(folder, loop, mode, amplifier, beta, output_resistance=0.01):
+    """Double-injection data of a unilateral loop around one amplifier.
 
-    Both halves are injected, in antiphase or in phase, 2 in all.
+    The amplifier drives a unit load through output_resistance, and its input
+    sees -beta times the load side. Both halves are injected, in antiphase or
+    in phase, 2 in all, so the loop gain is amplifier * beta / (1 +
+    output_resistance).
     """
-    freqs = np.logspace(4, 9.3, 300)
-    s = 2j * math.pi * freqs
-    crossing = 1e8
-    lag = math.radians(90 - margin_deg)
-    gain = (2 * math.pi * crossing / s) * np.exp(-s * lag / (2 * math.pi * crossing))
-    # unilateral loop, driver and load both resistive and equal, so the
-    # controlled source is twice the loop gain
-    source = 2 * gain
-    vb = 2 / (source + 2)
-    ia = 2 * (1 + source) / (source + 2)
+    freqs = np.logspace(4, math.log10(2e9), 300)
+    source = amplifier(freqs) * beta
+    vb = 2 / (1 + output_resistance + source)
+    ia = 2 * (1 + source) / (1 + output_resistance + source)
+    vin = -beta * vb
     write_table(folder / f"loop_{loop}_{mode}_voltage.txt",
-                {"frequency": freqs, "vb_re": vb.real, "vb_im": vb.imag})
+                {"frequency": freqs, "vb_re": vb.real, "vb_im": vb.imag,
+                 "vin_re": vin.real, "vin_im": vin.imag})
     write_table(folder / f"loop_{loop}_{mode}_current.txt",
                 {"frequency": freqs, "ia_re": ia.real, "ia_im": ia.imag})
+
+
+def delayed_integrator(crossing, margin_deg, beta):
+    """Amplifier whose loop crosses unity at crossing with the given margin."""
+    lag = math.radians(90 - margin_deg)
+
+    def amplifier(freqs):
+        s = 2j * math.pi * freqs
+        gain = (2 * math.pi * crossing * 1.01 / beta) / s
+        return gain * np.exp(-s * lag / (2 * math.pi * crossing))
+    return amplifier
+
+
+def loop_files(folder, loop, mode, margin_deg):
+    injection_files(folder, loop, mode, delayed_integrator(1e8, margin_deg, 0.5), 0.5)
+
+
+def single_pole(gbw, dc_gain=1e4):
+    def amplifier(freqs):
+        return dc_gain / (1 + 1j * freqs * dc_gain / gbw)
+    return amplifier
+
+
+def stability_case(folder, amplifier=None, beta=0.4):
+    for loop in "abck":
+        if amplifier is None:
+            loop_files(folder, loop, "diff", 60)
+        else:
+            injection_files(folder, loop, "diff", amplifier, beta)
+    for loop in "abc":
+        loop_files(folder, loop, "cm", 70)
 
 
 @pytest.mark.parametrize("order", [(50, 70), (70, 50)])
@@ -119,6 +149,48 @@ def test_opampb_loop_refuses_a_garbled_run(tmp_path):
         readout.run_opampb_loop(str(tmp_path))
 
 
+def test_stability_reads_crossover_and_gain_bandwidth(tmp_path):
+    # 100 MHz of GBW in a loop with a feedback factor of 0.4: the loop crosses
+    # at 0.4 / 1.01 of the GBW, so either figure off by 2 fails
+    stability_case(tmp_path, single_pole(100e6), beta=0.4)
+    figures = readout.run_stability(str(tmp_path))
+    for name in ("opampa", "opampb", "opampc"):
+        assert figures[f"gbw_{name}_mhz"] == pytest.approx(100, rel=0.03)
+        assert figures[f"fc_{name}_mhz"] == pytest.approx(39.6, rel=0.03)
+        assert figures[f"pm_{name}_deg"] == pytest.approx(90, abs=2)
+    assert figures["fc_outer_mhz"] == pytest.approx(39.6, rel=0.03)
+    assert "gbw_outer_mhz" not in figures
+
+
+def test_stability_crossover_follows_the_loop(tmp_path):
+    stability_case(tmp_path)
+    figures = readout.run_stability(str(tmp_path))
+    assert figures["fc_opampa_mhz"] == pytest.approx(100, rel=0.03)
+    # 100 MHz crossing at a feedback factor of 0.5, behind 1 % of output resistance
+    assert figures["gbw_opampa_mhz"] == pytest.approx(202, rel=0.03)
+
+
+def test_stability_without_input_columns_fails(tmp_path):
+    stability_case(tmp_path)
+    path = tmp_path / "loop_b_diff_voltage.txt"
+    table = readout.read_table(str(path))
+    write_table(path, {name: table[name] for name in ("frequency", "vb_re", "vb_im")})
+    with pytest.raises(ReadoutError):
+        readout.run_stability(str(tmp_path))
+
+
+def test_stability_garbled_or_missing_file_fails(tmp_path):
+    stability_case(tmp_path)
+    garbled = os.path.join(os.path.dirname(__file__), "cases", "garbled_table.txt")
+    (tmp_path / "loop_c_diff_voltage.txt").write_text(open(garbled).read())
+    with pytest.raises(ReadoutError):
+        readout.run_stability(str(tmp_path))
+    stability_case(tmp_path)
+    (tmp_path / "loop_a_diff_current.txt").unlink()
+    with pytest.raises(ReadoutError):
+        readout.run_stability(str(tmp_path))
+
+
 def startup_file(folder, order, settle_at):
     time = np.linspace(0, 30e-6, 1501)
     vcm = np.full_like(time, 0.432)
@@ -134,3 +206,65 @@ def test_startup_takes_worse_order(tmp_path, first, second):
     startup_file(tmp_path, 1, first)
     startup_file(tmp_path, 0, second)
     assert readout.run_startup(str(tmp_path))["settle_us"] == pytest.approx(5.0, abs=0.05)
+
+
+OVERLOAD_LOG = "first_end_s = 1.31e-06\nsecond_at_s = 1.63e-05\nsecond_end_s = 1.661e-05\n"
+
+
+def overload_file(folder, first_settles, second_settles, diff=True):
+    """Overload record whose output leaves its window at each pulse and comes back at the given times."""
+    time = np.linspace(0, 31.61e-6, 3162)
+    vcm = np.full_like(time, 0.432)
+    out = (time >= 1e-6) & (time < first_settles)
+    out |= (time >= 16.3e-6) & (time < second_settles)
+    vd = np.where(out, 0.5, 0.0) if diff else np.zeros_like(time)
+    bcm = vcm if diff else np.where(out, 0.8, 0.432)
+    columns = {"time": time, "v(outp)": vcm + vd / 2, "v(outn)": vcm - vd / 2, "v(xdut.b1)": bcm,
+               "v(xdut.b2)": bcm, "v(xdut.c1)": vcm, "v(xdut.c2)": vcm, "v(xdut.xcore.vcm)": vcm}
+    write_table(folder / "overload.txt", columns)
+
+
+@pytest.mark.parametrize("first,second,worst", [(3.31e-6, 18.61e-6, 2.0), (5.31e-6, 17.61e-6, 4.0)])
+def test_overload_takes_worse_pulse(tmp_path, first, second, worst):
+    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
+    overload_file(tmp_path, first, second)
+    figures = readout.run_overload(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(worst, abs=0.03)
+    assert figures["settle_small_us"] == pytest.approx((first - 1.31e-6) * 1e6, abs=0.03)
+    assert figures["settle_large_us"] == pytest.approx((second - 16.61e-6) * 1e6, abs=0.03)
+
+
+def test_overload_sees_a_common_mode_that_stays_out(tmp_path):
+    # OpampB's common mode never comes back after the second pulse: the whole window
+    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
+    overload_file(tmp_path, 2e-6, 1.0, diff=False)
+    assert readout.run_overload(str(tmp_path))["settle_us"] == pytest.approx(15.0, abs=0.03)
+
+
+def test_overload_oscillation_that_never_ends_reads_the_whole_window(tmp_path):
+    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
+    overload_file(tmp_path, 2e-6, 1.0)
+    table = readout.read_table(str(tmp_path / "overload.txt"))
+    ring = 0.9 * np.sin(2 * math.pi * 6.4e6 * table["time"]) * (table["time"] > 16.3e-6)
+    table["v(outp)"] = table["v(xdut.xcore.vcm)"] + ring / 2
+    table["v(outn)"] = table["v(xdut.xcore.vcm)"] - ring / 2
+    write_table(tmp_path / "overload.txt", table)
+    assert readout.run_overload(str(tmp_path))["settle_us"] > 10
+
+
+def test_overload_missing_line_or_file_fails(tmp_path):
+    (tmp_path / "run.log").write_text("first_end_s = 1.31e-06\nsecond_end_s = 1.661e-05\n")
+    overload_file(tmp_path, 2e-6, 17e-6)
+    with pytest.raises(ReadoutError):
+        readout.run_overload(str(tmp_path))
+    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
+    (tmp_path / "overload.txt").unlink()
+    with pytest.raises(ReadoutError):
+        readout.run_overload(str(tmp_path))
+
+
+def test_overload_pulses_out_of_order_fail(tmp_path):
+    (tmp_path / "run.log").write_text("first_end_s = 2e-05\nsecond_at_s = 1.63e-05\nsecond_end_s = 1.661e-05\n")
+    overload_file(tmp_path, 2e-6, 17e-6)
+    with pytest.raises(ReadoutError):
+        readout.run_overload(str(tmp_path))
