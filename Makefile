@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots crossings clean
+.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots loops crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -61,11 +61,16 @@ plots: setup
 	signoff sim signoff/tia.toml ac --corner typical --samples 0
 	$(PYTHON) doc/plot_response.py
 
-# ac, stability and start-up at the crossings of the ranges, outside CI
+# loops in place from the last signoff run (doc/loops.md, committed); RUN names that run
+RUN ?= the last signoff run of signoff/tia.toml
+loops:
+	$(PYTHON) doc/loop_table.py build/signoff/tia "$(RUN)"
+
+# ac, stability, start-up and overload at the crossings of the ranges, outside CI
 CROSSINGS := ss_bcs_hot ff_wcs_cold ff_hot_low ss_cold_high
 crossings: build
 	@rm -rf build/crossings; mkdir -p build/crossings; touch build/crossings/nonzero.txt
-	@for corner in $(CROSSINGS); do for bench in ac stability startup; do \
+	@for corner in $(CROSSINGS); do for bench in ac stability startup overload; do \
 	  signoff sim crossings/tia_crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner/$$bench > /dev/null \
 	    || echo "$$corner $$bench" >> build/crossings/nonzero.txt; \

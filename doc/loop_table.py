@@ -56,12 +56,13 @@ def table(found, run_name):
         "Each op-amp's GBW is |A| f in its -20 dB/decade region, with A the driving-side voltage",
         "over its own input pair in the loop-gain run; fc is the loop's highest unity-gain",
         "crossing and PM the margin there. The loop budget document in doc/ asked for OpampB's",
-        "GBW over 1 + k well above OpampA's crossover in place; the last column gives that ratio",
-        "with k = 1.",
+        "GBW over 1 + k well above OpampA's crossover in place (about six times OpampA's GBW at",
+        "k = 1); the last three columns give OpampB's GBW over OpampA's, and OpampB's GBW over",
+        "1 + k over OpampA's crossover for k = 1 and for the top code's k = 1.35.",
         "",
         "| Run | Corner | Range | Code | OpampA GBW / fc / PM | OpampB GBW / fc / PM |"
-        " OpampC GBW / fc / PM | Outer fc / PM | CMFB PM | GBW_B / 2 over fc_A |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        " OpampC GBW / fc / PM | Outer fc / PM | CMFB PM | GBW_B / GBW_A | k = 1 | k = 1.35 |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     order = {corner: index for index, corner in enumerate(CORNERS)}
     for bench, corner, mhz, forced, figures, code in sorted(
@@ -70,11 +71,13 @@ def table(found, run_name):
             return (f"{figures[f'gbw_{name}_mhz']:.0f} / {figures[f'fc_{name}_mhz']:.1f} / "
                     f"{figures[f'pm_{name}_deg']:.1f}")
         try:
+            gbw_ratio = figures["gbw_opampb_mhz"] / figures["gbw_opampa_mhz"]
             ratio = figures["gbw_opampb_mhz"] / 2 / figures["fc_opampa_mhz"]
+            ratio_top = figures["gbw_opampb_mhz"] / 2.35 / figures["fc_opampa_mhz"]
             row = (f"| {bench} | {corner} | {mhz:g} MHz | {code}{' forced' if forced else ''} | "
                    f"{cell('opampa')} | {cell('opampb')} | {cell('opampc')} | "
                    f"{figures['fc_outer_mhz']:.1f} / {figures['pm_outer_deg']:.1f} | "
-                   f"{figures['pm_cmfb_deg']:.1f} | {ratio:.2f} |")
+                   f"{figures['pm_cmfb_deg']:.1f} | {gbw_ratio:.1f} | {ratio:.2f} | {ratio_top:.2f} |")
         except KeyError as error:
             raise TableError(f"{bench} {corner} {mhz}: no figure {error}") from error
         lines.append(row)
