@@ -1,7 +1,7 @@
 # TIA build, benches and checks
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac compression offset noise supply function stability startup
+BENCHES := ac compression offset noise supply function stability startup overload
 BENCH ?= ac
 CORNER ?= typical
 

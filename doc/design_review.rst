@@ -115,7 +115,12 @@ run on the extracted OpampB made necessary.
      - stability rows at every corner; the project's rows pm_*_top_code
        (fast_cold, code 15) and pm_*_bottom_code (slow_hot, code 0); the
        macro-model loop gate at both end codes with the GBW spread
-       (``make check-model``).
+       (``make check-model``). The GBW and crossovers measured in place
+       (doc/loops.md) show that the GBW_B / (1 + k) rule is not met in the
+       4 MHz range: OpampB's GBW over 2.35 is 1.3 to 1.5 times OpampA's
+       crossover there (2.8 to 3.9 in the 1 MHz range), and OpampB's GBW is
+       2.8 times OpampA's, not six. Every margin still holds, OpampB's lowest
+       at 53.3 deg (slow_hot, code 0, 4 MHz).
    * - R9
      - The first circuit's MIM is 0.333 mm2 and the trim's top code adds about
        47 pF per side, over the 0.35 mm2 area budget before any device.

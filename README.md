@@ -20,29 +20,38 @@ The filter is embedded in the TIA's feedback, so T(s) = A(s) / (1 + A(s) H(s)). 
 
 ## Results
 
-All figures are from the schematic netlists (junction areas and estimated wire loads, no layout), in the run `signoff run signoff/tia.toml` of 2026-12-22 at commit 9cf0661, which is the run that CI repeats. Typical is tt, 1.20 V, 27 C; the worst case is over typical, slow_cold, slow_hot and fast_cold. Rows marked open are on the pending list.
+Every figure below comes from the run `signoff run signoff/tia.toml` of 2026-12-23 at commit 9b3d033 (SIGNOFF OPEN, with only the model and tia_ctrl rows failing, all on the pending list), which is the run that CI repeats. OpampB is drawn, so every TIA row ran on its extracted netlist (capacitance only, parallel fingers merged) with the other blocks as schematics with junction areas and estimated wire loads: the source column says "extracted" for every row. Each bench first runs the 27 C, 1.20 V trim search of its corner, process, passives and reference current, and then runs at the corner's supply and temperature. Typical is tt, 1.20 V, 27 C; the worst case is over typical, slow_cold, slow_hot and fast_cold, and the margin is to the nearer limit. Rows marked open are on the pending list.
 
-| Row | Limit | Typical, 1 MHz | Typical, 4 MHz | Worst (where) | Status |
-|---|---|---|---|---|---|
-| Passband transimpedance, 100 kHz | 78.5 to 81.5 dBOhm | 79.98 | 80.00 | 79.00 (fast_cold, 1 MHz) | met |
-| -3 dB bandwidth | 0.75 to 1.25 / 3.0 to 5.0 MHz | 0.967 | 3.862 | 1.305 (fast_cold, 1 MHz), 5.148 (fast_cold, 4 MHz) | open |
-| Least attenuation, 3.5 to 20 x BW | 25 dB (30 stretch) | 36.2 | 34.5 | 34.3 (slow_hot, 4 MHz) | met |
-| Notch position over the nominal BW (own row) | 2.25 to 3.75 | 2.95 | 2.84 | 2.28 (slow_hot, 4 MHz) | met |
-| Notch depth (own row) | 40 dB | 61.1 | 45.1 | 42.5 (slow_hot, 4 MHz) | met |
-| Compression at 1.08 V, tone beside the blocker | 1 dB | -0.005 | -0.012 | -0.001 (fast_cold) | met |
-| Compression, 20 mismatch samples, slow_cold | 1 dB | | | -0.012 (1 MHz), -0.023 (4 MHz) | met |
-| Output offset, 20 mismatch samples, slow_cold | 25 mV | | | 1.52 (both ranges) | met |
-| Output noise, 1 kHz to 20 MHz, 4 MHz range | 40 nA (20 stretch) | | 29.3 | 32.0 (fast_cold) | met, stretch missed |
-| Supply current, 4 MHz range | 4 mA | | 3.12 | typical only | met |
-| Tone transimpedance beside the blocker | 78.5 to 81.5 dBOhm | 79.87 | 80.14 | 81.25 (slow_hot, 4 MHz) | met |
-| OpampA loop margin in place | 45 deg | 55.2 | 68.9 | 44.2 (fast_cold, 1 MHz) | open |
-| OpampB loop margin in place | 45 deg | 65.3 | 57.6 | 50.9 (slow_cold, 4 MHz) | met |
-| OpampC loop margin in place | 45 deg | 103.5 | 92.1 | 83.3 (fast_cold, 4 MHz) | met |
-| Outer loop margin (biquad through C_IN) | 45 deg | 47.1 | 69.0 | 37.5 (fast_cold, 1 MHz) | open |
-| Worst CMFB loop margin | 45 deg | 70.6 | 69.6 | 67.3 (fast_cold, 1 MHz) | met |
-| Start-up settling after a 10 us ramp, both orders | 10 us | 0 | 0 | 0 | met |
-| Model against transistors | 2 dB | | | | open, not built |
-| Range controller bench, reset test and flow | 0 failures, 0 ns slack | | | | open, not built |
+| Row | Limit | Typical, 1 MHz | Typical, 4 MHz | Worst (where) | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Passband transimpedance, 100 kHz | 78.5 to 81.5 dBOhm | 79.98 | 80.00 | 78.98 (fast_cold, 1 MHz) | 0.48 dB | extracted | met |
+| -3 dB bandwidth, 1 MHz range, after the trim | 0.75 to 1.25 MHz | 1.000 | | 0.922 (slow_hot) | 0.17 MHz | extracted | met |
+| -3 dB bandwidth, 4 MHz range, after the trim | 3.0 to 5.0 MHz | | 4.008 | 3.616 (slow_hot) | 0.62 MHz | extracted | met |
+| Least attenuation, 3.5 to 20 x BW | 25 dB (30 stretch) | 36.7 | 34.8 | 31.97 (slow_hot, 4 MHz) | 6.97 dB (stretch 1.97) | extracted | met, stretch met |
+| Notch position over the nominal BW (own row) | 2.25 to 3.75 | 2.88 | 2.90 | 3.698 (fast_cold, 4 MHz) | 0.052 | extracted | met |
+| Notch depth (own row) | 40 dB | 50.2 | 54.8 | 44.80 (slow_cold, 1 MHz) | 4.8 dB | extracted | met |
+| Trim code found (own row) | 1 to 14 | 7 | 6 | 1 (slow_cold and slow_hot, 4 MHz); 12 (fast_cold) | 0 steps | extracted | met |
+| Compression at 1.08 V, tone beside the blocker | 1 dB | -0.003 | -0.009 | -0.0006 (fast_cold, 1 MHz) | 1.0 dB | extracted | met |
+| Compression, 20 mismatch samples, slow_cold | 1 dB | | | -0.009 (1 MHz), -0.046 (4 MHz) | 0.95 dB | extracted | met |
+| Output offset, untrimmed | 25 mV | 0.00 | 0.00 | 0.0000006 (slow_cold, 4 MHz) | 25 mV | extracted | met |
+| Output offset, 20 mismatch samples, slow_cold | 25 mV | | | 1.53 (both ranges, sample 4) | 23.5 mV | extracted | met |
+| Output noise, 1 kHz to 20 MHz, 4 MHz range | 40 nA (20 stretch) | | 28.2 | 31.50 (fast_cold) | 8.5 nA | extracted | met, stretch missed |
+| Supply current, 4 MHz range | 4 mA | | 3.33 | typical only | 0.67 mA | extracted | met |
+| Tone transimpedance beside the blocker, typical | 78.5 to 81.5 dBOhm | | 80.17 | typical only | 1.33 dB | extracted | met |
+| Tone transimpedance beside the blocker, every corner | 78.5 to 81.5 dBOhm | 79.87 | 80.17 | 81.457 (slow_hot, 4 MHz) | 0.043 dB | extracted | met, thin |
+| OpampA loop margin in place | 45 deg | 74.5 | 85.1 | 65.9 (fast_cold, 1 MHz) | 20.9 deg | extracted | met |
+| OpampB loop margin in place | 45 deg | 69.0 | 56.9 | 53.5 (slow_hot, 4 MHz) | 8.5 deg | extracted | met |
+| OpampC loop margin in place | 45 deg | 102.3 | 92.5 | 83.8 (fast_cold, 4 MHz) | 38.8 deg | extracted | met |
+| Outer loop margin (biquad through C_IN) | 45 deg | 66.1 | 83.4 | 57.5 (fast_cold, 1 MHz) | 12.5 deg | extracted | met |
+| Worst CMFB loop margin | 45 deg | 62.8 | 68.2 | 58.1 (fast_cold, 1 MHz) | 13.1 deg | extracted | met |
+| Loop margins at the top code, fast_cold (own rows) | 45 deg | | | 56.8 (outer, 1 MHz) | 11.8 deg | extracted | met |
+| Loop margins at the bottom code, slow_hot (own rows) | 45 deg | | | 53.3 (OpampB, 4 MHz) | 8.3 deg | extracted | met |
+| Start-up settling after a 10 us ramp, both orders | 10 us | 0 | 0 | 0.34 (slow_cold, 4 MHz) | 9.7 us | extracted | met |
+| Recovery after a 30 pC and a 300 pC input pulse (own row) | 10 us | 2.94 | 2.22 | 4.03 (slow_hot, 1 MHz) | 6.0 us | extracted | met |
+| Model against transistors | 2 dB | | | | | | open, not built |
+| Range controller bench, reset test and flow | 0 failures, 0 ns slack | | | | | | open, not built |
+
+After the trim the bandwidth lies within -7.8 % and +6.5 % of nominal in the 1 MHz range and within -9.6 % and +8.0 % in the 4 MHz range, inside the 15 % that the architecture budgets. The trim codes lean low: the slow die finds code 1, the lowest that keeps a spare step, so trim_headroom is met with no step to spare, and the tone row at slow_hot is 0.043 dB under its upper limit: there the passband is 80.92 dBOhm and the response has risen by 0.46 dB at the tone's 1 MHz, on the way to 1.19 dB of peaking near 2 MHz (ac bench of the same run). Each loop's gain-bandwidth and crossover in place, per corner and code, are in doc/loops.md (`make loops`); the runs at the crossings of the specification's ranges, outside CI, are in doc/crossings.md (`make crossings`).
 
 The stop band of the inverse Chebyshev response is equiripple at about 35 dB below the passband, with its notch at about three times the bandwidth (doc/plots/ac_response.png, made by `make plots` from the typical ac run).
 
@@ -53,7 +62,7 @@ The stop band of the inverse Chebyshev response is equiripple at about 35 dB bel
 Two commands do all set-up on a fresh machine with the kit at $PDK_ROOT, ngspice and the `signoff` command installed:
 
 ```
-make main    # loop budget, then every testbench at the typical corner, printing each table
+make main    # OpampB's layout and extraction, the loop budget, then every testbench at the typical corner
 make test    # unit tests, the loop budget gate, and `signoff run` on each configuration in signoff/
 ```
 
@@ -61,7 +70,7 @@ make test    # unit tests, the loop budget gate, and `signoff run` on each confi
 
 `signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml.
 
-Tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
+Tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
 
 ## Blocks
 
@@ -73,6 +82,15 @@ Tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT
 | opampc | circuits/opampc.sp | integrator: same topology as OpampA, own sizing |
 | tia_bias | circuits/tia_bias.sp | copies of the reference current for each op-amp, vcm at 0.4 VDD |
 | tia_switch | circuits/tia_switch.sp | one switched 1 MHz part of a bank: series switch on both plates, park switches, gate drivers |
+| tia_trim | circuits/tia_trim.sp | one C_IN trim unit pair: series switches on both plates of both sides, park switches, break-before-make drivers from its trim bit and enable |
+
+C_IN is a fixed part plus binary-weighted trim units, four bits for each range on the same pins trim0 to trim3: the 4 MHz units (1.865 pF steps) serve both ranges, and the 1 MHz units (6.34 pF more per step) add to them only while sel1m is high. Codes 1 to 14 cover 0.67 to 1.35 of the value that centres the typical die, in bandwidth steps under 6 %, with a spare code at each end. The code is found at production test at 27 C and 1.20 V, one word for each range, and every bench models that test before it runs (benches/trim.inc).
+
+The biquad's damping resistor R1 is 13 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating; the overload bench holds that (doc/failures.md, doc/design_review.rst, row R13).
+
+OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. Area 219.6 x 238.9 um (52,455 um2).
+
+![OpampB layout](doc/plots/opampb_layout.png)
 
 Every 1 MHz part of a bank (Cf, C_IN, C1, C2, C3 and each op-amp's Miller capacitor) has a series switch on both plates and a park switch to vcm on both plates, so in the 4 MHz range an idle part loads neither its op-amp nor the virtual ground.
 
@@ -83,19 +101,22 @@ Every 1 MHz part of a bank (Cf, C_IN, C1, C2, C3 and each op-amp's Miller capaci
 | iinp, iinn | input | baseband current; the nodes are virtual grounds at vcm |
 | outp, outn | output | differential output; v(outp) - v(outn) = 10 kOhm x (i(iinp) - i(iinn)) in band |
 | sel1m | input | high connects the 1 MHz part of every bank |
-| park1m | input | high parks the idle 1 MHz parts at vcm |
+| park1m | input | high parks the idle 1 MHz parts at vcm, and shorts R1's 1 MHz part |
+| trim0 to trim3 | input | C_IN trim code of the selected range, trim0 the least significant bit; high connects a unit |
 | iref | input | 10 uA reference current, sunk into a diode-connected NMOS |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The range controller that will drive these pins is not built yet.
+The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply. The range controller that will drive these pins and apply each range's trim word is not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
+| layout/ | OpampB's layout script and the finger merge of its extracted netlist |
+| crossings/ | configuration and report of the runs at the crossings of the ranges (outside CI) |
 | benches/ | ngspice testbenches, one a figure group, and the read-out script |
 | model/ | macro-model of the nested loops (loop budget), measurement functions |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | unit tests of the model and the read-outs; inputs in tests/cases/ |
-| doc/ | loop budget, design review, design failures |
+| doc/ | loop budget, loops in place, crossings, design review, design failures, plots |
