@@ -64,8 +64,13 @@ xnop outp bp vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58
 * The 1 MHz part is about a quarter of the fixed part. OpampB's closed-loop pole
 * sits in OpampA's loop and in the outer loop, and with a switched part equal to
 * the fixed one it came within twice OpampA's crossover in the 1 MHz range.
+* The nulling resistor, 1.0 kOhm, puts the Miller zero in the left half plane
+* near the output pole of the heavy C_IN load. With 1.4 kOhm the zero sat so far
+* under the output pole of a light load (fast die with slow passives, low trim
+* code) that the loop crossed at 165 MHz, above the GBW, with 42 deg; 0.7 kOhm
+* cost the CMFB loop its margin.
 xcabp ap bp cap_cmim w=15u l=15u  ; 0.34 pF keeps ap following bp at high frequency
-xrzp bp zp vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
+xrzp bp zp vss rsil w=1u l=140u  ; 1.0 kOhm, see above
 xccp zp outp cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
 xcwp cpa cpb cap_cmim w=20u l=20u  ; 0.6 pF switched part, see above
 xswp bp cpa cpb outp vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing
@@ -83,7 +88,7 @@ xpon outn an vdd vdd sg13_lv_pmos w=3.75u l=0.15u as=1.0875p ad=1.0875p ps=8.08u
 xnon outn bn vss vss sg13_lv_nmos w=3u l=0.4u as=0.87p ad=0.87p ps=6.58u pd=6.58u m=54  ; 0.6 mA quiescent, longer L for headroom at slow_cold
 * compensation
 xcabn an bn cap_cmim w=15u l=15u  ; 0.34 pF keeps an following bn at high frequency
-xrzn bn zn vss rsil w=1u l=200u  ; 1.4 kOhm, best margin with the short output PMOS
+xrzn bn zn vss rsil w=1u l=140u  ; 1.0 kOhm, as side p
 xccn zn outn cap_cmim w=41.6u l=41.6u  ; 2.6 pF fixed Miller part
 xcwn cna cnb cap_cmim w=20u l=20u  ; 0.6 pF switched part, see above
 xswn bn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u  ; both nodes stay near vcm, the low-swing sizing

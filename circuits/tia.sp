@@ -50,19 +50,22 @@ xc1s1 y1 c1a1 c1b1 b1 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wt
 xc1s2 y2 c1a2 c1b2 b2 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
 xc1c1 c1a1 c1b1 cap_cmim w=77.3u l=77.3u
 xc1c2 c1a2 c1b2 cap_cmim w=77.3u l=77.3u
-* R1, the biquad's damping: 13 kOhm in the 4 MHz range (a design Q near 3) and
-* 17.4 kOhm in the 1 MHz range (Q near 4), which the finite-GBW Q enhancement of
-* the two-integrator loop raises to a deep notch. With 17.4 kOhm in the 4 MHz
-* range, where the op-amps' lag raises Q most, a 300 pC input pulse left the
-* biquad in a rail-to-rail oscillation (overload bench); 13 kOhm damps it with
-* margin (14.8 kOhm still recovers). The 1 MHz range recovers with 17.4 kOhm and
-* needs it for 40 dB of notch at slow_cold.
-xr1a r1m1 b1 vss rppd w=0.5u l=25.5u
-xr1b r1m2 b2 vss rppd w=0.5u l=25.5u
-* 4.4 kOhm more in series on the virtual-ground side, shorted in the 4 MHz range
+* R1, the biquad's damping: 10.7 kOhm in the 4 MHz range (a design Q near 2.5)
+* and 17.4 kOhm in the 1 MHz range (Q near 4), which the finite-GBW Q
+* enhancement of the two-integrator loop raises to a deep notch. The notch
+* makes the outer loop conditionally stable: with 17.4 kOhm in the 4 MHz range
+* a 30 pC input pulse left the biquad in a rail-to-rail oscillation (overload
+* bench), and with 13 kOhm the start-up at ss transistors, bcs passives and
+* 85 C still ended in one. 11.3 kOhm recovers there; 10.7 kOhm keeps that step
+* of margin and balances the notch depth between the hot crossing with bcs
+* passives (too little damping left) and the cold corners (too much). The
+* 1 MHz range recovers with 17.4 kOhm and needs it for 40 dB of notch.
+xr1a r1m1 b1 vss rppd w=0.5u l=21u
+xr1b r1m2 b2 vss rppd w=0.5u l=21u
+* 6.7 kOhm more in series on the virtual-ground side, shorted in the 4 MHz range
 * by an NMOS whose ends both sit at the summing node's level (about 0.2 kOhm on)
-xr1a1 y1 r1m1 vss rppd w=0.5u l=8.5u
-xr1b1 y2 r1m2 vss rppd w=0.5u l=8.5u
+xr1a1 y1 r1m1 vss rppd w=0.5u l=13u
+xr1b1 y2 r1m2 vss rppd w=0.5u l=13u
 xr1s1 y1 park1m r1m1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xr1s2 y2 park1m r1m2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * C3 2.80 pF feedforward from the TIA output

@@ -165,17 +165,22 @@ run on the extracted OpampB made necessary.
    * - R13
      - The notch needs nearly undamped biquad poles, so the outer loop's gain
        is about 19 dB where its phase turns through 180 deg: the loop is
-       conditionally stable. A 30 pC input pulse (100 uA for 300 ns)
+       conditionally stable. A 300 pC input pulse (1 mA for 300 ns)
        saturated OpampA, and the 4 MHz biquad with R1 = 17.4 kOhm then held a
        rail-to-rail oscillation near 6.4 MHz that never ended (typical,
-       schematic and extracted OpampB); the start-up run on the extracted
-       OpampB never settled for the same reason.
+       schematic and extracted OpampB; a 30 pC pulse did it too in a run
+       that started from rest); the start-up run on the extracted OpampB
+       never settled for the same reason.
      - high
-     - R1 is 13 kOhm in the 4 MHz range and stays 17.4 kOhm in the 1 MHz
+     - R1 is 10.7 kOhm in the 4 MHz range and stays 17.4 kOhm in the 1 MHz
        range, where the op-amps add less lag and the notch at slow_cold needs
-       the higher Q. The biquad capacitors are re-centred for the notch
-       window. Diode clamps across C1 or C2 and twice the output current in
-       OpampC were tried and did not stop the oscillation.
+       the higher Q. 13 kOhm recovered at the locked corners but not at the
+       crossing of ss transistors with bcs passives at 85 C. The biquad
+       capacitors are re-centred for the notch window. Diode clamps across C1
+       or C2 and twice the output current in OpampC were tried and did not
+       stop the oscillation.
      - the project's row overload_recovery (overload bench, a 30 pC and a
-       300 pC pulse, every corner, both ranges); the startup row; notch_depth
-       and notch_position.
+       300 pC pulse, every corner, both ranges); the startup row;
+       notch_depth and notch_position; signoff/tia_crossing.toml, which
+       holds the notch depth, the start-up and the overload recovery at the
+       two crossings where the damping is tightest.

@@ -74,8 +74,8 @@ CAP_COLUMNS = [["ccp", "cwp", "cabp", "csp"], ["ccn", "cwn", "cabn", "csn"]]
 
 # resistors: PCell, first and second terminal, w, total l, series segments (even)
 RESISTORS = {
-    "rzp": ("rsil", "bp", "zp", 1, 200, 4),
-    "rzn": ("rsil", "bn", "zn", 1, 200, 4),
+    "rzp": ("rsil", "bp", "zp", 1, 140, 4),
+    "rzn": ("rsil", "bn", "zn", 1, 140, 4),
     "rcp": ("rppd", "sensep", "vcms", 0.5, 77, 2),
     "rcn": ("rppd", "sensen", "vcms", 0.5, 77, 2),
 }

@@ -88,7 +88,7 @@ C_IN is a fixed part plus binary-weighted trim units, four bits for each range o
 
 The biquad's damping resistor R1 is 13 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating; the overload bench holds that (doc/failures.md, doc/design_review.rst, row R13).
 
-OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. Area 219.6 x 238.9 um (52,455 um2).
+OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. Area 219.6 x 227.4 um (49,930 um2), 2,177 fF of extracted wiring capacitance, and 77.1 deg of loop margin in its own bench at worst (slow_cold, 1 MHz), from `signoff run signoff/opampb.toml` of 2026-12-23 (SIGNOFF PASS).
 
 ![OpampB layout](doc/plots/opampb_layout.png)
 

@@ -43,4 +43,7 @@ A 0.04 pF switched part in OpampB alone gave 52.9 and 43.0 deg at code 11. Half 
 In the 4 MHz range OpampB's GBW over 1 + k at the top code is still only 1.3 to 1.4 times OpampA's crossover in place. A 1.7 pF fixed Miller part in OpampB raised its GBW from 148 to 212 MHz but its loop crossover only from 105 to 111 MHz, and its margin fell to 46 deg, because its output pole with C_IN behind the photodiode sets that crossover. Meeting the rule there would need more output current in OpampB.
 
 ## Biquad oscillation after an overload pulse
-The start-up run on the extracted OpampB never settled in the 4 MHz range at typical, and a 300 pC input pulse (1 mA for 300 ns) put both the schematic and the extracted circuit into a rail-to-rail oscillation at about 6.4 MHz on the biquad outputs that was still there 13 us later (kick runs of 2026-12-23, typical, code 6, 1.83 V peak to peak on the output); 30 pC did the same. A small kick died away, so the loop had no right-half-plane pole. The stability bench showed why: the outer loop's gain is 19 dB where its phase turns through 180 deg near the notch, so the loop is conditionally stable, and once OpampA saturates its gain falls into the range where the nearly undamped biquad sustains the oscillation through C_IN. Diode-connected PMOS clamps across C1, across C2 or both, and twice the output current in OpampC, still oscillated (1.3, 1.7, 1.2 and 1.0 V peak to peak). Lowering R1 from 17.4 to 13 kOhm in the 4 MHz range let every corner recover within 2.4 us of the large pulse (overload bench, 2026-12-23, extracted OpampB); 14.8 kOhm still recovered in 2.6 us, 17.4 kOhm did not. The 1 MHz range keeps 17.4 kOhm through a series part that an NMOS shorts in the 4 MHz range, because 13 kOhm there left 39.7 dB of notch at slow_cold.
+The start-up run on the extracted OpampB never settled in the 4 MHz range at typical, and a 300 pC input pulse (1 mA for 300 ns) put both the schematic and the extracted circuit into a rail-to-rail oscillation at about 6.4 MHz on the biquad outputs that was still there 13 us later (kick runs of 2026-12-23, typical, code 6, 1.83 V peak to peak on the output); 30 pC (100 uA for 300 ns) did the same in a run that started from rest, though in the overload bench, where it comes first, it died away in 0.65 us. A small kick died away, so the loop had no right-half-plane pole. The stability bench showed why: the outer loop's gain is 19 dB where its phase turns through 180 deg near the notch, so the loop is conditionally stable, and once OpampA saturates its gain falls into the range where the nearly undamped biquad sustains the oscillation through C_IN. Diode-connected PMOS clamps across C1, across C2 or both, and twice the output current in OpampC, still oscillated (1.3, 1.7, 1.2 and 1.0 V peak to peak). Lowering R1 from 17.4 to 13 kOhm in the 4 MHz range let every locked corner recover within 2.4 us of the large pulse (overload bench, 2026-12-23, extracted OpampB); 14.8 kOhm still recovered in 2.6 us, 17.4 kOhm did not. The 1 MHz range keeps 17.4 kOhm through a series part that an NMOS shorts in the 4 MHz range, because 13 kOhm there left 39.7 dB of notch at slow_cold.
+
+## Start-up oscillation at the hot crossing with fast passives
+With R1 = 13 kOhm, `make crossings` ran the start-up bench at ss transistors, bcs passives, 1.08 V and 85 C, and the 4 MHz range ended in the same biquad oscillation (0.56 V peak per side on the biquad outputs 20 us after the ramp), and the notch there was only 38.4 dB deep (make crossings of 2026-12-23, commit 9b3d033). That crossing has the slowest op-amps against the highest notch frequency, so the op-amps' lag leaves the biquad the least damping. R1 of 11.3 and 10.7 kOhm both settled there (0.5 and 0.2 us) and recovered from the pulses (3.1 and 2.7 us). Lower R1 deepens that notch but makes it shallower at the cold corners (ff with wcs passives at 1.32 V and -20 C, 41.5 dB at 10.2 kOhm and 39.6 dB at 9.2 kOhm), so R1 is 10.7 kOhm, where the two meet near 42 dB (ac runs of 2026-12-23 on each R1). Both crossings are now the corners of signoff/tia_crossing.toml, which CI runs.
