@@ -117,11 +117,12 @@ run on the extracted OpampB made necessary.
        macro-model loop gate at both end codes with the GBW spread
        (``make check-model``). The GBW and crossovers measured in place
        (doc/loops.md) show that the GBW_B / (1 + k) rule is not met in the
-       4 MHz range: OpampB's GBW over 2.35 is 1.31 to 1.45 times OpampA's
-       crossover there (2.79 to 3.31 in the 1 MHz range), and OpampB's GBW is
+       4 MHz range: OpampB's GBW over 2.35 is 1.32 to 1.44 times OpampA's
+       crossover there (2.75 to 3.28 in the 1 MHz range), and OpampB's GBW is
        2.7 to 2.9 times OpampA's there, not six (8.1 to 8.9 in the 1 MHz
-       range). Every margin still holds, OpampB's lowest
-       at 53.3 deg (slow_hot, code 0, 4 MHz).
+       range). Every margin still holds, OpampB's lowest at 56.0 deg (ff
+       transistors with wcs passives at -20 C, 4 MHz, in
+       signoff/tia_crossing.toml).
    * - R9
      - The first circuit's MIM is 0.333 mm2 and the trim's top code adds about
        47 pF per side, over the 0.35 mm2 area budget before any device.

@@ -20,38 +20,40 @@ The filter is embedded in the TIA's feedback, so T(s) = A(s) / (1 + A(s) H(s)). 
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/tia.toml` of 2026-12-23 at commit 9b3d033 (SIGNOFF OPEN, with only the model and tia_ctrl rows failing, all on the pending list), which is the run that CI repeats. OpampB is drawn, so every TIA row ran on its extracted netlist (capacitance only, parallel fingers merged) with the other blocks as schematics with junction areas and estimated wire loads: the source column says "extracted" for every row. Each bench first runs the 27 C, 1.20 V trim search of its corner, process, passives and reference current, and then runs at the corner's supply and temperature. Typical is tt, 1.20 V, 27 C; the worst case is over typical, slow_cold, slow_hot and fast_cold, and the margin is to the nearer limit. Rows marked open are on the pending list.
+Every figure below comes from the run `signoff run signoff/tia.toml` of 2026-12-23 on commit 81ccb84 (SIGNOFF OPEN, with only the model and tia_ctrl rows failing, all on the pending list), which is the run that CI repeats, and the last two rows from `signoff run signoff/tia_crossing.toml` of the same commit (SIGNOFF PASS). OpampB is drawn, so every TIA row ran on its extracted netlist (capacitance only, parallel fingers merged) with the other blocks as schematics with junction areas and estimated wire loads: the source column says "extracted" for every row, and signoff's tables say "schematic" because the other blocks are not drawn. Each bench first runs the 27 C, 1.20 V trim search of its corner, process, passives and reference current, and then runs at the corner's supply and temperature. Typical is tt, 1.20 V, 27 C; the worst case is over typical, slow_cold, slow_hot and fast_cold, and the margin is to the nearer limit. Rows marked open are on the pending list.
 
 | Row | Limit | Typical, 1 MHz | Typical, 4 MHz | Worst (where) | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Passband transimpedance, 100 kHz | 78.5 to 81.5 dBOhm | 79.98 | 80.00 | 78.98 (fast_cold, 1 MHz) | 0.48 dB | extracted | met |
 | -3 dB bandwidth, 1 MHz range, after the trim | 0.75 to 1.25 MHz | 1.000 | | 0.922 (slow_hot) | 0.17 MHz | extracted | met |
-| -3 dB bandwidth, 4 MHz range, after the trim | 3.0 to 5.0 MHz | | 4.008 | 3.616 (slow_hot) | 0.62 MHz | extracted | met |
-| Least attenuation, 3.5 to 20 x BW | 25 dB (30 stretch) | 36.7 | 34.8 | 31.97 (slow_hot, 4 MHz) | 6.97 dB (stretch 1.97) | extracted | met, stretch met |
-| Notch position over the nominal BW (own row) | 2.25 to 3.75 | 2.88 | 2.90 | 3.698 (fast_cold, 4 MHz) | 0.052 | extracted | met |
-| Notch depth (own row) | 40 dB | 50.2 | 54.8 | 44.80 (slow_cold, 1 MHz) | 4.8 dB | extracted | met |
+| -3 dB bandwidth, 4 MHz range, after the trim | 3.0 to 5.0 MHz | | 4.003 | 3.608 (slow_hot) | 0.61 MHz | extracted | met |
+| Least attenuation, 3.5 to 20 x BW | 25 dB (30 stretch) | 36.8 | 35.1 | 32.18 (slow_hot, 4 MHz) | 7.18 dB (stretch 2.18) | extracted | met, stretch met |
+| Notch position over the nominal BW (own row) | 2.25 to 3.75 | 2.88 | 2.94 | 3.698 (fast_cold, 4 MHz) | 0.052 | extracted | met |
+| Notch depth (own row) | 40 dB | 50.2 | 61.2 | 44.85 (slow_cold, 1 MHz) | 4.85 dB | extracted | met |
 | Trim code found (own row) | 1 to 14 | 7 | 6 | 1 (slow_cold and slow_hot, 4 MHz); 12 (fast_cold) | 0 steps | extracted | met |
-| Compression at 1.08 V, tone beside the blocker | 1 dB | -0.003 | -0.009 | -0.0006 (fast_cold, 1 MHz) | 1.0 dB | extracted | met |
-| Compression, 20 mismatch samples, slow_cold | 1 dB | | | -0.009 (1 MHz), -0.046 (4 MHz) | 0.95 dB | extracted | met |
-| Output offset, untrimmed | 25 mV | 0.00 | 0.00 | 0.0000006 (slow_cold, 4 MHz) | 25 mV | extracted | met |
+| Compression at 1.08 V, tone beside the blocker | 1 dB | -0.003 | -0.008 | -0.0006 (fast_cold, 1 MHz) | 1.0 dB | extracted | met |
+| Compression, 20 mismatch samples, slow_cold | 1 dB | | | -0.009 (1 MHz), -0.043 (4 MHz) | 0.96 dB | extracted | met |
+| Output offset, untrimmed | 25 mV | 0.00 | 0.00 | 0.0000003 (slow_hot, 4 MHz) | 25 mV | extracted | met |
 | Output offset, 20 mismatch samples, slow_cold | 25 mV | | | 1.53 (both ranges, sample 4) | 23.5 mV | extracted | met |
-| Output noise, 1 kHz to 20 MHz, 4 MHz range | 40 nA (20 stretch) | | 28.2 | 31.50 (fast_cold) | 8.5 nA | extracted | met, stretch missed |
+| Output noise, 1 kHz to 20 MHz, 4 MHz range | 40 nA (20 stretch) | | 28.0 | 31.37 (fast_cold) | 8.6 nA | extracted | met, stretch missed |
 | Supply current, 4 MHz range | 4 mA | | 3.33 | typical only | 0.67 mA | extracted | met |
-| Tone transimpedance beside the blocker, typical | 78.5 to 81.5 dBOhm | | 80.17 | typical only | 1.33 dB | extracted | met |
-| Tone transimpedance beside the blocker, every corner | 78.5 to 81.5 dBOhm | 79.87 | 80.17 | 81.457 (slow_hot, 4 MHz) | 0.043 dB | extracted | met, thin |
-| OpampA loop margin in place | 45 deg | 74.5 | 85.1 | 65.9 (fast_cold, 1 MHz) | 20.9 deg | extracted | met |
-| OpampB loop margin in place | 45 deg | 69.0 | 56.9 | 53.5 (slow_hot, 4 MHz) | 8.5 deg | extracted | met |
-| OpampC loop margin in place | 45 deg | 102.3 | 92.5 | 83.8 (fast_cold, 4 MHz) | 38.8 deg | extracted | met |
-| Outer loop margin (biquad through C_IN) | 45 deg | 66.1 | 83.4 | 57.5 (fast_cold, 1 MHz) | 12.5 deg | extracted | met |
-| Worst CMFB loop margin | 45 deg | 62.8 | 68.2 | 58.1 (fast_cold, 1 MHz) | 13.1 deg | extracted | met |
-| Loop margins at the top code, fast_cold (own rows) | 45 deg | | | 56.8 (outer, 1 MHz) | 11.8 deg | extracted | met |
-| Loop margins at the bottom code, slow_hot (own rows) | 45 deg | | | 53.3 (OpampB, 4 MHz) | 8.3 deg | extracted | met |
-| Start-up settling after a 10 us ramp, both orders | 10 us | 0 | 0 | 0.34 (slow_cold, 4 MHz) | 9.7 us | extracted | met |
-| Recovery after a 30 pC and a 300 pC input pulse (own row) | 10 us | 2.94 | 2.22 | 4.03 (slow_hot, 1 MHz) | 6.0 us | extracted | met |
+| Tone transimpedance beside the blocker, typical | 78.5 to 81.5 dBOhm | | 80.15 | typical only | 1.35 dB | extracted | met |
+| Tone transimpedance beside the blocker, every corner | 78.5 to 81.5 dBOhm | 79.87 | 80.15 | 81.436 (slow_hot, 4 MHz) | 0.064 dB | extracted | met, thin |
+| OpampA loop margin in place | 45 deg | 73.5 | 80.9 | 65.0 (fast_cold, 1 MHz) | 20.0 deg | extracted | met |
+| OpampB loop margin in place | 45 deg | 64.5 | 61.9 | 57.8 (slow_cold, 1 MHz) | 12.8 deg | extracted | met |
+| OpampC loop margin in place | 45 deg | 102.3 | 92.8 | 84.0 (fast_cold, 4 MHz) | 39.0 deg | extracted | met |
+| Outer loop margin (biquad through C_IN) | 45 deg | 65.1 | 79.7 | 56.6 (fast_cold, 1 MHz) | 11.6 deg | extracted | met |
+| Worst CMFB loop margin | 45 deg | 59.7 | 65.3 | 54.8 (fast_cold, 1 MHz) | 9.8 deg | extracted | met |
+| Loop margins at the top code, fast_cold (own rows) | 45 deg | | | 54.4 (CMFB, 1 MHz) | 9.4 deg | extracted | met |
+| Loop margins at the bottom code, slow_hot (own rows) | 45 deg | | | 63.5 (CMFB, 1 MHz) | 18.5 deg | extracted | met |
+| Start-up settling after a 10 us ramp, both orders | 10 us | 0 | 0 | 0 (every corner) | 10 us | extracted | met |
+| Recovery after a 30 pC and a 300 pC input pulse (own row) | 10 us | 2.94 | 1.48 | 4.04 (slow_hot, 1 MHz) | 6.0 us | extracted | met |
+| Notch depth, start-up and overload recovery at ss_bcs_hot and ff_wcs_cold (own rows) | 40 dB, 10 us, 10 us | | | 40.50 dB (ss_bcs_hot, 4 MHz), 0.54 us, 3.91 us | 0.50 dB, 9.5 us, 6.1 us | extracted | met, thin |
+| Loop margins at ss_bcs_hot and ff_wcs_cold (own rows) | 45 deg | | | 50.1 (CMFB, ss_bcs_hot, 1 MHz); OpampB 56.0 (ff_wcs_cold, 4 MHz) | 5.1 deg | extracted | met |
 | Model against transistors | 2 dB | | | | | | open, not built |
 | Range controller bench, reset test and flow | 0 failures, 0 ns slack | | | | | | open, not built |
 
-After the trim the bandwidth lies within -7.8 % and +6.5 % of nominal in the 1 MHz range and within -9.6 % and +8.0 % in the 4 MHz range, inside the 15 % that the architecture budgets. The trim codes lean low: the slow die finds code 1, the lowest that keeps a spare step, so trim_headroom is met with no step to spare, and the tone row at slow_hot is 0.043 dB under its upper limit: there the passband is 80.92 dBOhm and the response has risen by 0.46 dB at the tone's 1 MHz, on the way to 1.19 dB of peaking near 2 MHz (ac bench of the same run). Each loop's gain-bandwidth and crossover in place, per corner and code, are in doc/loops.md (`make loops`); the runs at the crossings of the specification's ranges, outside CI, are in doc/crossings.md (`make crossings`).
+After the trim the bandwidth lies within -7.8 % and +6.5 % of nominal in the 1 MHz range and within -9.8 % and +7.9 % in the 4 MHz range, inside the 15 % that the architecture budgets. Thin margins: the slow die finds code 1, the lowest that keeps a spare step, so trim_headroom is met with no step to spare; the tone row at slow_hot is 0.064 dB under its upper limit, because there the passband is 80.92 dBOhm and the response has risen by 0.44 dB at the tone's 1 MHz, on the way to 1.15 dB of peaking (ac bench of the same run); and the notch at ss transistors with bcs passives and 85 C is 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (doc/failures.md). Each loop's gain-bandwidth and crossover in place, per corner and code, are in doc/loops.md (`make loops`); the runs at all four crossings of the specification's ranges, outside CI, are in doc/crossings.md (`make crossings`), with no binding row missed.
 
 The stop band of the inverse Chebyshev response is equiripple at about 35 dB below the passband, with its notch at about three times the bandwidth (doc/plots/ac_response.png, made by `make plots` from the typical ac run).
 
@@ -68,7 +70,9 @@ make test    # unit tests, the loop budget gate, and `signoff run` on each confi
 
 `.ci/run` installs what the checks use and calls `make test`. A whole CI run on a clean clone took 503 s on 8 cores (2026-12-22), of which `signoff run` is about 480 s. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner.
 
-`signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml.
+Planted faults, each a patch that signoff applies to a copy and that must turn a passing check into a failing one: tests/faults/trim_bit3_enable.patch (the top 4 MHz trim unit enabled by sel1m, caught by trim_headroom at fast_cold) in signoff/tia.toml, and tests/faults/opampb_layout_resistor_jumpers.patch (caught by LVS) in signoff/opampb.toml. The circuit fault that moves a figure of the model and the logic fault come with the model and tia_ctrl.
+
+`signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml. signoff/tia_crossing.toml holds the project's own rows at the two crossings of the ranges where the biquad's damping is tightest, and signoff/opampb.toml signs off OpampB's layout.
 
 Tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
 
