@@ -68,7 +68,7 @@ make main    # OpampB's layout and extraction, the loop budget, then every testb
 make test    # unit tests, the loop budget gate, and `signoff run` on each configuration in signoff/
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. A whole CI run on a clean clone took 503 s on 8 cores (2026-12-22), of which `signoff run` is about 480 s. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner.
+`.ci/run` installs what the checks use and calls `make test`. A whole CI run on a clean clone with an empty HOME took 1382 s (23 min) on 8 cores (2026-12-23, commit 2430cee), almost all of it the three `signoff run`s: signoff/tia.toml about 20 min, signoff/tia_crossing.toml about 2 min, signoff/opampb.toml 10 s. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner.
 
 Planted faults, each a patch that signoff applies to a copy and that must turn a passing check into a failing one: tests/faults/trim_bit3_enable.patch (the top 4 MHz trim unit enabled by sel1m, caught by trim_headroom at fast_cold) in signoff/tia.toml, and tests/faults/opampb_layout_resistor_jumpers.patch (caught by LVS) in signoff/opampb.toml. The circuit fault that moves a figure of the model and the logic fault come with the model and tia_ctrl.
 
