@@ -54,7 +54,7 @@ xc1c2 c1a2 c1b2 cap_cmim w=77.3u l=77.3u
 * and 17.4 kOhm in the 1 MHz range (Q near 4), which the finite-GBW Q
 * enhancement of the two-integrator loop raises to a deep notch. The notch
 * makes the outer loop conditionally stable: with 17.4 kOhm in the 4 MHz range
-* a 30 pC input pulse left the biquad in a rail-to-rail oscillation (overload
+* a 300 pC input pulse left the biquad in a rail-to-rail oscillation (overload
 * bench), and with 13 kOhm the start-up at ss transistors, bcs passives and
 * 85 C still ended in one. 11.3 kOhm recovers there; 10.7 kOhm keeps that step
 * of margin and balances the notch depth between the hot crossing with bcs
@@ -63,7 +63,9 @@ xc1c2 c1a2 c1b2 cap_cmim w=77.3u l=77.3u
 xr1a r1m1 b1 vss rppd w=0.5u l=21u
 xr1b r1m2 b2 vss rppd w=0.5u l=21u
 * 6.7 kOhm more in series on the virtual-ground side, shorted in the 4 MHz range
-* by an NMOS whose ends both sit at the summing node's level (about 0.2 kOhm on)
+* by an NMOS whose ends both sit at the summing node's level: 0.2 kOhm on at
+* typical, 0.5 to 0.7 kOhm at the slow corners (body effect at 0.43 V), which
+* every run of the 4 MHz range carries as part of R1
 xr1a1 y1 r1m1 vss rppd w=0.5u l=13u
 xr1b1 y2 r1m2 vss rppd w=0.5u l=13u
 xr1s1 y1 park1m r1m1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

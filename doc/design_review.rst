@@ -168,10 +168,11 @@ run on the extracted OpampB made necessary.
        is about 19 dB where its phase turns through 180 deg: the loop is
        conditionally stable. A 300 pC input pulse (1 mA for 300 ns)
        saturated OpampA, and the 4 MHz biquad with R1 = 17.4 kOhm then held a
-       rail-to-rail oscillation near 6.4 MHz that never ended (typical,
-       schematic and extracted OpampB; a 30 pC pulse did it too in a run
-       that started from rest); the start-up run on the extracted OpampB
-       never settled for the same reason.
+       rail-to-rail oscillation near 6.4 MHz that never ended (kick runs of
+       2026-12-23, typical, schematic and extracted OpampB; a 30 pC pulse
+       did it too in a run that started from rest); the start-up run on the
+       extracted OpampB (startup bench, typical, 2026-12-23) never settled
+       for the same reason.
      - high
      - R1 is 10.7 kOhm in the 4 MHz range and stays 17.4 kOhm in the 1 MHz
        range, where the op-amps add less lag and the notch at slow_cold needs

@@ -90,7 +90,7 @@ Tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT
 
 C_IN is a fixed part plus binary-weighted trim units, four bits for each range on the same pins trim0 to trim3: the 4 MHz units (1.865 pF steps) serve both ranges, and the 1 MHz units (6.34 pF more per step) add to them only while sel1m is high. Codes 1 to 14 cover 0.67 to 1.35 of the value that centres the typical die, in bandwidth steps under 6 %, with a spare code at each end. The code is found at production test at 27 C and 1.20 V, one word for each range, and every bench models that test before it runs (benches/trim.inc).
 
-The biquad's damping resistor R1 is 13 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating; the overload bench holds that (doc/failures.md, doc/design_review.rst, row R13).
+The biquad's damping resistor R1 is 10.7 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating, as did the start-up at ss transistors with bcs passives and 85 C with 13 kOhm; the overload bench and signoff/tia_crossing.toml hold that (doc/failures.md, doc/design_review.rst, row R13).
 
 OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. Area 219.6 x 227.4 um (49,930 um2), 2,177 fF of extracted wiring capacitance, and 77.1 deg of loop margin in its own bench at worst (slow_cold, 1 MHz), from `signoff run signoff/opampb.toml` of 2026-12-23 (SIGNOFF PASS).
 

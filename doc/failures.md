@@ -38,9 +38,9 @@ A `let` line with `>` or `<` in a control block is cut at the sign and its tail 
 ## OpampA and the outer loop short of margin in the 1 MHz range
 With the trim in place, the fast_cold die picked code 11 in the 1 MHz range, and OpampA had 43.8 deg and the outer loop 36.7 deg there, while the 4 MHz range kept 62 deg or more (stability bench, fast_cold, 2026-12-23, schematic). The read-out now prints each loop's crossover and each op-amp's gain-bandwidth in place, which showed two lags near OpampA's 13.2 MHz crossover. OpampA's output stage gave about 1 mS into the 24 pF that Cf, C3 and the ADC put on its output in the 1 MHz range, so its output pole sat under the crossover, and OpampB's switched Miller part, equal to its fixed part, held OpampB's own loop to 26.6 MHz (77 MHz of GBW), only twice OpampA's crossover. The outer loop crosses close to OpampA's GBW, because with the loop opened at C_IN the TIA's closed-loop pole lies far below, so it carries both lags.
 
-A 0.04 pF switched part in OpampB alone gave 52.9 and 43.0 deg at code 11. Half as much again output current in OpampA then gave 75 and 64 deg at code 15, but the lower output resistance moved its 4 MHz nulling zero far under the output pole, and OpampA's crossover in the 4 MHz range rose from 54 to 92 MHz, where OpampB fell to 33 deg. We changed three things. OpampA's output stage now runs 200 uA per side, its 4 MHz Miller part is 9.1 pF with 1.34 kOhm and its 1 MHz branch has 1.69 kOhm, and OpampB's switched Miller part is 0.6 pF. Without the larger Miller capacitor the new output stage raised the bandwidth at 27 C by about 5 % and pushed the fast_cold die to code 14 in the 4 MHz range. With it, the bandwidth at 27 C is within 1 % of where it was. The worst margins are now 53.4 deg (outer loop, fast_cold, code 15, 1 MHz) and 57.7 deg (OpampB, slow_cold, 4 MHz).
+A 0.04 pF switched part in OpampB alone gave 52.9 and 43.0 deg at code 11. Half as much again output current in OpampA then gave 75 and 64 deg at code 15, but the lower output resistance moved its 4 MHz nulling zero far under the output pole, and OpampA's crossover in the 4 MHz range rose from 54 to 92 MHz, where OpampB fell to 33 deg. We changed three things. OpampA's output stage now runs 200 uA per side, its 4 MHz Miller part is 9.1 pF with 1.34 kOhm and its 1 MHz branch has 1.69 kOhm, and OpampB's switched Miller part is 0.6 pF. Without the larger Miller capacitor the new output stage raised the bandwidth at 27 C by about 5 % and pushed the fast_cold die to code 14 in the 4 MHz range. With it, the bandwidth at 27 C is within 1 % of where it was. The worst margins are now 53.4 deg (outer loop, fast_cold, code 15, 1 MHz) and 57.7 deg (OpampB, slow_cold, 4 MHz) (stability bench runs of 2026-12-23 with the schematic OpampB, before the later R1 and nulling-resistor changes; the run of commit 81ccb84 on the extracted OpampB is in the README).
 
-In the 4 MHz range OpampB's GBW over 1 + k at the top code is still only 1.3 to 1.4 times OpampA's crossover in place. A 1.7 pF fixed Miller part in OpampB raised its GBW from 148 to 212 MHz but its loop crossover only from 105 to 111 MHz, and its margin fell to 46 deg, because its output pole with C_IN behind the photodiode sets that crossover. Meeting the rule there would need more output current in OpampB.
+In the 4 MHz range OpampB's GBW over 1 + k at the top code is still only 1.3 to 1.4 times OpampA's crossover in place. In the same runs, a 1.7 pF fixed Miller part in OpampB raised its GBW from 148 to 212 MHz but its loop crossover only from 105 to 111 MHz, and its margin fell to 46 deg, because its output pole with C_IN behind the photodiode sets that crossover. Meeting the rule there would need more output current in OpampB.
 
 ## Biquad oscillation after an overload pulse
 The start-up run on the extracted OpampB never settled in the 4 MHz range at typical, and a 300 pC input pulse (1 mA for 300 ns) put both the schematic and the extracted circuit into a rail-to-rail oscillation at about 6.4 MHz on the biquad outputs that was still there 13 us later (kick runs of 2026-12-23, typical, code 6, 1.83 V peak to peak on the output); 30 pC (100 uA for 300 ns) did the same in a run that started from rest, though in the overload bench, where it comes first, it died away in 0.65 us. A small kick died away, so the loop had no right-half-plane pole. The stability bench showed why: the outer loop's gain is 19 dB where its phase turns through 180 deg near the notch, so the loop is conditionally stable, and once OpampA saturates its gain falls into the range where the nearly undamped biquad sustains the oscillation through C_IN. Diode-connected PMOS clamps across C1, across C2 or both, and twice the output current in OpampC, still oscillated (1.3, 1.7, 1.2 and 1.0 V peak to peak). Lowering R1 from 17.4 to 13 kOhm in the 4 MHz range let every locked corner recover within 2.4 us of the large pulse (overload bench, 2026-12-23, extracted OpampB); 14.8 kOhm still recovered in 2.6 us, 17.4 kOhm did not. The 1 MHz range keeps 17.4 kOhm through a series part that an NMOS shorts in the 4 MHz range, because 13 kOhm there left 39.7 dB of notch at slow_cold.
