@@ -10,6 +10,10 @@ ac lin 1 100e3 100e3
 let zpass = mag(v(outp) - v(outn))
 set passplot = $curplot
 noise v(outp, outn) ipd dec 40 1k 20meg
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let noise_na = onoise_total / {$passplot}.zpass * 1e9
 echo "noise_na = $&noise_na"

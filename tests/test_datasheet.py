@@ -1,0 +1,113 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc"))
+
+import datasheet  # noqa: E402
+
+
+def row(limit, worst, name="gain_1m", status="met on the schematic", config="tia"):
+    return dict(config=config, spec={"name": name, "about": "a row"}, limit=limit,
+                worst=worst, unit="dB", where="typical range_mhz=1", status=status)
+
+
+def test_margin_to_the_nearer_limit():
+    assert datasheet.margin(row("at least 78.5, at most 81.5", "81.0")) == pytest.approx(0.5)
+    assert datasheet.margin(row("at least 78.5, at most 81.5", "79.0")) == pytest.approx(0.5)
+    assert datasheet.margin(row("at least 78.5, at most 81.5", "79.5")) == pytest.approx(1.0)
+    assert datasheet.margin(row("at least 78.5, at most 81.5", "80.5")) == pytest.approx(1.0)
+
+
+def test_margin_sign_of_each_kind():
+    assert datasheet.margin(row("at least 45", "57.5")) == pytest.approx(12.5)
+    assert datasheet.margin(row("at most 10", "4")) == pytest.approx(6.0)
+    assert datasheet.margin(row("at most 10", "14")) == pytest.approx(-4.0)
+    assert datasheet.margin(row("at least 0", "-0.25")) == pytest.approx(-0.25)
+
+
+def test_margin_without_a_limit_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.margin(row("between friends", "1.0"))
+
+
+def test_unmeasured_row_has_no_margin():
+    assert datasheet.margin(row("at most 2", "")) is None
+
+
+def test_status_words():
+    assert datasheet.status(row("at most 2", "1"), set()) == "met"
+    stretch = row("at most 20", "31", status="missed on the schematic (stretch)")
+    assert datasheet.status(stretch, set()) == "stretch, missed"
+    pending = row("at most 2", "", name="model_agreement", status="not measured")
+    assert datasheet.status(pending, {"tia:spec:model_agreement"}) == "open"
+
+
+def test_status_of_a_missed_row_that_is_not_pending_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.status(row("at most 2", "3", status="missed on the schematic"), set())
+
+
+def test_trim_steps_reader(tmp_path, monkeypatch):
+    folder = tmp_path / "typical_range_mhz_4.0"
+    folder.mkdir()
+    bandwidth = np.linspace(4.9e6, 2.9e6, 16)
+    lines = ["code bw_hz"] + [f"{code} {value:.6e}" for code, value in enumerate(bandwidth)]
+    (folder / "trim_steps.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(datasheet, "TRIM_STEPS", str(tmp_path))
+    assert datasheet.read_trim_steps("typical", 4) == pytest.approx(bandwidth)
+    (folder / "trim_steps.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_trim_steps("typical", 4)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_trim_steps("typical", 1)
+
+
+def test_step_range_in_percent():
+    steps = {("typical", 4): np.array([4.4e6, 4.0e6, 3.9e6])}
+    low, high = datasheet._step_range(steps)
+    assert low == pytest.approx(100 * (4.0 / 3.9 - 1))
+    assert high == pytest.approx(10.0)
+
+
+def _config(tmp_path, table_rows, values):
+    (tmp_path / "limits.toml").write_text(
+        '[[spec]]\nname = "gain_1m"\nabout = "Passband gain"\nfigure = "ac.gain_dbohm"\n'
+        '[[spec]]\nname = "pm_outer"\nabout = "Outer loop margin"\nfigure = "stability.pm_outer_deg"\n')
+    spec = tmp_path / "runs" / "tia" / "spec"
+    spec.mkdir(parents=True)
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+             "|---|---|---|---|---|---|---|---|"] + table_rows
+    (spec / "table.md").write_text("\n".join(lines) + "\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    return [str(tmp_path / "limits.toml")]
+
+
+def test_rows_read_with_their_typical_values(tmp_path, monkeypatch):
+    files = _config(tmp_path, [
+        "| Passband gain | at least 78.5, at most 81.5 | 78.98 | dBOhm | fast_cold range_mhz=1 | 78.98 | 80.9 | met |",
+        "| Outer loop margin | at least 45 | 56.6 | deg | fast_cold range_mhz=1 | 56.6 | 88 | met |"],
+        "gain_1m,typical range_mhz=1,79.98,dBOhm,schematic\n"
+        "gain_1m,slow_hot range_mhz=1,80.9,dBOhm,schematic\n"
+        "pm_outer,typical range_mhz=4,79.7,deg,schematic\n")
+    monkeypatch.setattr(datasheet, "RUNS", str(tmp_path / "runs"))
+    rows = datasheet.read_rows("tia", files)
+    assert [r["spec"]["name"] for r in rows] == ["gain_1m", "pm_outer"]
+    assert rows[0]["typical_1"] == pytest.approx(79.98)
+    assert rows[0]["typical_4"] is None
+    assert rows[1]["typical_4"] == pytest.approx(79.7)
+    assert datasheet.margin(rows[0]) == pytest.approx(0.48)
+
+
+def test_rows_missing_or_unknown_fail(tmp_path, monkeypatch):
+    files = _config(tmp_path, [
+        "| Passband gain | at least 78.5, at most 81.5 | 78.98 | dBOhm | fast_cold range_mhz=1 | 78.98 | 80.9 | met |",
+        "| Some other row | at least 45 | 56.6 | deg | fast_cold range_mhz=1 | 56.6 | 88 | met |"], "")
+    monkeypatch.setattr(datasheet, "RUNS", str(tmp_path / "runs"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_rows("tia", files)
+    monkeypatch.setattr(datasheet, "RUNS", str(tmp_path / "nowhere"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_rows("tia", files)
