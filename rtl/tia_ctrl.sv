@@ -3,7 +3,8 @@
 // wanted state (range and the selected range's trim word) differs from the
 // applied one, ready drops, every series and park switch opens for one clock,
 // the new sel1m, park1m and trim bits are applied, and ready rises after the
-// settle count of the new range. Reset holds ready low for RESET_CLOCKS.
+// settle count of the new range. Reset holds ready low for RESET_CLOCKS, and a
+// change before ready has first risen starts that count again.
 `timescale 1ns / 1ps
 
 module tia_ctrl #(
@@ -22,8 +23,10 @@ module tia_ctrl #(
     output logic       ready
 );
 
-  localparam int COUNT_BITS = $clog2(RESET_CLOCKS + 1) > $clog2(SETTLE_1M_CLOCKS + 1)
-                            ? $clog2(RESET_CLOCKS + 1) : $clog2(SETTLE_1M_CLOCKS + 1);
+  localparam int LONGEST = RESET_CLOCKS > SETTLE_1M_CLOCKS
+                         ? (RESET_CLOCKS > SETTLE_4M_CLOCKS ? RESET_CLOCKS : SETTLE_4M_CLOCKS)
+                         : (SETTLE_1M_CLOCKS > SETTLE_4M_CLOCKS ? SETTLE_1M_CLOCKS : SETTLE_4M_CLOCKS);
+  localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
   typedef enum logic [1:0] {
     WAIT_SYNC,
@@ -103,8 +106,7 @@ module tia_ctrl #(
             count <= COUNT_BITS'(SETTLE_1M_CLOCKS - 1);
           else
             count <= COUNT_BITS'(SETTLE_4M_CLOCKS - 1);
-          from_reset <= 1'b0;
-          state      <= SETTLE;
+          state <= SETTLE;
         end
 
         SETTLE: begin
@@ -114,8 +116,9 @@ module tia_ctrl #(
             trim   <= '0;
             state  <= BREAK;
           end else if (count == '0) begin
-            ready <= 1'b1;
-            state <= READY;
+            ready      <= 1'b1;
+            from_reset <= 1'b0;
+            state      <= READY;
           end else begin
             count <= count - 1'b1;
           end
