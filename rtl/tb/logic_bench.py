@@ -158,6 +158,7 @@ def main(argv=None):
     parser.add_argument("--settling", default=SETTLING_CSV)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic")))
     args = parser.parse_args(argv)
+    args.rtl = os.path.abspath(args.rtl)
     os.makedirs(args.work, exist_ok=True)
 
     try:

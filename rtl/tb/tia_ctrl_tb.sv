@@ -237,7 +237,7 @@ module tia_ctrl_tb;
 
   task automatic wait_ready;
     int limit;
-    limit = reset_clocks + settle_1m_clocks + 20;
+    limit = reset_clocks + settle_1m_clocks + settle_4m_clocks + 20;
     while (ready !== 1'b1 && limit > 0) begin
       @(posedge clk);
       limit--;
