@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots loops crossings clean
+.PHONY: setup layout extract layout-plot build main sim logic flow check-model pytest signoff pending test plots loops crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -37,6 +37,13 @@ main: build
 
 sim:
 	signoff sim signoff/tia.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# tia_ctrl: Icarus testbench and reset test, then the stock OpenROAD flow into build/flow
+logic:
+	$(PYTHON) rtl/tb/logic_bench.py
+
+flow:
+	flow/run.sh
 
 check-model:
 	$(PYTHON) -m model.loop_budget
