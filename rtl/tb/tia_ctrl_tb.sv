@@ -45,6 +45,7 @@ module tia_ctrl_tb;
   int         edges_after_release = 0;
   int         fill_left = 0;
   int         wait_left = 0;
+  int         applied_age = 0;
   bit         reset_hold = 1'b1;
   logic [8:0] stage1 = '0, stage2 = '0;
   logic       model_1m = 1'b0;
@@ -56,7 +57,7 @@ module tia_ctrl_tb;
   int cover_range_to_1m = 0, cover_range_to_4m = 0;
   int cover_word_4m = 0, cover_word_1m = 0;
   int cover_inactive_4m = 0, cover_inactive_1m = 0;
-  int cover_change_settling = 0, cover_change_reset_hold = 0;
+  int cover_change_settling = 0, cover_change_reset_hold = 0, cover_change_after_apply = 0;
   int cover_reset[5] = '{0, 0, 0, 0, 0};
   int cover_edge_before = 0, cover_edge_after = 0;
 
@@ -100,6 +101,7 @@ module tia_ctrl_tb;
           model_word      <= want_word;
           expect_switches <= steady(want_1m, want_word);
           wait_left       <= reset_hold ? reset_clocks : settle_count(want_1m);
+          applied_age     <= 0;
           phase           <= M_SETTLE;
         end
 
@@ -111,6 +113,7 @@ module tia_ctrl_tb;
             if (want_1m == model_1m && !want_1m) cover_word_4m++;
             if (phase == M_SETTLE) cover_change_settling++;
             if (phase == M_SETTLE && reset_hold) cover_change_reset_hold++;
+            if (phase == M_SETTLE && applied_age == 0) cover_change_after_apply++;
             expect_switches <= '0;
             expect_ready    <= 1'b0;
             phase           <= M_OPEN;
@@ -120,7 +123,8 @@ module tia_ctrl_tb;
               reset_hold   <= 1'b0;
               phase        <= M_READY;
             end else begin
-              wait_left <= wait_left - 1;
+              wait_left   <= wait_left - 1;
+              applied_age <= applied_age + 1;
             end
           end else begin
             if (model_1m && seen[3:0] != seen_before[3:0]) cover_inactive_1m++;
@@ -259,6 +263,21 @@ module tia_ctrl_tb;
     range_1m = !range_1m;
   endtask
 
+  // Every bit of the active word flips, the low two 1 ps before an edge and
+  // the high two 1 ps after it, so the synchroniser holds for one clock a word
+  // that the host never meant, as skew between the pins can make it do.
+  task automatic skewed_word;
+    logic [3:0] target;
+    target = ~(range_1m ? bwtrim_1m : bwtrim_4m);
+    @(posedge clk);
+    #(PERIOD_NS - 0.001);
+    if (range_1m) bwtrim_1m[1:0] = target[1:0];
+    else bwtrim_4m[1:0] = target[1:0];
+    #0.002;
+    if (range_1m) bwtrim_1m[3:2] = target[3:2];
+    else bwtrim_4m[3:2] = target[3:2];
+  endtask
+
   // a new value for the word of the selected range, or of the other one
   task automatic new_word(input bit active);
     next_point();
@@ -320,6 +339,10 @@ module tia_ctrl_tb;
     toggle_range();
     wait_ready();
 
+    // a word whose bits reach the synchroniser in two clocks
+    skewed_word();
+    wait_ready();
+
     // a range pulse shorter than a clock
     @(posedge clk);
     #10 range_1m = !range_1m;
@@ -361,7 +384,8 @@ module tia_ctrl_tb;
         range_1m  = !range_1m;
         bwtrim_4m = 4'(pick(0, 15));
         bwtrim_1m = 4'(pick(0, 15));
-      end else if (action < 84) reset_pulse(pick(1, 5));
+      end else if (action < 82) skewed_word();
+      else if (action < 85) reset_pulse(pick(1, 5));
       else clocks(pick(1, 200));
 
       action = pick(0, 9);
@@ -380,6 +404,7 @@ module tia_ctrl_tb;
     if (cover_inactive_1m == 0) fail("no inactive word change while ready in the 1 MHz range");
     if (cover_change_settling == 0) fail("no change while settling");
     if (cover_change_reset_hold == 0) fail("no change while reset holds ready low");
+    if (cover_change_after_apply == 0) fail("no change in the clock after a new state was applied");
     if (cover_edge_before == 0 || cover_edge_after == 0) fail("no input edge 1 ps from a clock edge");
     foreach (cover_reset[index])
       if (cover_reset[index] == 0) fail($sformatf("no reset in phase %0d of the model", index));
