@@ -16,4 +16,12 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
   exit 1
 fi
 
+# The routed netlist must pass the RTL's own testbenches, or its slack says
+# nothing about the controller.
+results=$work/results/ihp-sg13g2/tia_ctrl/base
+if ! python3 "$root/rtl/tb/logic_bench.py" --netlist "$results/6_final.v" --work "$work/netlist"; then
+  echo "flow: the routed netlist fails the logic testbenches" >&2
+  exit 1
+fi
+
 python3 "$root/flow/flow_figures.py" "$work"

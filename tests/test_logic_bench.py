@@ -117,3 +117,15 @@ def test_bench_fails_when_iverilog_fails(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module tia_ctrl (input logic clk\n")
     assert logic_bench.main(["--rtl", str(broken), "--work", str(tmp_path)]) != 0
+
+
+def test_netlist_check(tmp_path, capsys):
+    # the RTL stands in for a netlist here; the check reads only its ports
+    assert logic_bench.check_netlist(logic_bench.RTL, logic_bench.RTL, str(tmp_path)) == 0
+    assert "netlist_failures = 0\n" in capsys.readouterr().out
+    with open(logic_bench.RTL) as handle:
+        text = handle.read()
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text.replace("park1m       <= !want_1m;", "park1m       <= want_1m;"))
+    assert logic_bench.check_netlist(logic_bench.RTL, str(wrong), str(tmp_path)) == 1
+    assert logic_bench.check_netlist(logic_bench.RTL, str(tmp_path / "absent.v"), str(tmp_path)) == 1

@@ -12,11 +12,20 @@
   tia_ctrl dut (.*);
 
   int reset_clocks, settle_1m_clocks, settle_4m_clocks;
+  // a netlist has no parameters, so its counts come from the RTL's run
+`ifdef NETLIST
+  initial begin
+    reset_clocks     = `RESET_CLOCKS;
+    settle_1m_clocks = `SETTLE_1M_CLOCKS;
+    settle_4m_clocks = `SETTLE_4M_CLOCKS;
+  end
+`else
   initial begin
     reset_clocks     = dut.RESET_CLOCKS;
     settle_1m_clocks = dut.SETTLE_1M_CLOCKS;
     settle_4m_clocks = dut.SETTLE_4M_CLOCKS;
   end
+`endif
 
   int checks = 0;
   int failures = 0;

@@ -125,11 +125,13 @@ def settle_misses(counts, rows, startup_us):
     return misses
 
 
-def simulate(name, rtl, work):
+def simulate(name, sources, work, defines=(), label=None):
     """Compiles and runs one testbench; its figures, or BenchError when a tool fails."""
-    image = os.path.join(work, f"{name}.vvp")
+    label = label or name
+    image = os.path.join(work, f"{label.replace(' ', '_')}.vvp")
     commands = [
-        ["iverilog", "-g2012", "-I", os.path.dirname(BENCHES[name]), "-o", image, rtl, BENCHES[name]],
+        ["iverilog", "-g2012", *defines, "-I", os.path.dirname(BENCHES[name]), "-o", image,
+         *sources, BENCHES[name]],
         ["vvp", "-n", image],
     ]
     output = ""
@@ -142,14 +144,36 @@ def simulate(name, rtl, work):
         output = run.stdout
         for line in run.stdout.splitlines():
             if line.startswith("FAIL"):
-                print(f"{name}: {line}")
+                print(f"{label}: {line}")
         if run.returncode != 0:
             sys.stderr.write(run.stdout + run.stderr)
-            raise BenchError(f"{command[0]} exited with {run.returncode} on the {name} bench")
+            raise BenchError(f"{command[0]} exited with {run.returncode} on the {label} bench")
     values = parse_results(output, REQUIRED[name])
     if values["checks"] < 1:
-        raise BenchError(f"the {name} bench made no checks")
+        raise BenchError(f"the {label} bench made no checks")
     return values
+
+
+def check_netlist(rtl, netlist, work):
+    """Both testbenches on a gate-level netlist, with the RTL's counts; exit status 1 on any failure."""
+    cells = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "ihp-sg13g2",
+                         "verilog", "sg13g2_stdcell.v")
+    try:
+        for path in (cells, netlist):
+            if not os.path.isfile(path):
+                raise BenchError(f"missing {path}")
+        counts = simulate("sequence", [rtl], work)
+        defines = ["-DNETLIST"] + [f"-D{name.upper()}={int(counts[name])}"
+                                   for name in ("reset_clocks", "settle_1m_clocks", "settle_4m_clocks")]
+        runs = [simulate(name, [cells, netlist], work, defines, f"netlist {name}") for name in BENCHES]
+    except BenchError as error:
+        print(f"netlist bench error: {error}", file=sys.stderr)
+        return 1
+    failures = int(sum(run["failures"] for run in runs))
+    unknown = int(sum(run["unknown_outputs"] for run in runs))
+    print(f"netlist_failures = {failures}")
+    print(f"netlist_unknown_outputs = {unknown}")
+    return 0 if failures == 0 and unknown == 0 else 1
 
 
 def main(argv=None):
@@ -157,13 +181,16 @@ def main(argv=None):
     parser.add_argument("--rtl", default=RTL)
     parser.add_argument("--settling", default=SETTLING_CSV)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic")))
+    parser.add_argument("--netlist", help="run both testbenches on this gate-level netlist instead")
     args = parser.parse_args(argv)
     args.rtl = os.path.abspath(args.rtl)
     os.makedirs(args.work, exist_ok=True)
+    if args.netlist:
+        return check_netlist(args.rtl, os.path.abspath(args.netlist), args.work)
 
     try:
-        sequence = simulate("sequence", args.rtl, args.work)
-        reset = simulate("reset", args.rtl, args.work)
+        sequence = simulate("sequence", [args.rtl], args.work)
+        reset = simulate("reset", [args.rtl], args.work)
     except BenchError as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
