@@ -47,3 +47,6 @@ The start-up run on the extracted OpampB never settled in the 4 MHz range at typ
 
 ## Start-up oscillation at the hot crossing with fast passives
 With R1 = 13 kOhm, `make crossings` ran the start-up bench at ss transistors, bcs passives, 1.08 V and 85 C, and the 4 MHz range ended in the same biquad oscillation (0.56 V peak per side on the biquad outputs 20 us after the ramp), and the notch there was only 38.4 dB deep (make crossings of 2026-12-23, commit 9b3d033). That crossing has the slowest op-amps against the highest notch frequency, so the op-amps' lag leaves the biquad the least damping. R1 of 11.3 and 10.7 kOhm both settled there (0.5 and 0.2 us) and recovered from the pulses (3.1 and 2.7 us). Lower R1 deepens that notch but makes it shallower at the cold corners (ff with wcs passives at 1.32 V and -20 C, 41.5 dB at 10.2 kOhm and 39.6 dB at 9.2 kOhm), so R1 is 10.7 kOhm, where the two meet near 42 dB (ac runs of 2026-12-23 on each R1). Both crossings are now the corners of signoff/tia_crossing.toml, which CI runs.
+
+## Reset hold of tia_ctrl cut short by an early change
+tia_ctrl's first cut cleared its reset flag in the first break clock after reset. A range or trim change that arrived while reset still held ready low then loaded the range's settle count, and ready rose 160 clocks after the change, before RESET_CLOCKS (256) had passed since the last state was applied. The logic testbench of commit 89c2f64 reported it as 3163 failures (`python3 rtl/tb/logic_bench.py --settling tests/cases/range_change_met.csv`), from both its model and its settle check. The flag is now cleared only when ready rises, so such a change starts the reset count again. The same commit sized the counter from RESET_CLOCKS and SETTLE_1M_CLOCKS alone, so a 4 MHz count longer than both would have wrapped. With SETTLE_4M_CLOCKS set to 600 and that width, the testbench of commit 4afdfae reported 4542 failures. The counter now takes the longest of the three counts.
