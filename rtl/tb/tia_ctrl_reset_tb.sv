@@ -85,6 +85,7 @@ module tia_ctrl_reset_tb;
       release_reset(2);
       expect_ready();
     end
+
     // then while settling and about the clock where ready rises
     for (int index = 0; index < 5; index++) begin
       assert_reset();

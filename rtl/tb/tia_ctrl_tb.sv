@@ -142,7 +142,7 @@ module tia_ctrl_tb;
   // The model is compared once a clock. The properties below it judge the
   // output stream alone, so a fault shared by model and RTL still shows.
   bit         checking = 1'b0;
-  logic [5:0] switches, last_switches = '0, last_closed = '0;
+  logic [5:0] switches, last_switches = '0;
   logic       last_ready = 1'b0;
   int         clocks_unchanged = 0;
   int         min_settle_1m = 1 << 30, min_settle_4m = 1 << 30, min_reset_hold = 1 << 30;
