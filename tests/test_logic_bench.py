@@ -55,6 +55,15 @@ def test_settling_bad_rows(tmp_path, rows):
         logic_bench.read_settling(write_csv(tmp_path, *rows))
 
 
+def test_settling_comments(tmp_path):
+    path = tmp_path / "range_change.csv"
+    path.write_text("# made by a generator\ntransition,range_mhz,settle_us\na,1,6.1\n# note\nb,4,1.2\n\n")
+    assert logic_bench.read_settling(str(path)) == [("a", 1, 6.1), ("b", 4, 1.2)]
+    path.write_text("transition,range_mhz,settle_us\na,1,6.1\n\nb,4,1.2\n")
+    with pytest.raises(BenchError):
+        logic_bench.read_settling(str(path))
+
+
 def test_settling_bad_header(tmp_path):
     path = tmp_path / "range_change.csv"
     path.write_text("transition,range,settle_us\na,1,6.1\nb,4,1.2\n")

@@ -54,17 +54,21 @@ def parse_results(text, required):
 
 
 def read_settling(path):
-    """Rows (transition, range_mhz, settle_us) of the range-change run, with both ranges present."""
+    """Rows (transition, range_mhz, settle_us) of the range-change run, with both ranges present.
+
+    Lines that start with '#' are comments, such as the line that names the generator.
+    """
     if not os.path.isfile(path):
         raise BenchError(f"missing settling file {path}")
     with open(path) as handle:
-        lines = [line.strip() for line in handle]
-    while lines and not lines[-1]:
+        lines = [(number, line.strip()) for number, line in enumerate(handle, start=1)]
+    lines = [(number, line) for number, line in lines if not line.startswith("#")]
+    while lines and not lines[-1][1]:
         lines.pop()
-    if not lines or [field.strip() for field in lines[0].split(",")] != SETTLING_HEADER:
+    if not lines or [field.strip() for field in lines[0][1].split(",")] != SETTLING_HEADER:
         raise BenchError(f"{path}: header is not '{','.join(SETTLING_HEADER)}'")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = [field.strip() for field in line.split(",")]
         if len(fields) != 3 or not fields[0]:
             raise BenchError(f"{path}:{number}: expected transition,range_mhz,settle_us")

@@ -55,7 +55,7 @@ The stimulus starts with directed cases and goes on with 500 random events from 
 
 The reset test (rtl/tb/tia_ctrl_reset_tb.sv) starts from an unknown rst_n with no clock and with unknown and floating inputs. From the first reset edge on it samples every output each nanosecond and counts each unknown (x or z) one. It asserts and releases reset in each of the first clocks after a release, while settling, about the clock where ready rises, with the clock stopped, with the inputs unknown until two clocks after the release, and as a pulse shorter than a clock. During reset every output must be low.
 
-rtl/tb/logic_bench.py compiles and runs both benches with Icarus, then checks the settle counts against doc/range_change.csv. That file holds a header line `transition,range_mhz,settle_us` and one row a transition, where range_mhz is the range after the change and settle_us the measured settling. It must hold at least one change into each range. A row whose transition starts with startup or reset is compared with the reset hold instead of a settle count. Every miss counts as one failure, and so does a missing or garbled file. The command exits non-zero when Icarus fails or a result line is missing. `signoff sim signoff/tia.toml logic --corner typical --samples 0` runs it as the bench logic, and `make logic` runs it alone.
+rtl/tb/logic_bench.py compiles and runs both benches with Icarus, then checks the settle counts against doc/range_change.csv. That file holds a header line `transition,range_mhz,settle_us` and one row a transition, where range_mhz is the range after the change and settle_us the measured settling. Lines that start with # are comments. The file must hold at least one change into each range. A row whose transition starts with startup or reset is compared with the reset hold instead of a settle count. Every miss counts as one failure, and so does a missing or garbled file. The command exits non-zero when Icarus fails or a result line is missing. `signoff sim signoff/tia.toml logic --corner typical --samples 0` runs it as the bench logic, and `make logic` runs it alone.
 
 ## Layout flow
 
