@@ -11,6 +11,7 @@ FLOW = os.path.dirname(os.path.abspath(__file__))
 CONFIG = os.path.join(FLOW, "config.mk")
 SDC = os.path.join(FLOW, "constraint.sdc")
 STA_SCRIPT = os.path.join(FLOW, "sta.tcl")
+STRUCTURE_SCRIPT = os.path.join(FLOW, "structure.tcl")
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tia_ctrl"
 STA_TIMEOUT_S = 300
@@ -37,22 +38,36 @@ def corner_libraries(config_text, platform_dir):
     return libraries
 
 
+def read_figure(text, name):
+    """The one value printed as 'name = value' in an OpenROAD log."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"{name} printed {len(found)} times by OpenROAD")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FlowError(f"unreadable {name}: {found[0]}") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{name} = {found[0]} is not a number")
+    return value
+
+
 def parse_slacks(text):
     """Setup and hold slack, in ns, from one OpenSTA run of sta.tcl."""
-    slacks = {}
-    for name in ("setup_slack_ns", "hold_slack_ns", "endpoints"):
-        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise FlowError(f"{name} printed {len(found)} times by OpenSTA")
-        try:
-            slacks[name] = float(found[0])
-        except ValueError:
-            raise FlowError(f"unreadable {name}: {found[0]}") from None
-        if not math.isfinite(slacks[name]) or abs(slacks[name]) > LARGEST_SLACK_NS:
-            raise FlowError(f"{name} = {found[0]} means nothing was timed")
+    slacks = {name: read_figure(text, name) for name in ("setup_slack_ns", "hold_slack_ns", "endpoints")}
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        if abs(slacks[name]) > LARGEST_SLACK_NS:
+            raise FlowError(f"{name} = {slacks[name]:g} means nothing was timed")
     if slacks["endpoints"] < 1:
         raise FlowError("OpenSTA timed no endpoint")
     return slacks
+
+
+def parse_structure(text):
+    """Ports whose connection breaks the SDC's assumptions, from structure.tcl."""
+    if read_figure(text, "ports") < 1:
+        raise FlowError("the database has no ports")
+    return int(read_figure(text, "structure_violations"))
 
 
 def worst(corners, name):
@@ -90,17 +105,20 @@ def route_violations(route_log, route_metrics):
     return drc + antenna
 
 
-def run_sta(results, library):
-    environment = dict(os.environ, STA_RESULTS=results, STA_LIBERTY=library, STA_SDC=SDC)
+def run_openroad(script, **variables):
+    environment = dict(os.environ, **variables)
     try:
-        run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", STA_SCRIPT],
+        run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", script],
                              capture_output=True, text=True, env=environment, timeout=STA_TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise FlowError(f"openroad: {error}") from None
     if run.returncode != 0:
         sys.stderr.write(run.stdout + run.stderr)
-        raise FlowError(f"OpenSTA exited with {run.returncode} on {library}")
-    return parse_slacks(run.stdout)
+        raise FlowError(f"openroad exited with {run.returncode} on {os.path.basename(script)}")
+    for line in run.stdout.splitlines():
+        if line.startswith("structure:"):
+            print(line)
+    return run.stdout
 
 
 def main(argv):
@@ -118,7 +136,10 @@ def main(argv):
                 raise FlowError(f"missing {name} in {results}")
         with open(CONFIG) as handle:
             libraries = corner_libraries(handle.read(), platform_dir)
-        corners = {corner: run_sta(results, library) for corner, library in libraries.items()}
+        corners = {corner: parse_slacks(run_openroad(STA_SCRIPT, STA_RESULTS=results, STA_LIBERTY=library,
+                                                     STA_SDC=SDC))
+                   for corner, library in libraries.items()}
+        structure = parse_structure(run_openroad(STRUCTURE_SCRIPT, STA_RESULTS=results))
         violations = route_violations(os.path.join(logs, "5_2_route.log"),
                                       os.path.join(logs, "5_2_route.json"))
         setup, setup_corner = worst(corners, "setup_slack_ns")
@@ -134,6 +155,12 @@ def main(argv):
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"structure_violations = {structure}")
+
+    # The false paths on the asynchronous inputs hold only for this structure.
+    if structure:
+        print("flow figures: the routed netlist breaks the structure that the SDC assumes", file=sys.stderr)
+        return 1
     return 0
 
 

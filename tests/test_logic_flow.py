@@ -32,6 +32,13 @@ def test_slacks_missing_or_garbled(text):
         flow_figures.parse_slacks(text)
 
 
+def test_structure():
+    assert flow_figures.parse_structure("ports = 20\nstructure_violations = 2\n") == 2
+    for text in ("ports = 20\n", "ports = 0\nstructure_violations = 0\n", "ports = 20\nstructure_violations = x\n"):
+        with pytest.raises(FlowError):
+            flow_figures.parse_structure(text)
+
+
 def test_worst_in_both_orders():
     first = {"slow": {"hold_slack_ns": 0.5}, "fast": {"hold_slack_ns": -0.2}}
     second = {"slow": {"hold_slack_ns": -0.2}, "fast": {"hold_slack_ns": 0.5}}

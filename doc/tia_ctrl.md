@@ -61,7 +61,7 @@ rtl/tb/logic_bench.py compiles and runs both benches with Icarus, then checks th
 
 flow/run.sh takes the RTL through the stock OpenROAD-flow-scripts on ihp-sg13g2 (synthesis with read_slang, floorplan, placement, clock tree, routing) in build/flow, which is never committed. The die is 160 um square with the core from 20 to 140 um, because the stock power ring needs a core of 100 um or more. The flow repairs at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) library corners with a hold margin of 0.2 ns. Clock tree leaves are clustered by 8 at most, the routing tracks sit on the cells' grid (0.48 um in x, 0.42 um in y), global routing keeps 30 % of each layer in reserve, and the fill has no decap cells. The reasons for the timing exceptions are in flow/constraint.sdc.
 
-After the flow, the routed netlist (6_final.v) runs both testbenches with the kit's cell models, and a netlist that fails them fails the bench. flow/flow_figures.py then times the final database with its extracted parasitics in OpenSTA, one corner loaded at a time, with a 5 % derate on every delay. It prints the worst setup and hold slack over both corners and the router's DRC and antenna violations. Any missing report or unreadable figure stops it with a non-zero exit.
+After the flow, the routed netlist (6_final.v) runs both testbenches with the kit's cell models, and a netlist that fails them fails the bench. flow/flow_figures.py then times the final database with its extracted parasitics in OpenSTA, one corner loaded at a time, with a 5 % derate on every delay. It prints the worst setup and hold slack over both corners and the router's DRC and antenna violations. The false paths on the asynchronous inputs are only right if those inputs reach nothing but the first synchroniser flops, so flow/structure.tcl checks on the routed database that each of them reaches exactly one flop's D pin, that rst_n reaches only the two reset synchroniser flops, and that every output comes straight from a flop, through buffers alone. A violation fails the bench. Any missing report or unreadable figure stops it with a non-zero exit.
 
 ## Results
 
@@ -75,7 +75,7 @@ The logic figures come from `signoff sim signoff/tia.toml logic --corner typical
 | flow_hold | hold_slack_ns | 0 ns or more | 0.202 ns (fast corner) |
 | flow_route | route_violations | 0 | 0 |
 
-The testbench made 33080 checks and the reset test 306649. With the test case of a met settling in place of the missing file (`python3 rtl/tb/logic_bench.py --settling tests/cases/range_change_met.csv`), failures is 0. The routed netlist passed both testbenches with no failure and no unknown output. The setup slack is set by the half-period budget on the outputs, not by the logic. The whole flow bench takes about 1.5 minutes of wall time on this machine with NUM_CORES = 4.
+The testbench made 33080 checks and the reset test 306649. The structure check found no violation (flow/flow_figures.py on the same build). With the test case of a met settling in place of the missing file (`python3 rtl/tb/logic_bench.py --settling tests/cases/range_change_met.csv`), failures is 0. The routed netlist passed both testbenches with no failure and no unknown output. The setup slack is set by the half-period budget on the outputs, not by the logic. The whole flow bench takes about 1.5 minutes of wall time on this machine with NUM_CORES = 4.
 
 The settle counts are not yet checked against a transistor run, because the range-change run at slow_hot has not recorded its settling yet. Until it has, the logic_bench row fails on the missing file.
 
