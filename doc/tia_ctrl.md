@@ -65,7 +65,7 @@ After the flow, the routed netlist (6_final.v) runs both testbenches with the ki
 
 ## Results
 
-The logic figures come from `signoff sim signoff/tia.toml logic --corner typical --samples 0` and the flow figures from `signoff sim signoff/tia.toml flow --corner typical --samples 0`, both on commit 4afdfae.
+The logic figures come from `signoff sim signoff/tia.toml logic --corner typical --samples 0` and the flow figures from `signoff sim signoff/tia.toml flow --corner typical --samples 0`, both on commit 2248aed.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The logic figures come from `signoff sim signoff/tia.toml logic --corner typical
 | flow_hold | hold_slack_ns | 0 ns or more | 0.202 ns (fast corner) |
 | flow_route | route_violations | 0 | 0 |
 
-The testbench made 33080 checks and the reset test 306649. The structure check found no violation (flow/flow_figures.py on the same build). With the test case of a met settling in place of the missing file (`python3 rtl/tb/logic_bench.py --settling tests/cases/range_change_met.csv`), failures is 0. The routed netlist passed both testbenches with no failure and no unknown output. The setup slack is set by the half-period budget on the outputs, not by the logic. The whole flow bench takes about 1.5 minutes of wall time on this machine with NUM_CORES = 4.
+The testbench made 33080 checks and the reset test 306649. With the test case of a met settling in place of the missing file (`python3 rtl/tb/logic_bench.py --settling tests/cases/range_change_met.csv`), failures is 0. The routed netlist passed both testbenches with no failure and no unknown output, and the structure check found no violation. The setup slack is set by the half-period budget on the outputs, not by the logic. The whole flow bench takes about 1.5 minutes of wall time on this machine with NUM_CORES = 4.
 
 The settle counts are not yet checked against a transistor run, because the range-change run at slow_hot has not recorded its settling yet. Until it has, the logic_bench row fails on the missing file.
 
