@@ -51,7 +51,7 @@ The testbench (rtl/tb/tia_ctrl_tb.sv) runs the RTL against a reference model of 
 - with ready high, the switches match the synchronised request,
 - ready rises only after the settle count of the applied state, or after RESET_CLOCKS following a reset.
 
-The stimulus starts with directed cases and goes on with 500 random events from a fixed seed: range changes both ways, word changes in each range, changes of the inactive word, changes while settling, in the break clock and in the clock after a new state is applied, a word whose bits reach the synchroniser in two clocks, a range pulse shorter than a clock, and resets in every phase of the model. Input edges land at random points of the clock and now and then 1 ps before or after a rising edge. Each of these cases is counted, and one that never happens is a failure.
+The stimulus starts with directed cases and goes on with 500 random events from a fixed seed: range changes both ways, word changes in each range, changes of the inactive word, changes while settling, in the break clock and in the clock after a new state is applied, a word whose bits reach the synchroniser in two clocks, a range pulse shorter than a clock, and resets in every phase of the model. Input edges land at random points of the clock and now and then 1 ps before or after a rising edge. The testbench counts the range changes each way, the word changes and inactive-word changes in each range, the changes while settling, while reset holds ready low and in the clock after an apply, the edges 1 ps from a clock edge and the resets in each phase. A case that never happens is a failure.
 
 The reset test (rtl/tb/tia_ctrl_reset_tb.sv) starts from an unknown rst_n with no clock and with unknown and floating inputs. From the first reset edge on it samples every output each nanosecond and counts each unknown (x or z) one. It asserts and releases reset in each of the first clocks after a release, while settling, about the clock where ready rises, with the clock stopped, with the inputs unknown until two clocks after the release, and as a pulse shorter than a clock. During reset every output must be low.
 
