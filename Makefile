@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot build main sim logic flow check-model pytest signoff pending test plots loops crossings clean
+.PHONY: setup layout extract layout-plot build main sim logic flow check-model pytest signoff pending test plots loops crossings datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -83,6 +83,14 @@ crossings: build
 	    || echo "$$corner $$bench" >> build/crossings/nonzero.txt; \
 	done; done
 	$(PYTHON) crossings/report.py build/crossings doc/crossings.md
+
+# doc/datasheet.md, its plots and the README's results table, from the last
+# `make signoff` (RUN names it) and the trim steps at three corners
+DATASHEET_CORNERS := typical,slow_hot,fast_cold
+datasheet: build
+	signoff sim datasheet/tia_datasheet.toml trim_steps --corner $(DATASHEET_CORNERS) \
+	  --samples 0 --at range_mhz=1,4 > /dev/null
+	$(PYTHON) doc/datasheet.py "$(RUN)"
 
 clean:
 	rm -rf build
