@@ -11,8 +11,16 @@ import math
 
 import numpy as np
 
+from . import netlist
 from .mna import Circuit
 from .measure import ReadoutError, phase_margin
+
+# typical kit densities: cap_cmim per um2 and per um of edge, rppd per square
+CMIM_AREA = 1.5e-15
+CMIM_PERIMETER = 40e-18
+RPPD_SHEET = 260.0
+RPPD_WIDTH_GAIN = 0.006
+TRIM_FIXED = 0.62
 
 # Normalised third-order inverse Chebyshev prototype,
 # T = (s^2 + N) / ((s + D) (s^2 + B s + C)), -3 dB at W3 (rad/s).
@@ -75,6 +83,9 @@ class TiaParams:
         default_factory=lambda: OpampMacro(250e6, 1.0e-12, 2.5, 12e-12))
     opampc: OpampMacro = field(
         default_factory=lambda: OpampMacro(100e6, 0.5e-12, 2.5, 4e-12))
+    # passives of the built circuit, by range (built_values); None takes
+    # them from the prototype
+    built: dict = None
 
     def centred_code(self):
         """Trim code, fractional, at which C_IN is its centred value."""
@@ -84,8 +95,48 @@ class TiaParams:
         return 2 * math.pi * self.bw_hz * (range_mhz / 4.0) / W3_PROTOTYPE
 
 
+def _nominal(entry):
+    """Typical value of a kit capacitor or resistor from its drawn size."""
+    w = entry["params"]["w"] * 1e6
+    length = entry["params"]["l"] * 1e6
+    if entry["model"] == "cap_cmim":
+        return CMIM_AREA * w * length + CMIM_PERIMETER * 2 * (w + length)
+    return RPPD_SHEET * length / (w + RPPD_WIDTH_GAIN)
+
+
+def built_values(path=netlist.os.path.join(netlist.ROOT, "circuits/tia.sp")):
+    """Nominal passives of the top netlist for each range, as component_values gives them.
+
+    C_IN is the centred value, whose trim_fixed share is the fixed part.
+    """
+    devices = netlist.instances(path)
+
+    def total(pattern):
+        return sum(_nominal(devices[name]) for name in netlist.matching(devices, pattern))
+
+    fixed = {"cf": total("xcf1"), "c1": total("xc1a"), "c2": total("xc2a"), "c3": total("xc3a")}
+    switched = {"cf": total("xcfc1"), "c1": total("xc1c1"), "c2": total("xc2c1"), "c3": total("xc3c1")}
+    cin_fixed, cin_switched = total("xcin1[a-z]"), total("xcs1[a-z]")
+    result = {}
+    for range_mhz in (4, 1):
+        one = range_mhz == 1
+        values = {name: fixed[name] + (switched[name] if one else 0.0) for name in fixed}
+        values.update({f"{name}_fixed": fixed[name] for name in fixed})
+        values["cin_fixed"] = cin_fixed
+        values["cin"] = (cin_fixed + (cin_switched if one else 0.0)) / TRIM_FIXED
+        values["r1"] = total("xr1a") + (total("xr1a1") if one else 0.0)
+        for name in ("r2", "r3", "r4", "r5"):
+            values[name] = total(f"x{name}a")
+        values["rf"] = total("xrf1")
+        values["notch_hz"] = 1 / (2 * math.pi * math.sqrt(values["r2"] * values["r3"] * values["c1"] * values["c2"]))
+        result[range_mhz] = values
+    return result
+
+
 def component_values(params, range_mhz):
-    """Ideal component values for one range, from the prototype."""
+    """Component values for one range: the built circuit's, or else the prototype's."""
+    if params.built is not None:
+        return params.built[range_mhz]
     scale = 4.0 / range_mhz
     w0 = params.w0(range_mhz)
     cf = params.cf_scale / (params.rf * D_POLE * w0)
@@ -122,9 +173,10 @@ def _opamp(circuit, name, summing, output, macro, range_mhz, scale):
 
 
 def _bank(circuit, a, b, total, range_mhz, ron, parked_cap, crossed=False,
-          name=None):
+          name=None, fixed=None):
     """Fixed 4 MHz part plus the switched 1 MHz part of a capacitor bank."""
-    fixed = total if range_mhz == 4 else total / 4.0
+    if fixed is None:
+        fixed = total if range_mhz == 4 else total / 4.0
     switched = total - fixed
 
     def branch(c, r):
@@ -154,8 +206,9 @@ def _cin_bank(circuit, params, cin, range_mhz, code):
         parts.append((fixed, 0.0))
         rc = params.trim_rc_4m
     else:
-        parts.append((fixed / 4.0, 0.0))
-        parts.append((fixed * 3.0 / 4.0, params.ron_cin))
+        always = params.built[1]["cin_fixed"] if params.built else fixed / 4.0
+        parts.append((always, 0.0))
+        parts.append((fixed - always, params.ron_cin))
         rc = params.trim_rc_1m
     if trim > 0:
         parts.append((trim, rc / trim))
@@ -183,20 +236,20 @@ def build(params, range_mhz, gbw_scale=(1.0, 1.0, 1.0), code=None):
     # TIA: OpampA with Rf // Cf
     _opamp(c, "opampa", "x", "vo", params.opampa, range_mhz, gbw_scale[0])
     c.resistor("x", "vo", params.rf)
-    _bank(c, "x", "vo", v["cf"], range_mhz, params.ron_bank, params.parked_cap)
+    _bank(c, "x", "vo", v["cf"], range_mhz, params.ron_bank, params.parked_cap, fixed=v.get("cf_fixed"))
     c.capacitor("vo", "0", params.adc_cap)
 
     # OpampB lossy integrator: C1, R1; C3 and R4 from vo; R2 crossed from vc
     _opamp(c, "opampb", "y", "vb", params.opampb, range_mhz, gbw_scale[1])
-    _bank(c, "y", "vb", v["c1"], range_mhz, params.ron_bank, params.parked_cap)
+    _bank(c, "y", "vb", v["c1"], range_mhz, params.ron_bank, params.parked_cap, fixed=v.get("c1_fixed"))
     c.resistor("y", "vb", v["r1"])
-    _bank(c, "y", "vo", v["c3"], range_mhz, params.ron_bank, params.parked_cap)
+    _bank(c, "y", "vo", v["c3"], range_mhz, params.ron_bank, params.parked_cap, fixed=v.get("c3_fixed"))
     c.resistor("y", "vo", v["r4"])
     c.crossed("y", "vc", lambda s, g=1.0 / v["r2"]: g + 0 * s)
 
     # OpampC integrator: C2; R3 from vb, R5 from vo
     _opamp(c, "opampc", "z", "vc", params.opampc, range_mhz, gbw_scale[2])
-    _bank(c, "z", "vc", v["c2"], range_mhz, params.ron_bank, params.parked_cap)
+    _bank(c, "z", "vc", v["c2"], range_mhz, params.ron_bank, params.parked_cap, fixed=v.get("c2_fixed"))
     c.resistor("z", "vb", v["r3"])
     c.resistor("z", "vo", v["r5"])
 

@@ -1,0 +1,397 @@
+"""Block runs at one corner: passives, switches and op-amps, and their read-outs."""
+
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import netlist
+from .filter import Filter, Opamp
+from .measure import ReadoutError, gain_bandwidth, read_log_value, read_table
+
+TOP = "circuits/tia.sp"
+SOURCE_LOAD = "benches/source_load.inc"
+PROBE_HZ = 100e3
+INPUT_CAP_HZ = 1e6
+TRIM_BITS = 4
+SWING_ERROR = 0.1
+
+# side-1 instances of the top netlist, by their part of the filter
+PARTS = {
+    "rf": "xrf1", "cf": "xcf1", "cf_1m": "xcfc1",
+    "c1": "xc1a", "c1_1m": "xc1c1", "r1": "xr1a", "r1_1m": "xr1a1",
+    "c3": "xc3a", "c3_1m": "xc3c1", "r4": "xr4a", "r2": "xr2a",
+    "c2": "xc2a", "c2_1m": "xc2c1", "r3": "xr3a", "r5": "xr5a",
+    "cin": "xcin1[a-z]", "cin_1m": "xcs1[a-z]",
+    "wire_x": "xw1", "wire_o": "xw3", "wire_y": "xw5", "wire_b": "xw7",
+    "wire_z": "xw9", "wire_c": "xw11", "wire_k": "xw13",
+}
+for _bit in range(TRIM_BITS):
+    PARTS[f"trim{_bit}"] = f"xtm{_bit}c1[a-z]?"
+    PARTS[f"trim{_bit}_1m"] = f"xto{_bit}c1[a-z]?"
+
+# the switch in series with each switched part, and R1's shorting NMOS
+SWITCHES = {"cf_1m": "xcfs1", "c1_1m": "xc1s1", "c3_1m": "xc3s1", "c2_1m": "xc2s1",
+            "cin_1m": "xcins1", "r1_short": "xr1s1"}
+for _bit in range(TRIM_BITS):
+    SWITCHES[f"trim{_bit}"] = f"xtm{_bit}"
+    SWITCHES[f"trim{_bit}_1m"] = f"xto{_bit}"
+
+SWITCH_MODELS = ("tia_switch", "tia_trim", "sg13_lv_nmos")
+
+
+class SimulationError(ReadoutError):
+    pass
+
+
+def run_deck(text, folder, name):
+    """Run one deck in batch mode; any ngspice error fails the block run."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        errors = [line.strip() for line in handle
+                  if re.match(r"\s*(error|.*fatal)", line, re.IGNORECASE)]
+    if code != 0 or errors:
+        raise SimulationError(f"{name}: ngspice exit {code}; {'; '.join(errors[:3])}")
+    return log
+
+
+def header(env):
+    return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+            ".control\nset num_threads=1\n.endc\n")
+
+
+def _params(entry):
+    return " ".join(f"{k}={v:g}" for k, v in sorted(entry["params"].items()))
+
+
+def _key(entry):
+    return (entry["model"], tuple(sorted(entry["params"].items())))
+
+
+# passives and switches
+
+def probe_deck(env, devices, switches):
+    """Each distinct device once, driven at vcm with 1 V ac, its other end held at vcm."""
+    lines = [f"* model bench: passives and switches at {env.get('SIGNOFF_CORNER', 'the corner')}",
+             header(env), "vl vl 0 dc {0.4 * vdd}", "von on 0 dc {vdd}"]
+    names = []
+    for index, (label, entry) in enumerate(sorted({**devices, **switches}.items())):
+        drive, hold = f"d{index}", f"h{index}"
+        lines.append(f"vd{index} {drive} 0 dc {{0.4 * vdd}} ac 1")
+        lines.append(f"vh{index} {hold} 0 dc {{0.4 * vdd}} ac 0")
+        model = entry["model"]
+        if model == "cap_cmim" or model == "cparasitic":
+            lines.append(f"xp{index} {drive} {hold} {model} {_params(entry)}")
+        elif model in ("rppd", "rsil"):
+            lines.append(f"xp{index} {drive} {hold} 0 {model} {_params(entry)}")
+        elif model == "tia_switch":
+            lines.append(f"xp{index} {drive} m{index} m{index} {hold} vl on 0 on 0 tia_switch {_params(entry)}")
+        elif model == "tia_trim":
+            lines.append(f"xp{index} {drive} m{index} m{index} {hold} vl vl vl vl vl on on on 0"
+                         f" tia_trim {_params(entry)}")
+        elif model == "sg13_lv_nmos":
+            lines.append(f"xp{index} {drive} on {hold} 0 sg13_lv_nmos {_params(entry)}")
+        else:
+            raise ReadoutError(f"{label}: no probe for model {model}")
+        names.append(label)
+    lines.append(".control")
+    lines.append(f"ac dec 1 {PROBE_HZ:g} {10 * PROBE_HZ:g}")
+    columns = []
+    for index, label in enumerate(names):
+        lines.append(f"let {label}_re = -real(i(vd{index}))")
+        lines.append(f"let {label}_im = -imag(i(vd{index}))")
+        columns += [f"{label}_re", f"{label}_im"]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata probes.txt {' '.join(columns)}",
+              ".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def probe_values(table, label, model):
+    """Capacitance of a capacitor, or resistance of a resistor or closed switch, at the first point."""
+    re_part, im_part = table[f"{label}_re"][0], table[f"{label}_im"][0]
+    omega = 2 * math.pi * table["frequency"][0]
+    if model in ("cap_cmim", "cparasitic"):
+        if im_part <= 0:
+            raise ReadoutError(f"{label}: no capacitance")
+        return im_part / omega
+    if re_part <= 0:
+        raise ReadoutError(f"{label}: no conductance")
+    return 1.0 / re_part
+
+
+def measure_passives(env, folder, top=TOP, source_load=SOURCE_LOAD):
+    """Values of every part and switch of the filter at this corner, per side."""
+    devices = netlist.instances(os.path.join(netlist.ROOT, top))
+    switches = netlist.instances(os.path.join(netlist.ROOT, top), SWITCH_MODELS)
+    outside = netlist.instances(os.path.join(netlist.ROOT, source_load))
+    devices.update(outside)
+    groups = {part: netlist.matching(devices, pattern) for part, pattern in PARTS.items()}
+    groups["demod"] = netlist.matching(outside, "xrdp")
+    groups["adc"] = netlist.matching(outside, "xadcp")
+    switch_of = {part: netlist.matching(switches, name)[0] for part, name in SWITCHES.items()}
+
+    # one probe a distinct device
+    unique = {}
+    for names in groups.values():
+        for name in names:
+            unique.setdefault(_key(devices[name]), devices[name])
+    for name in switch_of.values():
+        unique.setdefault(_key(switches[name]), switches[name])
+    labels = {key: f"p{index}" for index, key in enumerate(unique)}
+    probe_devices = {labels[key]: entry for key, entry in unique.items() if entry["model"] not in SWITCH_MODELS}
+    probe_switches = {labels[key]: entry for key, entry in unique.items() if entry["model"] in SWITCH_MODELS}
+    text, _ = probe_deck(env, probe_devices, probe_switches)
+    run_deck(text, folder, "probes")
+    table = read_table(os.path.join(folder, "probes.txt"))
+
+    def value(entry):
+        return probe_values(table, labels[_key(entry)], entry["model"])
+
+    values = {part: sum(value(devices[name]) for name in names) for part, names in groups.items()}
+    for part, name in switch_of.items():
+        values[f"ron_{part}"] = value(switches[name])
+    values["photodiode"] = photodiode_cap(os.path.join(netlist.ROOT, source_load))
+    return values
+
+
+def photodiode_cap(path):
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == "cpdp":
+                return netlist.spice_number(fields[3])
+    raise ReadoutError(f"{path}: no photodiode capacitor cpdp")
+
+
+def trim_capacitance(values, code, range_mhz):
+    """The C_IN trim units that a code connects, with their switches, as bank parts."""
+    if not 0 <= code < 2 ** TRIM_BITS or code != int(code):
+        raise ReadoutError(f"trim code {code} out of range")
+    parts = []
+    for bit in range(TRIM_BITS):
+        if int(code) >> bit & 1:
+            parts.append((values[f"trim{bit}"], values[f"ron_trim{bit}"]))
+            if range_mhz == 1:
+                parts.append((values[f"trim{bit}_1m"], values[f"ron_trim{bit}_1m"]))
+    return parts
+
+
+def range_values(values, range_mhz, code):
+    """Banks and resistors of one range, as the filter model takes them."""
+    one = range_mhz == 1
+    if range_mhz not in (1, 4):
+        raise ReadoutError(f"range {range_mhz} MHz is neither 1 nor 4")
+
+    def switched(part):
+        parts = [(values[part], 0.0)]
+        if one:
+            parts.append((values[f"{part}_1m"], values[f"ron_{part}_1m"]))
+        return parts
+
+    short = values["ron_r1_short"]
+    r1_series = values["r1_1m"] if one else values["r1_1m"] * short / (values["r1_1m"] + short)
+    return dict(rf=values["rf"], cf=switched("cf"), c1=switched("c1"), c2=switched("c2"),
+                c3=switched("c3"), cin=switched("cin") + trim_capacitance(values, code, range_mhz),
+                r1=values["r1"] + r1_series, r2=values["r2"], r3=values["r3"],
+                r4=values["r4"], r5=values["r5"])
+
+
+# op-amps
+
+def opamp_loads(values, banks):
+    """Load of each op-amp output per side, to AC ground: (resistors, capacitance)."""
+    total = {name: sum(c for c, _ in banks[name]) for name in ("cf", "c1", "c2", "c3", "cin")}
+    return {
+        "a": ([banks["rf"], banks["r4"], banks["r5"]],
+              total["cf"] + total["c3"] + values["adc"] + values["wire_o"]),
+        "b": ([banks["r1"], banks["r3"]], total["c1"] + total["cin"] + values["wire_b"] + values["wire_k"]),
+        "c": ([banks["r2"]], total["c2"] + values["wire_c"]),
+    }
+
+
+OPAMPS = {"a": ("opampa", "iba"), "b": ("opampb", "ibb"), "c": ("opampc", "ibc")}
+
+
+def _opamp_lines(tag, loads, feedback):
+    cell, bias = OPAMPS[tag]
+    lines = [f"x{tag} {tag}_inp {tag}_inn {tag}_outp {tag}_outn {tag}_outp {tag}_outn vcm {bias}"
+             f" sel1m park1m vdd 0 {cell}"]
+    resistors, cap = loads
+    for side in ("p", "n"):
+        for index, r in enumerate(resistors):
+            lines.append(f"rl{tag}{side}{index} {tag}_out{side} vl {r:.6g} noisy=0")
+        lines.append(f"cl{tag}{side} {tag}_out{side} vl {cap:.6g}")
+    lines += feedback
+    return lines
+
+
+def _bias_lines():
+    return [".include " + os.path.join(netlist.ROOT, "benches/supplies.inc"),
+            netlist.expand("benches/pins.inc"),
+            "xbias iref iba ibb ibc vcm vdd 0 tia_bias",
+            "vl vl 0 dc {0.4 * vdd}"]
+
+
+def opamp_deck(env, tag, loads):
+    """Open-loop gain, input capacitance, noise and offset of one op-amp in its load.
+
+    The loop is closed for DC only, by 1 MH and 10 kOhm from each output to
+    the opposite input, and the ac drive comes through 1 F. Without the
+    10 kOhm, with 1 TOhm alone, or with the three op-amps in one deck, the
+    operating point failed at slow_cold in the 1 MHz range (.nodeset made
+    ngspice crash).
+    """
+    lines = [f"* model bench: {OPAMPS[tag][0]} in its load at {env.get('SIGNOFF_CORNER', 'the corner')}",
+             header(env)] + _bias_lines()
+    lines += _opamp_lines(tag, loads[tag], [
+        f"vs{tag} s{tag}p s{tag}n dc 0 ac 1",
+        f"rs{tag} s{tag}n vl 1e9 noisy=0",
+        f"cs{tag}p s{tag}p {tag}_inp 1",
+        f"cs{tag}n s{tag}n {tag}_inn 1",
+        f"ld{tag}p {tag}_outp m{tag}p 1e6", f"rd{tag}p m{tag}p {tag}_inn 10k noisy=0",
+        f"ld{tag}n {tag}_outn m{tag}n 1e6", f"rd{tag}n m{tag}n {tag}_inp 10k noisy=0"])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+              f"let offset = v({tag}_outp) - v({tag}_outn)",
+              'echo "offset_v = $&offset"',
+              "ac dec 20 1k 2g",
+              f"let gain = (v({tag}_outp) - v({tag}_outn)) / (v({tag}_inp) - v({tag}_inn))",
+              f"let admittance = -i(vs{tag}) / (v({tag}_inp) - v({tag}_inn))",
+              "let gain_re = real(gain)", "let gain_im = imag(gain)",
+              "let admittance_re = real(admittance)", "let admittance_im = imag(admittance)",
+              f"wrdata opamp_{tag}.txt gain_re gain_im admittance_re admittance_im",
+              f"noise v({tag}_outp, {tag}_outn) vs{tag} dec 10 1k 100meg",
+              "setplot noise1",
+              f"wrdata noise_{tag}.txt inoise_spectrum",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def swing_deck(env, loads):
+    """Each op-amp as an inverting amplifier of gain 4 with its DC load, swept past its rails."""
+    lines = [f"* model bench: op-amp output swing at {env.get('SIGNOFF_CORNER', 'the corner')}",
+             header(env)] + _bias_lines()
+    lines += ["vip dp vl dc 0", "ein dn vl dp vl -1"]
+    for tag in OPAMPS:
+        resistors, _ = loads[tag]
+        lines += _opamp_lines(tag, (resistors, 1e-15), [
+            f"ri{tag}n dp {tag}_inn 10k noisy=0", f"rf{tag}n {tag}_outp {tag}_inn 40k noisy=0",
+            f"ri{tag}p dn {tag}_inp 10k noisy=0", f"rf{tag}p {tag}_outn {tag}_inp 40k noisy=0"])
+    columns = " ".join(f"v({tag}_outp) v({tag}_outn)" for tag in OPAMPS)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "dc vip -0.2 0.2 0.002",
+              f"wrdata swing.txt {columns}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def fit_opamp(freqs, gain, top_gain=0.2):
+    """DC gain, gain-bandwidth, second pole and zero of an op-amp response.
+
+    The gain-bandwidth comes from the -20 dB/dec region. The second pole and
+    the zero (the nulling resistor's, or a feedforward path's) are fitted in
+    log magnitude and phase from a twentieth of the gain-bandwidth down to
+    where the gain falls to top_gain.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    magnitude = np.abs(gain)
+    if len(freqs) < 10 or not np.all(np.isfinite(gain)) or np.any(magnitude == 0):
+        raise ReadoutError("no op-amp response to fit")
+    if abs(np.angle(gain[0])) > math.pi / 4:
+        raise ReadoutError("op-amp gain is not positive at low frequency")
+    dc_gain = float(magnitude[0])
+    gbw = gain_bandwidth(freqs, gain)
+    band = (freqs >= gbw / 20) & (magnitude >= top_gain)
+    if np.count_nonzero(band) < 4 or magnitude[-1] >= 1.0:
+        raise ReadoutError("op-amp gain never falls through unity")
+    w1 = 2 * math.pi * gbw / dc_gain
+    s = 2j * math.pi * freqs[band]
+    measured = np.log(gain[band])
+
+    def error(x):
+        wz, w2 = np.exp(x)
+        model = np.log(dc_gain * (1 + s / wz) / ((1 + s / w1) * (1 + s / w2)))
+        return np.r_[model.real - measured.real, np.angle(np.exp(model - measured))]
+
+    start = np.log([2 * math.pi * gbw, 4 * math.pi * gbw])
+    fit = least_squares(error, start, bounds=(np.log([2 * math.pi * gbw / 10] * 2),
+                                              np.log([2 * math.pi * gbw * 1e3] * 2)))
+    if not fit.success:
+        raise ReadoutError("op-amp response fits no second pole")
+    wz, w2 = np.exp(fit.x)
+    return dc_gain, gbw, w2 / (2 * math.pi), wz / (2 * math.pi)
+
+
+def input_capacitance(freqs, admittance, at_hz=INPUT_CAP_HZ):
+    """Half-circuit input capacitance: a differential drive puts half the volts on each side."""
+    value = np.interp(math.log(at_hz), np.log(freqs), np.asarray(admittance, dtype=complex).imag)
+    if value <= 0:
+        raise ReadoutError("op-amp input shows no capacitance")
+    return float(2.0 * value / (2 * math.pi * at_hz))
+
+
+def swing_limit(drive, positive, negative, error=SWING_ERROR):
+    """Output swing per side of a differential amplifier swept in DC.
+
+    Each output is compared with the straight line of its own slope at zero
+    drive. The swing is its excursion where the error first reaches the
+    given share, the least over both outputs and both directions.
+    """
+    drive = np.asarray(drive, dtype=float)
+    centre = int(np.argmin(np.abs(drive)))
+    if centre == 0 or centre == len(drive) - 1 or np.any(np.diff(drive) <= 0):
+        raise ReadoutError("sweep must rise through zero drive")
+    limits = []
+    for output in (positive, negative):
+        output = np.asarray(output, dtype=float)
+        slope = (output[centre + 1] - output[centre - 1]) / (drive[centre + 1] - drive[centre - 1])
+        if slope == 0:
+            raise ReadoutError("amplifier has no gain")
+        excursion = output - output[centre]
+        ideal = slope * (drive - drive[centre])
+        for step in (1, -1):
+            index = centre + step
+            while 0 <= index < len(drive):
+                if abs(excursion[index] - ideal[index]) >= error * abs(ideal[index]):
+                    break
+                index += step
+            else:
+                raise ReadoutError("sweep ends before the output compresses")
+            limits.append(abs(excursion[index]))
+    return float(min(limits))
+
+
+def read_opamps(folder):
+    """Macro-model of each op-amp from the block runs in folder."""
+    swing = read_table(os.path.join(folder, "swing.txt"))
+    result = {}
+    for tag in OPAMPS:
+        table = read_table(os.path.join(folder, f"opamp_{tag}.txt"))
+        freqs = table["frequency"]
+        dc_gain, gbw, second, zero = fit_opamp(freqs, table["gain_re"] + 1j * table["gain_im"])
+        noise = read_table(os.path.join(folder, f"noise_{tag}.txt"))
+        if np.any(noise["inoise_spectrum"] <= 0):
+            raise ReadoutError(f"op-amp {tag}: noise density not positive")
+        result[OPAMPS[tag][0]] = Opamp(
+            dc_gain=dc_gain, gbw_hz=gbw, second_pole_hz=second, zero_hz=zero,
+            input_cap=input_capacitance(freqs, table["admittance_re"] + 1j * table["admittance_im"]),
+            swing_v=swing_limit(swing["v-sweep"], swing[f"v({tag}_outp)"], swing[f"v({tag}_outn)"]),
+            noise_freqs=noise["frequency"], noise_density=noise["inoise_spectrum"])
+        result[f"offset_{tag}_v"] = read_log_value(os.path.join(folder, f"opamp_{tag}.log"), "offset_v")
+    return result
+
+
+def build_filter(values, banks, opamps, temp_c):
+    return Filter(rf=banks["rf"], cf=banks["cf"], r1=banks["r1"], r2=banks["r2"], r3=banks["r3"],
+                  r4=banks["r4"], r5=banks["r5"], c1=banks["c1"], c2=banks["c2"], c3=banks["c3"],
+                  cin=banks["cin"], opampa=opamps["opampa"], opampb=opamps["opampb"],
+                  opampc=opamps["opampc"], input_wire=values["wire_x"], biquad_wire=values["wire_y"],
+                  integrator_wire=values["wire_z"], photodiode_cap=values["photodiode"],
+                  demod_resistance=values["demod"], temp_c=temp_c)
