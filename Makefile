@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots loops crossings clean
+.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots loops crossings sweeps clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -76,6 +76,13 @@ crossings: build
 	    || echo "$$corner $$bench" >> build/crossings/nonzero.txt; \
 	done; done
 	$(PYTHON) crossings/report.py build/crossings doc/crossings.md
+
+# interferer sweeps with the model, from the model bench's block runs at 1.08 V (doc/sweeps.md, committed)
+SWEEP_CORNER ?= slow_cold
+sweeps: build
+	signoff sim signoff/tia.toml model --corner $(SWEEP_CORNER) --samples 0 --out build/sweeps
+	$(PYTHON) -m model.sweeps build/sweeps/spec/model $(SWEEP_CORNER) doc/sweeps.md doc/plots/sweeps.png \
+	  --command "make sweeps, SWEEP_CORNER=$(SWEEP_CORNER)"
 
 clean:
 	rm -rf build

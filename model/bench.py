@@ -5,6 +5,7 @@ and range, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the
 corner's SIGNOFF_* values set. Prints figures as "name = value".
 """
 
+import json
 import math
 import os
 import sys
@@ -82,6 +83,10 @@ def run(env):
     blocks.run_deck(blocks.swing_deck(env, loads), folder, "swing")
     opamps = blocks.read_opamps(folder)
     tia = blocks.build_filter(values, banks, opamps, temp_c)
+    # what the sweeps need to rebuild this model without simulating again
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump({"values": values, "range_mhz": range_mhz, "trim_code": code, "temp_c": temp_c,
+                   "vdd": float(env.get("SIGNOFF_VDD", "nan"))}, handle, indent=1)
 
     predicted = model.transimpedance(tia, freqs)
     figures = {"trim_code": code,

@@ -18,6 +18,8 @@ PROBE_HZ = 100e3
 INPUT_CAP_HZ = 1e6
 TRIM_BITS = 4
 SWING_ERROR = 0.1
+# rms error of the op-amp fit, in neper and radian
+FIT_TOLERANCE = 0.3
 
 # side-1 instances of the top netlist, by their part of the filter
 PARTS = {
@@ -292,12 +294,13 @@ def swing_deck(env, loads):
 
 
 def fit_opamp(freqs, gain, top_gain=0.2):
-    """DC gain, gain-bandwidth, second pole and zero of an op-amp response.
+    """DC gain, gain-bandwidth, second pole, zero and third pole of an op-amp response.
 
-    The gain-bandwidth comes from the -20 dB/dec region. The second pole and
-    the zero (the nulling resistor's, or a feedforward path's) are fitted in
-    log magnitude and phase from a twentieth of the gain-bandwidth down to
-    where the gain falls to top_gain.
+    The gain-bandwidth comes from the -20 dB/dec region. The rest is fitted
+    in log magnitude and phase from a twentieth of the gain-bandwidth down
+    to where the gain falls to top_gain. The zero is the nulling resistor's
+    (or a feedforward path's), and OpampA's response needed the third pole
+    to follow it past its unity-gain frequency.
     """
     freqs = np.asarray(freqs, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -309,24 +312,28 @@ def fit_opamp(freqs, gain, top_gain=0.2):
     dc_gain = float(magnitude[0])
     gbw = gain_bandwidth(freqs, gain)
     band = (freqs >= gbw / 20) & (magnitude >= top_gain)
-    if np.count_nonzero(band) < 4 or magnitude[-1] >= 1.0:
+    if np.count_nonzero(band) < 6 or magnitude[-1] >= 1.0:
         raise ReadoutError("op-amp gain never falls through unity")
     w1 = 2 * math.pi * gbw / dc_gain
     s = 2j * math.pi * freqs[band]
     measured = np.log(gain[band])
 
     def error(x):
-        wz, w2 = np.exp(x)
-        model = np.log(dc_gain * (1 + s / wz) / ((1 + s / w1) * (1 + s / w2)))
+        wz, w2, w3 = np.exp(x)
+        model = np.log(dc_gain * (1 + s / wz) / ((1 + s / w1) * (1 + s / w2) * (1 + s / w3)))
         return np.r_[model.real - measured.real, np.angle(np.exp(model - measured))]
 
-    start = np.log([2 * math.pi * gbw, 4 * math.pi * gbw])
-    fit = least_squares(error, start, bounds=(np.log([2 * math.pi * gbw / 10] * 2),
-                                              np.log([2 * math.pi * gbw * 1e3] * 2)))
-    if not fit.success:
-        raise ReadoutError("op-amp response fits no second pole")
-    wz, w2 = np.exp(fit.x)
-    return dc_gain, gbw, w2 / (2 * math.pi), wz / (2 * math.pi)
+    wgbw = 2 * math.pi * gbw
+    fit = least_squares(error, np.log([wgbw, 2 * wgbw, 4 * wgbw]),
+                        bounds=(np.log([wgbw / 10] * 3), np.log([wgbw * 1e3] * 3)))
+    # status 0 is the evaluation limit, which a zero and a pole that cancel can reach
+    spread = math.sqrt(np.mean(fit.fun ** 2))
+    if fit.status < 0 or not spread < FIT_TOLERANCE:
+        raise ReadoutError(f"op-amp response fits no second pole (rms error {spread:.3g})")
+    wz, w2, w3 = np.exp(fit.x)
+    if w3 < w2:
+        w2, w3 = w3, w2
+    return dc_gain, gbw, w2 / (2 * math.pi), wz / (2 * math.pi), w3 / (2 * math.pi)
 
 
 def input_capacitance(freqs, admittance, at_hz=INPUT_CAP_HZ):
@@ -375,12 +382,12 @@ def read_opamps(folder):
     for tag in OPAMPS:
         table = read_table(os.path.join(folder, f"opamp_{tag}.txt"))
         freqs = table["frequency"]
-        dc_gain, gbw, second, zero = fit_opamp(freqs, table["gain_re"] + 1j * table["gain_im"])
+        dc_gain, gbw, second, zero, third = fit_opamp(freqs, table["gain_re"] + 1j * table["gain_im"])
         noise = read_table(os.path.join(folder, f"noise_{tag}.txt"))
         if np.any(noise["inoise_spectrum"] <= 0):
             raise ReadoutError(f"op-amp {tag}: noise density not positive")
         result[OPAMPS[tag][0]] = Opamp(
-            dc_gain=dc_gain, gbw_hz=gbw, second_pole_hz=second, zero_hz=zero,
+            dc_gain=dc_gain, gbw_hz=gbw, second_pole_hz=second, zero_hz=zero, third_pole_hz=third,
             input_cap=input_capacitance(freqs, table["admittance_re"] + 1j * table["admittance_im"]),
             swing_v=swing_limit(swing["v-sweep"], swing[f"v({tag}_outp)"], swing[f"v({tag}_outn)"]),
             noise_freqs=noise["frequency"], noise_density=noise["inoise_spectrum"])

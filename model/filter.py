@@ -18,12 +18,13 @@ BOLTZMANN = 1.380649e-23
 
 @dataclass
 class Opamp:
-    """Two-pole op-amp with a zero: DC gain, gain-bandwidth, second pole, inverting."""
+    """Op-amp macro-model, inverting: DC gain, gain-bandwidth, second pole, a zero and a third pole."""
 
     dc_gain: float
     gbw_hz: float
     second_pole_hz: float
     zero_hz: float = math.inf
+    third_pole_hz: float = math.inf
     input_cap: float = 0.0
     swing_v: float = math.inf
     noise_freqs: np.ndarray = None
@@ -32,10 +33,12 @@ class Opamp:
     def transfer(self):
         w1 = 2 * math.pi * self.gbw_hz / self.dc_gain
         w2 = 2 * math.pi * self.second_pole_hz
-        numerator = [self.dc_gain * w1 * w2]
+        system = control.tf([self.dc_gain * w1 * w2], [1.0, w1 + w2, w1 * w2])
         if math.isfinite(self.zero_hz):
-            numerator = [self.dc_gain * w1 * w2 / (2 * math.pi * self.zero_hz), self.dc_gain * w1 * w2]
-        return control.tf(numerator, [1.0, w1 + w2, w1 * w2])
+            system *= control.tf([1 / (2 * math.pi * self.zero_hz), 1.0], [1.0])
+        if math.isfinite(self.third_pole_hz):
+            system *= control.tf([1.0], [1 / (2 * math.pi * self.third_pole_hz), 1.0])
+        return system
 
     def gain(self, freqs):
         return self.transfer()(2j * math.pi * np.asarray(freqs, dtype=float))

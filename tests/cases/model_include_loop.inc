@@ -1,0 +1,2 @@
+* includes itself
+.include tests/cases/model_include_loop.inc
