@@ -50,10 +50,12 @@ Every figure below comes from the run `signoff run signoff/tia.toml` of 2026-12-
 | Recovery after a 30 pC and a 300 pC input pulse (own row) | 10 us | 2.94 | 1.48 | 4.04 (slow_hot, 1 MHz) | 6.0 us | extracted | met |
 | Notch depth, start-up and overload recovery at ss_bcs_hot and ff_wcs_cold (own rows) | 40 dB, 10 us, 10 us | | | 40.50 dB (ss_bcs_hot, 4 MHz), 0.54 us, 3.91 us | 0.50 dB, 9.5 us, 6.1 us | extracted | met, thin |
 | Loop margins at ss_bcs_hot and ff_wcs_cold (own rows) | 45 deg | | | 50.1 (CMFB, ss_bcs_hot, 1 MHz); OpampB 56.0 (ff_wcs_cold, 4 MHz) | 5.1 deg | extracted | met |
-| Model against transistors | 2 dB | | | | | | open, not built |
+| Model against transistors, attenuation at 5 x BW (model bench) | 2 dB | 0.22 | 0.76 | 0.97 (slow_cold, 4 MHz) | 1.03 dB | model against extracted | met, own run |
 | Range controller bench, reset test and flow | 0 failures, 0 ns slack | | | | | | open, not built |
 
 After the trim the bandwidth lies within -7.8 % and +6.5 % of nominal in the 1 MHz range and within -9.8 % and +7.9 % in the 4 MHz range, inside the 15 % that the architecture budgets. Thin margins: the slow die finds code 1, the lowest that keeps a spare step, so trim_headroom is met with no step to spare; the tone row at slow_hot is 0.064 dB under its upper limit, because there the passband is 80.92 dBOhm and the response has risen by 0.44 dB at the tone's 1 MHz, on the way to 1.15 dB of peaking (ac bench of the same run); and the notch at ss transistors with bcs passives and 85 C is 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (doc/failures.md). Each loop's gain-bandwidth and crossover in place, per corner and code, are in doc/loops.md (`make loops`); the runs at all four crossings of the specification's ranges, outside CI, are in doc/crossings.md (`make crossings`), with no binding row missed.
+
+The model row is not from the whole run above but from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each of the four corners on commit 0ddfc38, in both ranges (doc/model.md gives every corner, the model's equations and the block runs it is built from). `make sweeps` runs the model in time against interferer frequency and level at slow_cold (doc/sweeps.md).
 
 The stop band of the inverse Chebyshev response is equiripple at about 35 dB below the passband, with its notch at about three times the bandwidth (doc/plots/ac_response.png, made by `make plots` from the typical ac run).
 
@@ -70,7 +72,7 @@ make test    # unit tests, the loop budget gate, and `signoff run` on each confi
 
 `.ci/run` installs what the checks use and calls `make test`. A whole CI run on a clean clone with an empty HOME took 1382 s (23 min) on 8 cores (2026-12-23, commit 2430cee), almost all of it the three `signoff run`s: signoff/tia.toml about 20 min, signoff/tia_crossing.toml about 2 min, signoff/opampb.toml 10 s. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner.
 
-Planted faults, each a patch that signoff applies to a copy and that must turn a passing check into a failing one: tests/faults/trim_bit3_enable.patch (the top 4 MHz trim unit enabled by sel1m, caught by trim_headroom at fast_cold) in signoff/tia.toml, and tests/faults/opampb_layout_resistor_jumpers.patch (caught by LVS) in signoff/opampb.toml. The circuit fault that moves a figure of the model and the logic fault come with the model and tia_ctrl.
+Planted faults, each a patch that signoff applies to a copy and that must turn a passing check into a failing one: tests/faults/trim_bit3_enable.patch (the top 4 MHz trim unit enabled by sel1m, caught by trim_headroom at fast_cold) and tests/faults/c3_side2_on_outp.patch (side 2 of C3 on outp, a fault that moves a figure of the model, caught by model_agreement) in signoff/tia.toml, and tests/faults/opampb_layout_resistor_jumpers.patch (caught by LVS) in signoff/opampb.toml. The logic fault comes with tia_ctrl.
 
 `signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml. signoff/tia_crossing.toml holds the project's own rows at the two crossings of the ranges where the biquad's damping is tightest, and signoff/opampb.toml signs off OpampB's layout.
 
@@ -120,7 +122,7 @@ The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and 
 | layout/ | OpampB's layout script and the finger merge of its extracted netlist |
 | crossings/ | configuration and report of the runs at the crossings of the ranges (outside CI) |
 | benches/ | ngspice testbenches, one a figure group, and the read-out script |
-| model/ | macro-model of the nested loops (loop budget), measurement functions |
+| model/ | the model of the TIA and its bench, the interferer sweeps in time, the macro-model of the nested loops (loop budget), measurement functions |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | unit tests of the model and the read-outs; inputs in tests/cases/ |
-| doc/ | loop budget, loops in place, crossings, design review, design failures, plots |
+| doc/ | model, interferer sweeps, loop budget, loops in place, crossings, design review, design failures, plots |

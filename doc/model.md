@@ -1,0 +1,72 @@
+# Model of the TIA
+
+The model is the differential half circuit of the TIA, written as its three transfer functions. OpampA with Rf // Cf gives A(s), the Tow-Thomas biquad of OpampB and OpampC gives H2(s), and the crossed C_IN turns the biquad's output into a current at the TIA input, so that
+
+    H(s) = Y_CIN(s) H2(s)        T(s) = A(s) / (1 + A(s) H(s))
+
+Every op-amp is an inverting macro-model, v_out = -a(s) v_in, with
+
+    a(s) = A0 (1 + s/wz) / ((1 + s/w1) (1 + s/w2) (1 + s/w3)),    w1 = 2 pi GBW / A0
+
+and every part of a bank is a capacitor behind its switch's on-resistance, Y = sC / (1 + sCR). With the op-amps as voltage sources, the two summing nodes of the biquad close by hand and no node analysis is needed:
+
+    A   = Zf / (1 + (1 + Zf Ys) / a_A)                    Ys = photodiode branch + Y_CIN + s C_in,A
+    H2  = (Y3 + G2 G5 / Dz) / (Y1 + Sy / a_B + G2 G3 / Dz)
+    Dz  = Y2 + Sz / a_C
+
+Here Y1 = sC1 + 1/R1, Y3 = sC3 + 1/R4, Y2 = sC2, G2, G3 and G5 are 1/R2, 1/R3 and 1/R5, and Sy and Sz are the sums of every admittance at OpampB's and OpampC's summing nodes, their input capacitance included. The signs follow v(outp) - v(outn) = +Rf (i(iinp) - i(iinn)), so A, H2 and H are all positive in band. `model.filter.ideal` gives A, H and T as python-control transfer functions with ideal op-amps. The finite-gain model is evaluated as frequency responses instead, because python-control multiplies the nested loops out into a transfer function of high order whose coefficients span too many decades to keep their zeros.
+
+The noise of each source reaches the output through its own gain: OpampA's input noise through the noise gain of the closed outer loop, OpampB's and OpampC's through the biquad and C_IN, and each resistor's thermal noise as a current into its summing node. The output noise is integrated from 1 kHz to 20 MHz and referred to the passband transimpedance, as the noise bench does. The untrimmed output offset is OpampA's input offset, because the DC noise gain is 1 and C_IN blocks the biquad's offset.
+
+## Where the figures come from
+
+The model bench (`[[bench]] name = "model"` in signoff/tia.toml, `python3 -m model.bench`) builds the model at each corner and range from runs of the blocks at that corner, through the header and cell netlist that signoff gives it. OpampB is its extracted netlist there, as in every TIA row.
+
+| Run | What it simulates | What the model takes |
+|---|---|---|
+| probes | every distinct kit capacitor and resistor of circuits/tia.sp, the demodulator resistor and the ADC capacitor, each tia_switch and tia_trim closed, and R1's shorting NMOS, at vcm with 1 V ac at 100 kHz | Rf, Cf, C1 to C3, R1 to R5, C_IN's fixed part, its 1 MHz part and each trim unit, the input wire loads, every switch's on-resistance |
+| tia | the whole TIA through benches/fixture.inc, with its trim search, ac from 10 kHz to 200 MHz | the trim code, and the transistor response the model is compared with |
+| opamp_a, opamp_b, opamp_c | each op-amp with tia_bias, its DC loop closed through 1 MH and 10 kOhm, its load per side of the range and code (resistors and capacitors of its output node to vcm), ac from 1 kHz to 2 GHz, .noise, operating point | A0, GBW, second pole, zero and third pole (fitted), input capacitance at 1 MHz, input noise density, offset |
+| swing | the three op-amps as inverting amplifiers of gain 4 with their DC loads, swept in DC past the rails | each op-amp's swing per side, the output where its gain error reaches 10 % |
+
+The op-amp loads are ideal resistors and capacitors with the values that the probe run measured for the kit's parts at the same corner. The GBW is |a| f in the -20 dB/decade region. The zero and the two upper poles are fitted to the measured response in log magnitude and phase, from a twentieth of the GBW down to where the gain falls to 0.2, and the fit fails when its rms error exceeds 0.3. The printed second pole is therefore the effective one of that fit. In the 1 MHz range, where each op-amp's 1 MHz Miller part sits in its own branch with its own nulling resistor, the fit places a pole and a zero close together near a few MHz.
+
+The bench prints att5_error_db, the absolute difference between model and transistors in the attenuation (passband at 100 kHz over the response at five times the nominal bandwidth), which the specification's row model_agreement holds to 2 dB. It also prints both attenuations, both passbands, the model's noise and offset, and every block figure it used.
+
+## Agreement with the transistors
+
+From `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each corner, on commit 0ddfc38 (OpampB extracted, the other blocks schematic):
+
+| Corner | Range | Trim code | Attenuation at 5 BW, transistors | Model | Error (limit 2 dB) |
+|---|---|---|---|---|---|
+| typical | 1 MHz | 7 | 36.84 dB | 36.62 dB | 0.22 dB |
+| typical | 4 MHz | 6 | 35.26 dB | 34.49 dB | 0.76 dB |
+| slow_cold | 1 MHz | 2 | 35.17 dB | 34.95 dB | 0.22 dB |
+| slow_cold | 4 MHz | 1 | 33.71 dB | 32.75 dB | 0.97 dB |
+| slow_hot | 1 MHz | 2 | 35.19 dB | 35.02 dB | 0.17 dB |
+| slow_hot | 4 MHz | 1 | 33.74 dB | 33.08 dB | 0.66 dB |
+| fast_cold | 1 MHz | 12 | 39.28 dB | 39.12 dB | 0.16 dB |
+| fast_cold | 4 MHz | 12 | 38.46 dB | 37.99 dB | 0.46 dB |
+
+At typical in the 4 MHz range the model's noise is 28.1 nA, against 28.0 nA in the noise row of the whole signoff run on commit 81ccb84. Along the whole response at typical, the model is within 0.4 dB of the transistors up to four times the bandwidth in both ranges, and within 0.6 dB up to 14 times in the 1 MHz range. In the 4 MHz range it shows less attenuation than the circuit from six times the bandwidth on (2.4 dB more response at 8 times, 4.1 dB at 10 times, 7.6 dB at 14 times and 2.0 dB at 20 times), and at 40 times it lies 10 dB under the circuit, where the fitted poles of OpampA no longer follow its response. The representative loads also leave out each op-amp's output impedance against the current that its feedback capacitors feed forward. Interferer figures of the 4 MHz range above six times the bandwidth are therefore pessimistic.
+
+## The model in time
+
+Compression needs the op-amps' swing limits, which a frequency response cannot hold, so `model.transient` integrates the same half circuit in time with scipy's LSODA. The summing nodes and the photodiode node are capacitive nodes, and each op-amp is a chain of its three poles and its zero whose output passes a smooth limiter. The limiter's level puts its 10 % gain error at the swing that the swing run measured. A hard clip made the solver chatter, which is why the limiter is smooth, and the op-amp's first two states slow down as they run past the rails so that they cannot wind up. Switch resistances are left out there. A 1 uA tone alone gives the same gain as the frequency response within 0.2 %, with the switch resistances the only difference. `make sweeps` uses it for the interferer sweeps (the sweep record in doc/).
+
+## Planted fault
+
+tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp instead of outn. For differential signals the two fixed C3 parts then cancel. The model reads C3 from side 1 and takes the circuit as symmetric, so model_agreement fails. Figures from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` on a patched copy of commit 0ddfc38:
+
+| Corner | att5_error_db, 1 MHz, clean / patched | 4 MHz, clean / patched |
+|---|---|---|
+| typical | 0.22 / 2.12 | 0.76 / 7.36 |
+| slow_cold | 0.22 / 1.93 | 0.97 / 5.01 |
+| slow_hot | 0.17 / 1.80 | 0.66 / 4.06 |
+| fast_cold | 0.16 / 2.48 | 0.46 / 16.35 |
+
+## What did not work
+
+A two-pole op-amp model (GBW and a second pole taken from the phase at unity gain) left 2.5 dB of error at typical and 2.1 dB at slow_hot in the 4 MHz range, because OpampA's response flattens above 5 MHz in its load (a zero from its nulling resistor) and then falls faster near 100 MHz. With the measured open-loop responses in place of any fit the error was still 0.9 dB at typical and 1.25 dB at slow_hot, which is what the representative loads leave out. The zero and the third pole bring the fit close to the measured responses.
+
+The op-amp runs first closed the DC loop through 1 TOhm and then through 1 MH alone. Both failed their operating point at slow_cold in the 1 MHz range, as did all three op-amps in one deck with the 10 kOhm added, and `.nodeset` made ngspice crash there. One deck for each op-amp with 1 MH and 10 kOhm converges at every corner run.
