@@ -1,9 +1,4 @@
-"""Model bench: block runs at the corner, the model built from them, and the whole TIA's ac.
-
-Run by signoff as a command bench (python3 -m model.bench), once a corner
-and range, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the
-corner's SIGNOFF_* values set. Prints figures as "name = value".
-"""
+"""Model bench: the model from block runs at the corner, against the whole TIA's ac."""
 
 import json
 import math
@@ -78,7 +73,9 @@ def run(env):
     # op-amps in the loads of this range and code
     banks = blocks.range_values(values, range_mhz, code)
     loads = blocks.opamp_loads(values, banks)
-    for tag in blocks.OPAMPS:
+    blocks.run_deck(blocks.opamp_deck(env, "a", loads), folder, "opamp_a")
+    loads = blocks.opamp_loads(values, banks, blocks.read_input_cap(folder, "a"))
+    for tag in ("b", "c"):
         blocks.run_deck(blocks.opamp_deck(env, tag, loads), folder, f"opamp_{tag}")
     blocks.run_deck(blocks.swing_deck(env, loads), folder, "swing")
     opamps = blocks.read_opamps(folder)

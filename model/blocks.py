@@ -209,14 +209,25 @@ def range_values(values, range_mhz, code):
 
 # op-amps
 
-def opamp_loads(values, banks):
-    """Load of each op-amp output per side, to AC ground: (resistors, capacitance)."""
+def opamp_loads(values, banks, input_cap_a=None):
+    """Load of each op-amp output per side: resistors and a capacitance to AC ground, and a far branch.
+
+    With OpampA's input capacitance given, C_IN loads OpampB through the
+    input node as it does in place above OpampA's crossover, in series
+    with the photodiode behind its demodulator resistor and OpampA's input.
+    """
     total = {name: sum(c for c, _ in banks[name]) for name in ("cf", "c1", "c2", "c3", "cin")}
+    wires_b = total["c1"] + values["wire_b"] + values["wire_k"]
+    if input_cap_a is None:
+        load_b = ([banks["r1"], banks["r3"]], wires_b + total["cin"], None)
+    else:
+        far = (total["cin"], [(values["photodiode"], values["demod"]), (input_cap_a + values["wire_x"], 0.0)])
+        load_b = ([banks["r1"], banks["r3"]], wires_b, far)
     return {
         "a": ([banks["rf"], banks["r4"], banks["r5"]],
-              total["cf"] + total["c3"] + values["adc"] + values["wire_o"]),
-        "b": ([banks["r1"], banks["r3"]], total["c1"] + total["cin"] + values["wire_b"] + values["wire_k"]),
-        "c": ([banks["r2"]], total["c2"] + values["wire_c"]),
+              total["cf"] + total["c3"] + values["adc"] + values["wire_o"], None),
+        "b": load_b,
+        "c": ([banks["r2"]], total["c2"] + values["wire_c"], None),
     }
 
 
@@ -227,11 +238,23 @@ def _opamp_lines(tag, loads, feedback):
     cell, bias = OPAMPS[tag]
     lines = [f"x{tag} {tag}_inp {tag}_inn {tag}_outp {tag}_outn {tag}_outp {tag}_outn vcm {bias}"
              f" sel1m park1m vdd 0 {cell}"]
-    resistors, cap = loads
+    resistors, cap, far = loads
     for side in ("p", "n"):
         for index, r in enumerate(resistors):
             lines.append(f"rl{tag}{side}{index} {tag}_out{side} vl {r:.6g} noisy=0")
         lines.append(f"cl{tag}{side} {tag}_out{side} vl {cap:.6g}")
+        if far is None:
+            continue
+        # the far node floats at DC, so it gets a leak to vcm
+        node = f"k{tag}{side}"
+        series, shunts = far
+        lines += [f"cs{node} {tag}_out{side} {node} {series:.6g}", f"rk{node} {node} vl 1e9 noisy=0"]
+        for index, (c, r) in enumerate(shunts):
+            if r > 0:
+                lines += [f"rk{node}{index} {node} {node}{index} {r:.6g} noisy=0",
+                          f"ck{node}{index} {node}{index} vl {c:.6g}"]
+            else:
+                lines.append(f"ck{node}{index} {node} vl {c:.6g}")
     lines += feedback
     return lines
 
@@ -283,8 +306,8 @@ def swing_deck(env, loads):
              header(env)] + _bias_lines()
     lines += ["vip dp vl dc 0", "ein dn vl dp vl -1"]
     for tag in OPAMPS:
-        resistors, _ = loads[tag]
-        lines += _opamp_lines(tag, (resistors, 1e-15), [
+        resistors = loads[tag][0]
+        lines += _opamp_lines(tag, (resistors, 1e-15, None), [
             f"ri{tag}n dp {tag}_inn 10k noisy=0", f"rf{tag}n {tag}_outp {tag}_inn 40k noisy=0",
             f"ri{tag}p dn {tag}_inp 10k noisy=0", f"rf{tag}p {tag}_outn {tag}_inp 40k noisy=0"])
     columns = " ".join(f"v({tag}_outp) v({tag}_outn)" for tag in OPAMPS)
@@ -373,6 +396,11 @@ def swing_limit(drive, positive, negative, error=SWING_ERROR):
                 raise ReadoutError("sweep ends before the output compresses")
             limits.append(abs(excursion[index]))
     return float(min(limits))
+
+
+def read_input_cap(folder, tag):
+    table = read_table(os.path.join(folder, f"opamp_{tag}.txt"))
+    return input_capacitance(table["frequency"], table["admittance_re"] + 1j * table["admittance_im"])
 
 
 def read_opamps(folder):

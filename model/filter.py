@@ -1,13 +1,6 @@
-"""The TIA with its embedded filter, T = A / (1 + A H), from block figures.
+"""Half circuit of the TIA with its embedded filter, T = A / (1 + A H)."""
 
-The half circuit of the differential TIA: OpampA with Rf // Cf gives A(s),
-the Tow-Thomas biquad of OpampB and OpampC gives H2(s), and the crossed
-C_IN turns it into a current, H(s) = Y_CIN(s) H2(s). Signs follow the
-differential convention v(outp) - v(outn) = +Rf (i(iinp) - i(iinn)), so A,
-H2 and H are all positive in band.
-"""
-
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 import math
 
 import control
@@ -57,7 +50,7 @@ def branch(c, r=0.0):
 
 @dataclass
 class Filter:
-    """Passives of one range, per side, and the three op-amps."""
+    """Passives of one range, per side, and the three op-amps; a bank is a list of (C, series R) parts."""
 
     rf: float
     cf: list
@@ -73,14 +66,12 @@ class Filter:
     opampa: Opamp
     opampb: Opamp
     opampc: Opamp
-    # each bank is a list of (C, series R) parts
     input_wire: float = 0.0
     biquad_wire: float = 0.0
     integrator_wire: float = 0.0
     photodiode_cap: float = 10e-12
     demod_resistance: float = 100.0
     temp_c: float = 27.0
-    extras: dict = field(default_factory=dict)
 
 
 def bank(parts, s):
@@ -103,7 +94,11 @@ def feedback_z(f, s):
 
 
 def tia_a(f, freqs):
-    """A(s): the Rf // Cf TIA around OpampA, loaded by the input node."""
+    """A(s): the Rf // Cf TIA around OpampA, loaded by the input node.
+
+    Signs follow v(outp) - v(outn) = +Rf (i(iinp) - i(iinn)), so A, H2 and H
+    are all positive in band and the crossed C_IN feeds back negative.
+    """
     s = 2j * math.pi * np.asarray(freqs, dtype=float)
     zf = feedback_z(f, s)
     a = f.opampa.gain(freqs)

@@ -1,8 +1,4 @@
-"""Interferer sweeps with the model: compression of the in-band tone against interferer frequency and level.
-
-python3 -m model.sweeps RUNS CORNER MARKDOWN PLOT reads the model bench's
-runs of CORNER in both ranges from RUNS, and writes the record and its plot.
-"""
+"""Interferer sweeps with the model: the in-band tone's compression against interferer frequency and level."""
 
 import argparse
 import json
@@ -17,7 +13,7 @@ from .measure import ReadoutError
 RATIOS = (2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 14, 20)
 NOMINAL_A = 100e-6
 LIMIT_DB = 1.0
-LEVEL_STEP = 2 ** 0.5
+LEVEL_STEP = 2.0
 TOP_A = 20e-3
 BISECTIONS = 5
 SUPPLY_V = 1.08
@@ -79,6 +75,7 @@ def sweep(model, range_mhz):
     reference, _ = transient.tone_gain(model, bw_hz / 4, transient.REFERENCE_PER_SIDE_A)
     rows = []
     for ratio in RATIOS:
+        print(f"sweeps: {range_mhz} MHz range, interferer at {ratio} x BW", file=sys.stderr, flush=True)
         row = {"ratio": ratio}
         try:
             nominal, _, levels = transient.compression_db(model, bw_hz, NOMINAL_A, ratio, reference)
@@ -119,7 +116,7 @@ def record(results, corner, command):
         " compared with that of a 2 uA tone alone. Every op-amp's output is held within the swing that"
         " its block run measured (the output where its DC gain error reaches 10 %), through a smooth"
         " limiter. The level at which the tone compresses by 1 dB is found by stepping the interferer"
-        " up by 3 dB from 100 uA peak per side and then bisecting.",
+        " up by 6 dB from 100 uA peak per side and then bisecting.",
         "",
         f"Every figure here is from the model, with the block runs of the model bench at {corner}"
         f" ({SUPPLY_V} V), made by {command}. Note that the model has no limit other than the op-amp"
@@ -177,7 +174,7 @@ def plot(results, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("runs")
+    parser.add_argument("runs", help="spec/model folder of a model bench run in both ranges")
     parser.add_argument("corner")
     parser.add_argument("markdown")
     parser.add_argument("plot")

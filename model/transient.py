@@ -1,10 +1,4 @@
-"""The model's half circuit in time, with each op-amp's output held within its swing.
-
-The frequency-domain model cannot clip, so compression needs the circuit in
-time. The nodes are the photodiode (p), the three summing nodes (x, y, z)
-and the op-amp outputs (o, b, c), which are voltage sources behind each
-op-amp's poles and zero. Switch resistances are left out here.
-"""
+"""The model's half circuit in time, each op-amp's output held within its swing."""
 
 import math
 
@@ -66,7 +60,12 @@ class Stage:
 
 
 def half_circuit(f):
-    """Right-hand side of the half circuit's equations for a source current i(t)."""
+    """Right-hand side of the half circuit's equations for a source current i(t).
+
+    The states are the photodiode node, the three summing nodes and three
+    for each op-amp, whose output is a voltage source. Switch resistances
+    are left out here.
+    """
     a, b, c = Stage(f.opampa), Stage(f.opampb), Stage(f.opampc)
     total = {name: sum(cap for cap, _ in getattr(f, name)) for name in ("cf", "c1", "c2", "c3", "cin")}
     cp = f.photodiode_cap

@@ -78,7 +78,7 @@ def test_probe_values_read_capacitance_and_resistance():
 def values():
     result = {"rf": 10e3, "r1": 10e3, "r1_1m": 6e3, "ron_r1_short": 300.0, "r2": 4e3, "r3": 4e3,
               "r4": 20e3, "r5": 30e3, "adc": 2e-12, "wire_o": 40e-15, "wire_b": 30e-15,
-              "wire_k": 110e-15, "wire_c": 20e-15}
+              "wire_k": 110e-15, "wire_c": 20e-15, "wire_x": 40e-15, "photodiode": 10e-12, "demod": 100.0}
     for index, part in enumerate(("cf", "c1", "c2", "c3", "cin")):
         result[part] = (index + 1) * 1e-12
         result[f"{part}_1m"] = (index + 1) * 4e-12
@@ -117,11 +117,24 @@ def test_range_values_switch_the_1m_parts_and_r1():
 def test_opamp_loads_sum_each_output_node():
     banks = blocks.range_values(values(), 1, 3)
     loads = blocks.opamp_loads(values(), banks)
-    resistors, cap = loads["b"]
+    resistors, cap, far = loads["b"]
     assert resistors == [banks["r1"], 4e3]
     cin = 5e-12 + 20e-12 + 1e-12 + 3e-12 + 2e-12 + 6e-12
     assert cap == pytest.approx(2e-12 + 8e-12 + cin + 140e-15)
+    assert far is None
     assert loads["a"][1] == pytest.approx(5e-12 + 20e-12 + 2e-12 + 40e-15)
+
+
+def test_c_in_loads_opampb_through_the_input_node_once_opampa_is_known():
+    banks = blocks.range_values(values(), 1, 3)
+    _, cap, far = blocks.opamp_loads(values(), banks, input_cap_a=2e-12)["b"]
+    cin = 5e-12 + 20e-12 + 1e-12 + 3e-12 + 2e-12 + 6e-12
+    assert cap == pytest.approx(2e-12 + 8e-12 + 140e-15)
+    assert far[0] == pytest.approx(cin)
+    assert far[1] == [(10e-12, 100.0), (pytest.approx(2.04e-12), 0.0)]
+    lines = blocks._opamp_lines("b", ([4e3], cap, far), [])
+    assert any(line.startswith("cskbp b_outp kbp") for line in lines)
+    assert any(line.startswith("rkkbp0 kbp kbp0 100") for line in lines)
 
 
 # op-amp read-outs
