@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots loops crossings sweeps clean
+.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots loops crossings sweeps model-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -83,6 +83,12 @@ sweeps: build
 	signoff sim signoff/tia.toml model --corner $(SWEEP_CORNER) --samples 0 --out build/sweeps
 	$(PYTHON) -m model.sweeps build/sweeps/spec/model $(SWEEP_CORNER) doc/sweeps.md doc/plots/sweeps.png \
 	  --command "make sweeps, SWEEP_CORNER=$(SWEEP_CORNER)"
+
+# model against transistors at typical (doc/plots/model_response.png, committed)
+model-plot: build
+	signoff sim signoff/tia.toml model --corner typical --samples 0 --out build/model_plot
+	$(PYTHON) doc/plot_model.py build/model_plot/spec/model typical doc/plots/model_response.png \
+	  "signoff sim signoff/tia.toml model --corner typical, commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

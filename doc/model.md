@@ -26,29 +26,31 @@ The model bench (`[[bench]] name = "model"` in signoff/tia.toml, `python3 -m mod
 |---|---|---|
 | probes | every distinct kit capacitor and resistor of circuits/tia.sp, the demodulator resistor and the ADC capacitor, each tia_switch and tia_trim closed, and R1's shorting NMOS, at vcm with 1 V ac at 100 kHz | Rf, Cf, C1 to C3, R1 to R5, C_IN's fixed part, its 1 MHz part and each trim unit, the input wire loads, every switch's on-resistance |
 | tia | the whole TIA through benches/fixture.inc, with its trim search, ac from 10 kHz to 200 MHz | the trim code, and the transistor response the model is compared with |
-| opamp_a, opamp_b, opamp_c | each op-amp with tia_bias, its DC loop closed through 1 MH and 10 kOhm, its load per side of the range and code (resistors and capacitors of its output node to vcm), ac from 1 kHz to 2 GHz, .noise, operating point | A0, GBW, second pole, zero and third pole (fitted), input capacitance at 1 MHz, input noise density, offset |
+| opamp_a, opamp_b, opamp_c | each op-amp with tia_bias, its DC loop closed through 1 MH and 10 kOhm, its load per side of the range and code (resistors and capacitors of its output node to vcm, and for OpampB C_IN through the input node), ac from 1 kHz to 2 GHz, .noise, operating point | A0, GBW, second pole, zero and third pole (fitted), input capacitance at 1 MHz, input noise density, offset |
 | swing | the three op-amps as inverting amplifiers of gain 4 with their DC loads, swept in DC past the rails | each op-amp's swing per side, the output where its gain error reaches 10 % |
 
-The op-amp loads are ideal resistors and capacitors with the values that the probe run measured for the kit's parts at the same corner. The GBW is |a| f in the -20 dB/decade region. The zero and the two upper poles are fitted to the measured response in log magnitude and phase, from a twentieth of the GBW down to where the gain falls to 0.2, and the fit fails when its rms error exceeds 0.3. The printed second pole is therefore the effective one of that fit. In the 1 MHz range, where each op-amp's 1 MHz Miller part sits in its own branch with its own nulling resistor, the fit places a pole and a zero close together near a few MHz.
+The op-amp loads are ideal resistors and capacitors with the values that the probe run measured for the kit's parts at the same corner. OpampB drives C_IN into the TIA input, which near OpampB's crossover is no virtual ground, so its load is C_IN in series with the photodiode (behind the demodulator resistor) and OpampA's input capacitance, which is why OpampA runs first. The GBW is |a| f in the -20 dB/decade region. The zero and the two upper poles are fitted to the measured response in log magnitude and phase, from a twentieth of the GBW down to where the gain falls to 0.2, and the fit fails when its rms error exceeds 0.3. The printed second pole is therefore the effective one of that fit. In the 1 MHz range, where each op-amp's 1 MHz Miller part sits in its own branch with its own nulling resistor, the fit places a pole and a zero close together near a few MHz.
 
 The bench prints att5_error_db, the absolute difference between model and transistors in the attenuation (passband at 100 kHz over the response at five times the nominal bandwidth), which the specification's row model_agreement holds to 2 dB. It also prints both attenuations, both passbands, the model's noise and offset, and every block figure it used.
 
 ## Agreement with the transistors
 
-From `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each corner, on commit 0ddfc38 (OpampB extracted, the other blocks schematic):
+From `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each corner, on commit 9353d76 (OpampB extracted, the other blocks schematic). One run of the bench, one corner and range, took 25 to 35 s of one core.
 
 | Corner | Range | Trim code | Attenuation at 5 BW, transistors | Model | Error (limit 2 dB) |
 |---|---|---|---|---|---|
-| typical | 1 MHz | 7 | 36.84 dB | 36.62 dB | 0.22 dB |
-| typical | 4 MHz | 6 | 35.26 dB | 34.49 dB | 0.76 dB |
-| slow_cold | 1 MHz | 2 | 35.17 dB | 34.95 dB | 0.22 dB |
-| slow_cold | 4 MHz | 1 | 33.71 dB | 32.75 dB | 0.97 dB |
-| slow_hot | 1 MHz | 2 | 35.19 dB | 35.02 dB | 0.17 dB |
-| slow_hot | 4 MHz | 1 | 33.74 dB | 33.08 dB | 0.66 dB |
-| fast_cold | 1 MHz | 12 | 39.28 dB | 39.12 dB | 0.16 dB |
-| fast_cold | 4 MHz | 12 | 38.46 dB | 37.99 dB | 0.46 dB |
+| typical | 1 MHz | 7 | 36.84 dB | 36.35 dB | 0.49 dB |
+| typical | 4 MHz | 6 | 35.26 dB | 34.44 dB | 0.82 dB |
+| slow_cold | 1 MHz | 2 | 35.17 dB | 34.70 dB | 0.47 dB |
+| slow_cold | 4 MHz | 1 | 33.71 dB | 32.85 dB | 0.86 dB |
+| slow_hot | 1 MHz | 2 | 35.19 dB | 34.83 dB | 0.36 dB |
+| slow_hot | 4 MHz | 1 | 33.74 dB | 33.12 dB | 0.62 dB |
+| fast_cold | 1 MHz | 12 | 39.28 dB | 38.80 dB | 0.48 dB |
+| fast_cold | 4 MHz | 12 | 38.46 dB | 37.31 dB | 1.15 dB |
 
-At typical in the 4 MHz range the model's noise is 28.1 nA, against 28.0 nA in the noise row of the whole signoff run on commit 81ccb84. Along the whole response at typical, the model is within 0.4 dB of the transistors up to four times the bandwidth in both ranges, and within 0.6 dB up to 14 times in the 1 MHz range. In the 4 MHz range it shows less attenuation than the circuit from six times the bandwidth on (2.4 dB more response at 8 times, 4.1 dB at 10 times, 7.6 dB at 14 times and 2.0 dB at 20 times), and at 40 times it lies 10 dB under the circuit, where the fitted poles of OpampA no longer follow its response. The representative loads also leave out each op-amp's output impedance against the current that its feedback capacitors feed forward. Interferer figures of the 4 MHz range above six times the bandwidth are therefore pessimistic.
+At typical in the 4 MHz range the model's noise is 28.1 nA, against 28.0 nA in the noise row of the whole signoff run on commit 81ccb84. Along the whole response at typical, the model is within 0.2 dB of the transistors up to twice the bandwidth and within 1 dB from four to six times the bandwidth in both ranges. It puts less depth into the notch (at three times the bandwidth the model's response is 5.4 dB above the transistors' in the 4 MHz range and 1.5 dB above in the 1 MHz range), and from six to twenty times the bandwidth it shows up to 2.3 dB less attenuation than the circuit in the 4 MHz range and within 1.3 dB in the 1 MHz range. At forty times the bandwidth it lies 7 to 9 dB under the circuit, where the fitted poles of OpampA no longer follow its response. Interferer figures from the model are therefore pessimistic near the notch and above six times the bandwidth. The plot is made by doc/plot_model.py (`make model-plot`) from the typical runs of the table.
+
+![Model against transistors at typical](plots/model_response.png)
 
 ## The model in time
 
@@ -56,17 +58,17 @@ Compression needs the op-amps' swing limits, which a frequency response cannot h
 
 ## Planted fault
 
-tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp instead of outn. For differential signals the two fixed C3 parts then cancel. The model reads C3 from side 1 and takes the circuit as symmetric, so model_agreement fails. Figures from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` on a patched copy of commit 0ddfc38:
+tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp instead of outn. For differential signals the two fixed C3 parts then cancel. The model reads C3 from side 1 and takes the circuit as symmetric, so model_agreement fails. Figures from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` on a copy of commit 9353d76 with the patch applied. The row fails in the 4 MHz range at every corner. The patched search also ends on code 0 in the 4 MHz range at all corners but fast_cold.
 
 | Corner | att5_error_db, 1 MHz, clean / patched | 4 MHz, clean / patched |
 |---|---|---|
-| typical | 0.22 / 2.12 | 0.76 / 7.36 |
-| slow_cold | 0.22 / 1.93 | 0.97 / 5.01 |
-| slow_hot | 0.17 / 1.80 | 0.66 / 4.06 |
-| fast_cold | 0.16 / 2.48 | 0.46 / 16.35 |
+| typical | 0.49 / 1.91 | 0.82 / 7.17 |
+| slow_cold | 0.47 / 1.72 | 0.86 / 5.14 |
+| slow_hot | 0.36 / 1.65 | 0.62 / 4.07 |
+| fast_cold | 0.48 / 2.20 | 1.15 / 15.85 |
 
 ## What did not work
 
-A two-pole op-amp model (GBW and a second pole taken from the phase at unity gain) left 2.5 dB of error at typical and 2.1 dB at slow_hot in the 4 MHz range, because OpampA's response flattens above 5 MHz in its load (a zero from its nulling resistor) and then falls faster near 100 MHz. With the measured open-loop responses in place of any fit the error was still 0.9 dB at typical and 1.25 dB at slow_hot, which is what the representative loads leave out. The zero and the third pole bring the fit close to the measured responses.
+A two-pole op-amp model (GBW and a second pole taken from the phase at unity gain) left 2.5 dB of error at typical and 2.1 dB at slow_hot in the 4 MHz range, because OpampA's response flattens above 5 MHz in its load (a zero from its nulling resistor) and then falls faster near 100 MHz. With the measured open-loop responses in place of any fit the error was still 0.9 dB at typical and 1.25 dB at slow_hot, which is what the representative loads leave out. The zero and the third pole bring the fit close to the measured responses. With C_IN taken to vcm as OpampB's load, the model's response from eight to fourteen times the bandwidth in the 4 MHz range was 2.4 to 7.6 dB above the circuit's at typical, because OpampB's second pole came out too low. C_IN through the input node brought that to 2.3 dB at most, for a shallower notch in the model.
 
 The op-amp runs first closed the DC loop through 1 TOhm and then through 1 MH alone. Both failed their operating point at slow_cold in the 1 MHz range, as did all three op-amps in one deck with the 10 kOhm added, and `.nodeset` made ngspice crash there. One deck for each op-amp with 1 MH and 10 kOhm converges at every corner run.
