@@ -80,7 +80,8 @@ def sweep(model, range_mhz):
         try:
             nominal, _, levels = transient.compression_db(model, bw_hz, NOMINAL_A, ratio, reference)
             row["nominal_db"] = nominal
-            row["peaks_mv"] = [float(abs(levels[:, k]).max() * 1e3) for k in range(3)]
+            window = levels[-transient.MEASURED_PERIODS * transient.SAMPLES_PER_PERIOD:]
+            row["peaks_mv"] = [float(abs(window[:, k]).max() * 1e3) for k in range(3)]
             row["level_a"], row["curve"] = one_db_level(
                 lambda level: transient.compression_db(model, bw_hz, level, ratio, reference)[0])
         except ReadoutError as error:
@@ -125,11 +126,11 @@ def record(results, corner, command):
     ]
     for range_mhz, (run, rows) in sorted(results.items()):
         lines += [f"## {range_mhz} MHz range", "",
-                  f"Trim code {run['trim_code']}, {run['temp_c']:.0f} C. Swings per side: OpampA"
+                  f"Trim code {run['trim_code']:.0f}, {run['temp_c']:.0f} C. Swings per side: OpampA"
                   f" {run['swings'][0]:.0f} mV, OpampB {run['swings'][1]:.0f} mV, OpampC {run['swings'][2]:.0f} mV.",
                   "",
                   "| Interferer / BW | Compression at 100 uA (dB) | Level for 1 dB (uA per side) |"
-                  " Peak OpampA, B, C at 100 uA (mV) | Result |",
+                  " Peak OpampA, B, C at 100 uA, per side (mV) | Result |",
                   "|---|---|---|---|---|"]
         for row in rows:
             if "error" in row:
@@ -137,7 +138,13 @@ def record(results, corner, command):
                 continue
             peaks = ", ".join(f"{p:.0f}" for p in row["peaks_mv"])
             verdict = "within 1 dB" if row["nominal_db"] <= LIMIT_DB else "over 1 dB at 100 uA"
-            lines.append(f"| {row['ratio']} | {row['nominal_db']:.3f} | {_level(row)} | {peaks} | {verdict} |")
+            nominal = round(row["nominal_db"], 3) + 0.0
+            lines.append(f"| {row['ratio']} | {nominal:.3f} | {_level(row)} | {peaks} | {verdict} |")
+        case = next((row for row in rows if row["ratio"] == 3.5 and "error" not in row), None)
+        if case is not None:
+            lines += ["", f"At 3.5 times the bandwidth, the specification's case, the tone compresses by"
+                      f" {round(case['nominal_db'], 3) + 0.0:.3f} dB beside 100 uA per side, and by 1 dB beside"
+                      f" {_level(case)} uA per side."]
         lines.append("")
     lines += ["![Compression against interferer level and frequency](plots/sweeps.png)", ""]
     return "\n".join(lines)
@@ -164,6 +171,8 @@ def plot(results, path):
         if found:
             axes[2].loglog(*zip(*found), "o-", label=f"{range_mhz} MHz range")
     axes[2].axhline(NOMINAL_A * 1e6, color="k", lw=0.8, ls="--")
+    axes[2].set_xticks(RATIOS[::2], [f"{ratio:g}" for ratio in RATIOS[::2]])
+    axes[2].minorticks_off()
     axes[2].set_xlabel("interferer frequency / bandwidth")
     axes[2].set_ylabel("level for 1 dB, uA peak per side")
     axes[2].set_title("1 dB compression level (model)")
