@@ -55,7 +55,7 @@ Every figure below comes from the run `signoff run signoff/tia.toml` of 2026-12-
 
 After the trim the bandwidth lies within -7.8 % and +6.5 % of nominal in the 1 MHz range and within -9.8 % and +7.9 % in the 4 MHz range, inside the 15 % that the architecture budgets. Thin margins: the slow die finds code 1, the lowest that keeps a spare step, so trim_headroom is met with no step to spare; the tone row at slow_hot is 0.064 dB under its upper limit, because there the passband is 80.92 dBOhm and the response has risen by 0.44 dB at the tone's 1 MHz, on the way to 1.15 dB of peaking (ac bench of the same run); and the notch at ss transistors with bcs passives and 85 C is 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (doc/failures.md). Each loop's gain-bandwidth and crossover in place, per corner and code, are in doc/loops.md (`make loops`); the runs at all four crossings of the specification's ranges, outside CI, are in doc/crossings.md (`make crossings`), with no binding row missed.
 
-The model row is not from the whole run above but from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each of the four corners on commit 9353d76, in both ranges (doc/model.md gives every corner, the model's equations and the block runs it is built from). `make sweeps` runs the model in time against interferer frequency and level at slow_cold (doc/sweeps.md).
+The model row is not from the whole run above but from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each of the four corners on commit 9353d76, in both ranges. The document Model of the TIA gives every corner, the model's equations and the block runs it is built from. `make sweeps` runs the model in time against interferer frequency and level at slow_cold, and writes the record Interferer sweeps: at 3.5 times the bandwidth the tone compresses by 1 dB only beside 2.0 mA per side (1 MHz range) and 1.7 mA (4 MHz range), 17 or more times the nominal interferer.
 
 The stop band of the inverse Chebyshev response is equiripple at about 35 dB below the passband, with its notch at about three times the bandwidth (doc/plots/ac_response.png, made by `make plots` from the typical ac run).
 

@@ -54,7 +54,7 @@ At typical in the 4 MHz range the model's noise is 28.1 nA, against 28.0 nA in t
 
 ## The model in time
 
-Compression needs the op-amps' swing limits, which a frequency response cannot hold, so `model.transient` integrates the same half circuit in time with scipy's LSODA. The summing nodes and the photodiode node are capacitive nodes, and each op-amp is a chain of its three poles and its zero whose output passes a smooth limiter. The limiter's level puts its 10 % gain error at the swing that the swing run measured. A hard clip made the solver chatter, which is why the limiter is smooth, and the op-amp's first two states slow down as they run past the rails so that they cannot wind up. Switch resistances are left out there. A 1 uA tone alone gives the same gain as the frequency response within 0.2 %, with the switch resistances the only difference. `make sweeps` uses it for the interferer sweeps (the sweep record in doc/).
+Compression needs the op-amps' swing limits, which a frequency response cannot hold, so `model.transient` integrates the same half circuit in time with scipy's LSODA. The summing nodes and the photodiode node are capacitive nodes, and each op-amp is a chain of its three poles and its zero whose output passes a smooth limiter. The limiter's level puts its 10 % gain error at the swing that the swing run measured. A hard clip made the solver chatter, which is why the limiter is smooth, and the op-amp's first two states slow down as they run past the rails so that they cannot wind up. Switch resistances are left out there. A 1 uA tone alone gives the same gain as the frequency response within 0.2 %, with the switch resistances the only difference. `make sweeps` uses it for the record Interferer sweeps. At 3.5 times the bandwidth and 100 uA per side, OpampB swings 49 mV per side there (1 MHz range, slow_cold, with the tone on top), against 36 mV that V = I / (w C_IN) gives for the interferer alone with the 125 pF of C_IN at that code.
 
 ## Planted fault
 
