@@ -270,10 +270,10 @@ def opamp_deck(env, tag, loads):
     """Open-loop gain, input capacitance, noise and offset of one op-amp in its load.
 
     The loop is closed for DC only, by 1 MH and 10 kOhm from each output to
-    the opposite input, and the ac drive comes through 1 F. Without the
-    10 kOhm, with 1 TOhm alone, or with the three op-amps in one deck, the
-    operating point failed at slow_cold in the 1 MHz range (.nodeset made
-    ngspice crash).
+    the opposite input, and the ac drive comes through 1 F. With 1 TOhm
+    alone the operating point failed at typical, and without the 10 kOhm or
+    with the three op-amps in one deck it failed at slow_cold in the 1 MHz
+    range (.nodeset made ngspice crash).
     """
     lines = [f"* model bench: {OPAMPS[tag][0]} in its load at {env.get('SIGNOFF_CORNER', 'the corner')}",
              header(env)] + _bias_lines()

@@ -69,6 +69,6 @@ tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp inste
 
 ## What did not work
 
-A two-pole op-amp model (GBW and a second pole taken from the phase at unity gain) left 2.5 dB of error at typical and 2.1 dB at slow_hot in the 4 MHz range, because OpampA's response flattens above 5 MHz in its load (a zero from its nulling resistor) and then falls faster near 100 MHz. With the measured open-loop responses in place of any fit the error was still 0.9 dB at typical and 1.25 dB at slow_hot, which is what the representative loads leave out. The zero and the third pole bring the fit close to the measured responses. With C_IN taken to vcm as OpampB's load, the model's response from eight to fourteen times the bandwidth in the 4 MHz range was 2.4 to 7.6 dB above the circuit's at typical, because OpampB's second pole came out too low. C_IN through the input node brought that to 2.3 dB at most, for a shallower notch in the model.
+A two-pole op-amp model (GBW and a second pole taken from the phase at unity gain) left 2.5 dB of error at typical and 2.1 dB at slow_hot in the 4 MHz range, because OpampA's response flattens above 5 MHz in its load (a zero, most likely its nulling resistor's) and then falls faster near 100 MHz. With the measured open-loop responses in place of any fit the error was still 0.9 dB at typical and 1.25 dB at slow_hot, which is what the representative loads leave out. The zero and the third pole bring the fit close to the measured responses. With C_IN taken to vcm as OpampB's load, the model's response from eight to fourteen times the bandwidth in the 4 MHz range was 2.4 to 7.6 dB above the circuit's at typical, because OpampB's second pole came out too low. C_IN through the input node brought that to 2.3 dB at most, for a shallower notch in the model.
 
-The op-amp runs first closed the DC loop through 1 TOhm and then through 1 MH alone. Both failed their operating point at slow_cold in the 1 MHz range, as did all three op-amps in one deck with the 10 kOhm added, and `.nodeset` made ngspice crash there. One deck for each op-amp with 1 MH and 10 kOhm converges at every corner run.
+The op-amp runs first closed the DC loop through 1 TOhm, whose operating point failed at typical after four minutes of stepping, and then through 1 MH alone, which failed at slow_cold in the 1 MHz range for OpampA and OpampC. All three op-amps in one deck failed there too with the 10 kOhm added, and `.nodeset` made ngspice crash. One deck for each op-amp with 1 MH and 10 kOhm converges at every corner run.
