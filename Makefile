@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot build main sim logic flow check-model pytest signoff pending test plots loops crossings datasheet clean
+.PHONY: setup layout extract layout-plot build main sim logic flow check-model pytest signoff pending test plots loops crossings datasheet sweeps model-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -91,6 +91,19 @@ datasheet: build
 	signoff sim datasheet/tia_datasheet.toml trim_steps --corner $(DATASHEET_CORNERS) \
 	  --samples 0 --at range_mhz=1,4 > /dev/null
 	$(PYTHON) doc/datasheet.py "$(RUN)"
+
+# interferer sweeps with the model, from the model bench's block runs at 1.08 V (doc/sweeps.md, committed)
+SWEEP_CORNER ?= slow_cold
+sweeps: build
+	signoff sim signoff/tia.toml model --corner $(SWEEP_CORNER) --samples 0 --out build/sweeps
+	$(PYTHON) -m model.sweeps build/sweeps/spec/model $(SWEEP_CORNER) doc/sweeps.md doc/plots/sweeps.png \
+	  --command "make sweeps, SWEEP_CORNER=$(SWEEP_CORNER)"
+
+# model against transistors at typical (doc/plots/model_response.png, committed)
+model-plot: build
+	signoff sim signoff/tia.toml model --corner typical --samples 0 --out build/model_plot
+	$(PYTHON) doc/plot_model.py build/model_plot/spec/model typical doc/plots/model_response.png \
+	  "signoff sim signoff/tia.toml model --corner typical, commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build
