@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot build main sim check-model pytest signoff pending test plots loops crossings clean
+.PHONY: setup layout extract layout-plot cosim build main sim check-model pytest signoff pending test plots loops crossings range-change clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,8 +23,15 @@ extract: layout
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 
+# tia_ctrl for the benches that run it in ngspice (d_cosim with Icarus)
+COSIM := build/cosim/tia_ctrl.vvp
+cosim: $(COSIM)
+$(COSIM): rtl/tia_ctrl.sv benches/tia_ctrl_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s tia_ctrl_cosim benches/tia_ctrl_cosim.sv rtl/tia_ctrl.sv
+
 # netlists are source: building checks every configuration and the loop budget
-build: setup extract
+build: setup extract cosim
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 	$(PYTHON) -m model.loop_budget > /dev/null
 
@@ -76,6 +83,14 @@ crossings: build
 	    || echo "$$corner $$bench" >> build/crossings/nonzero.txt; \
 	done; done
 	$(PYTHON) crossings/report.py build/crossings doc/crossings.md
+
+# settling after a range or trim change at slow_hot with tia_ctrl in the loop,
+# outside CI: doc/range_change.md, doc/range_change.csv and doc/plots/range_change.png
+RANGE_CHANGE := signoff sim range_change/tia_range_change.toml range_change --corner slow_hot --samples 0
+range-change: build
+	@rm -rf build/range_change
+	$(RANGE_CHANGE) --out build/range_change
+	$(PYTHON) doc/range_change.py build/range_change "$(RANGE_CHANGE)"
 
 clean:
 	rm -rf build

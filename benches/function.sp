@@ -1,15 +1,55 @@
-* function: transimpedance of the in-band tone beside the blocker
+* function: the whole IP with tia_ctrl in the loop, tone beside the blocker after ready
 .include circuits/tia.sp
-.include benches/fixture.inc
+.include benches/source_load.inc
+.include benches/supplies.inc
+.include benches/logic.inc
+
+* The search's code goes into the controller as the word of the selected
+* range, as the host would load it after production test. The other word is
+* its complement, so that the wrong word would show on the trim pins.
+.param trim_force = -1
+.include benches/trim.inc
+.param word_selected = {trim_code}
+.param word_other = {15 - trim_code}
+.param range_select = {range_mhz < 2 ? 1 : 0}
+.param word_4m = {range_select ? word_other : word_selected}
+.param word_1m = {range_select ? word_selected : word_other}
+vrange range_in 0 dc {range_select}
+vtrim4m0 trim4m0 0 dc {bit(word_4m, 0)}
+vtrim4m1 trim4m1 0 dc {bit(word_4m, 1)}
+vtrim4m2 trim4m2 0 dc {bit(word_4m, 2)}
+vtrim4m3 trim4m3 0 dc {bit(word_4m, 3)}
+vtrim1m0 trim1m0 0 dc {bit(word_1m, 0)}
+vtrim1m1 trim1m1 0 dc {bit(word_1m, 1)}
+vtrim1m2 trim1m2 0 dc {bit(word_1m, 2)}
+vtrim1m3 trim1m3 0 dc {bit(word_1m, 3)}
+
 .include benches/tone.inc
 
+* With A devices present ngspice runs at trtol 1, which holds the tone and
+* blocker to fine steps on its own, so the max step is five times that of
+* the plain benches (within the controller's output delay) and the long
+* reset stretch stays cheap.
+.param logic_maxstep = {min(5 * tmaxstep, logic_delay)}
+.csparam logic_maxstep = logic_maxstep
+.csparam range_select = range_select
+.csparam ready_expected = ready_expected
+
 .control
-tran $&tstep $&tstop 0 $&tmaxstep
-linearize v(outp) v(outn)
+* The tone and blocker start three tone periods before the expected ready,
+* so the quiet reset stretch costs little and the window follows ready.
+alterparam logic_pins = 1
+alterparam window_at = $&ready_expected
+
+reset
+save v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
+tran $&tstep $&tstop 0 $&logic_maxstep
+linearize v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata tone_test.txt v(outp) v(outn)
+wrdata tone_test.txt v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
 echo "tone_hz = $&ftone"
 echo "window_start_s = $&tsettle"
+echo "range_1m = $&range_select"
 .endc
 .end

@@ -1,10 +1,10 @@
-* Range pins through the controller's output impedance: 0.5 ns edges from
-* 2 kOhm into 0.25 pF, levels that follow the supply as logic outputs do
+* Range and trim pins driven directly, with trim_code from benches/trim.inc
 .param range_bit = {range_mhz < 2 ? 1 : 0}
-vrangebit rangebit 0 dc {range_bit}
-bsel selsrc 0 v = v(rangebit) * v(vdd)
-rsel selsrc sel1m 2k
-csel sel1m 0 0.25p
-bpark parksrc 0 v = (1 - v(rangebit)) * v(vdd)
-rpark parksrc park1m 2k
-cpark park1m 0 0.25p
+vselbit selbit 0 dc {range_bit}
+vparkbit parkbit 0 dc {1 - range_bit}
+vtrimbit0 trimbit0 0 dc {trim_code - 2 * floor(trim_code / 2)}
+vtrimbit1 trimbit1 0 dc {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+vtrimbit2 trimbit2 0 dc {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+vtrimbit3 trimbit3 0 dc {floor(trim_code / 8)}
+
+.include benches/drivers.inc

@@ -23,22 +23,177 @@ TONE_REFERENCE_A = 2e-6
 TONE_TEST_A = 20e-6
 CM_WINDOW_V = 20e-3
 DIFF_WINDOW_V = 25e-3
+SWITCH_PINS = ("sel1m", "park1m", "trim0", "trim1", "trim2", "trim3")
+
+# Range-change sequence of benches/range_change.sp: name and range after it
+TRANSITIONS = (("4m_to_1m", 1), ("trim_1m", 1), ("1m_to_4m", 4), ("trim_4m", 4))
 
 
 def _vd(table, positive, negative):
     return table[f"v({positive})"] - table[f"v({negative})"]
 
 
-def run_tone(folder, compression):
+def _column(table, name):
+    if name not in table:
+        raise ReadoutError(f"record has no {name} column")
+    return table[name]
+
+
+def _crossings(time, signal, threshold):
+    """Times at which signal crosses threshold, rising and falling, interpolated."""
+    above = np.asarray(signal, dtype=float) > threshold
+    rising, falling = [], []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        v0, v1 = signal[k] - threshold, signal[k + 1] - threshold
+        at = time[k] + (time[k + 1] - time[k]) * v0 / (v0 - v1)
+        (rising if above[k + 1] else falling).append(float(at))
+    return rising, falling
+
+
+def ready_time(time, ready, high=1.0):
+    """Time at which ready rose after reset; it must rise exactly once and stay high.
+
+    ready swings from 0 to high. A ready that is high from the start, never
+    rises, rises twice or ends low raises.
+    """
+    time = np.asarray(time, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    if len(time) != len(ready) or len(time) < 2:
+        raise ReadoutError("ready record is empty or misaligned")
+    threshold = 0.5 * high
+    if ready[0] > threshold:
+        raise ReadoutError("ready is high at the start of the record")
+    rising, falling = _crossings(time, ready, threshold)
+    if not rising:
+        raise ReadoutError("ready never rises")
+    if len(rising) > 1 or falling:
+        raise ReadoutError(f"ready toggles: rises at {rising}, falls at {falling}")
+    return rising[0]
+
+
+def window_after_ready(time, ready, start, high=1.0):
+    """Start of the read-out window, which must not begin before ready has risen."""
+    rise = ready_time(time, ready, high)
+    if rise > start:
+        raise ReadoutError(f"ready rises at {rise:.4g} s, after the window start at {start:.4g} s")
+    return start, rise
+
+
+def pin_code(table, index):
+    """Range bit, park bit and trim code on the pins at one sample, at half the supply."""
+    supply = _column(table, "v(vdd)")[index]
+    bits = {pin: bool(_column(table, f"v({pin})")[index] > 0.5 * supply) for pin in SWITCH_PINS}
+    code = sum(1 << k for k in range(4) if bits[f"trim{k}"])
+    return bits["sel1m"], bits["park1m"], code
+
+
+def check_pins(table, index, range_1m, code):
+    """Raise unless the pins show the range (sel1m high, park1m low for 1 MHz) and the code."""
+    sel1m, park1m, applied = pin_code(table, index)
+    if sel1m != range_1m or park1m == range_1m or applied != code:
+        raise ReadoutError(f"pins show sel1m {sel1m:d}, park1m {park1m:d}, trim {applied}; "
+                           f"expected range_1m {range_1m:d} and trim {code}")
+
+
+def run_function(folder):
+    """Tone transimpedance in the window after ready, with ready's time and the pins checked."""
+    log = os.path.join(folder, "run.log")
+    frequency = read_log_value(log, "tone_hz")
+    start = read_log_value(log, "window_start_s")
+    code = read_log_value(log, "trim_code")
+    range_1m = read_log_value(log, "range_1m")
+    if code != int(code) or not 0 <= code <= 15 or range_1m not in (0, 1):
+        raise ReadoutError(f"trim_code {code} or range_1m {range_1m} is not a pin state")
+    test = read_table(os.path.join(folder, "tone_test.txt"))
+    time = test["time"]
+    start, rise = window_after_ready(time, _column(test, "v(ready)"), start)
+    check_pins(test, int(np.searchsorted(time, start)), bool(range_1m), int(code))
+    check_pins(test, -1, bool(range_1m), int(code))
+    gain = tone_amplitude(time, _vd(test, "outp", "outn"), frequency, start) / TONE_TEST_A
+    return {"tone_dbohm": 20 * math.log10(gain), "ready_us": rise * 1e6}
+
+
+def switch_edge(table, after):
+    """First sample time after the given time at which any switch pin changes its logic level."""
+    time = table["time"]
+    supply = _column(table, "v(vdd)")
+    begin = int(np.searchsorted(time, after))
+    if begin >= len(time) - 1:
+        raise ReadoutError(f"record ends before {after:.4g} s")
+    moved = np.zeros(len(time) - begin, dtype=bool)
+    for pin in SWITCH_PINS:
+        high = _column(table, f"v({pin})")[begin:] > 0.5 * supply[begin:]
+        moved |= high != high[0]
+    if not np.any(moved):
+        raise ReadoutError(f"no switch pin moves after {after:.4g} s")
+    return float(time[begin + int(np.argmax(moved))])
+
+
+def settle_after_switching(table, start, end):
+    """Time from start until every op-amp output is back in its start-up window, before end.
+
+    The windows are those of the start-up row. An output still out at end
+    counts as the whole segment.
+    """
+    time = table["time"]
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise ReadoutError(f"no samples from {start:.4g} to {end:.4g} s")
+    deviations = [d[inside] for d in _op_amp_deviations(table)]
+    limits = [CM_WINDOW_V] * 3 + [DIFF_WINDOW_V]
+    return settle_time(time[inside], deviations, limits, start)
+
+
+def rise_after(time, signal, after, threshold=0.5):
+    """First rising crossing of threshold after the given time."""
+    rising, _ = _crossings(time, signal, threshold)
+    later = [t for t in rising if t > after]
+    if not later:
+        raise ReadoutError(f"no rise after {after:.4g} s")
+    return later[0]
+
+
+def run_range_change(folder):
+    """Settling and ready after each request of the range-change sequence.
+
+    Each segment runs from its request to the next one (the last to the end
+    of the record). Time counts from the first switch edge, the break of
+    break-before-make, so it includes the clock that every switch is open.
+    """
+    log = os.path.join(folder, "run.log")
+    table = read_table(os.path.join(folder, "range_change.txt"))
+    time = table["time"]
+    requests = [read_log_value(log, f"change_{name}_s") for name, _ in TRANSITIONS]
+    if any(b <= a for a, b in zip(requests, requests[1:])) or requests[-1] >= time[-1]:
+        raise ReadoutError(f"requests out of order or after the record: {requests}")
+    start_code = read_log_value(log, "trim_code")
+    new_code = read_log_value(log, "word_new")
+    codes = (start_code, new_code, start_code, new_code)
+    ready = _column(table, "v(ready)")
+    before = time < requests[0]
+    ready_time(time[before], ready[before])
+    ends = requests[1:] + [float(time[-1])]
+    figures = {}
+    for (name, range_mhz), request, end, code in zip(TRANSITIONS, requests, ends, codes):
+        edge = switch_edge(table, request)
+        if edge >= end:
+            raise ReadoutError(f"{name}: the switches move only after the segment")
+        check_pins(table, int(np.searchsorted(time, end)) - 1, range_mhz == 1, int(code))
+        rise = rise_after(time, ready, edge)
+        if rise >= end:
+            raise ReadoutError(f"{name}: ready does not rise within the segment")
+        figures[f"settle_{name}_us"] = settle_after_switching(table, edge, end) * 1e6
+        figures[f"ready_{name}_us"] = (rise - edge) * 1e6
+    return figures
+
+
+def run_compression(folder):
     log = os.path.join(folder, "run.log")
     frequency = read_log_value(log, "tone_hz")
     start = read_log_value(log, "window_start_s")
     test = read_table(os.path.join(folder, "tone_test.txt"))
     gain_test = tone_amplitude(test["time"], _vd(test, "outp", "outn"), frequency, start) / TONE_TEST_A
     figures = {}
-    if not compression:
-        figures["tone_dbohm"] = 20 * math.log10(gain_test)
-        return figures
     reference = read_table(os.path.join(folder, "tone_reference.txt"))
     gain_reference = tone_amplitude(reference["time"], _vd(reference, "outp", "outn"),
                                     frequency, start) / TONE_REFERENCE_A
@@ -156,17 +311,21 @@ def run_overload(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="TIA testbench read-outs")
     parser.add_argument("bench", choices=("function", "compression", "stability", "opampb_loop", "startup",
-                                          "overload"))
+                                          "overload", "range_change"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    if args.bench in ("function", "compression"):
-        figures = run_tone(args.folder, args.bench == "compression")
+    if args.bench == "function":
+        figures = run_function(args.folder)
+    elif args.bench == "compression":
+        figures = run_compression(args.folder)
     elif args.bench == "stability":
         figures = run_stability(args.folder)
     elif args.bench == "opampb_loop":
         figures = run_opampb_loop(args.folder)
     elif args.bench == "overload":
         figures = run_overload(args.folder)
+    elif args.bench == "range_change":
+        figures = run_range_change(args.folder)
     else:
         figures = run_startup(args.folder)
     for name, value in figures.items():

@@ -5,26 +5,10 @@
 * -3 dB frequency is nearest the nominal in ratio. It then removes its
 * excitation and hands the bench back the corner's supply and temperature.
 * With trim_force at 0 to 15 the code is set without a search.
-* Needs: sources vdd and vrefsup, nodes pdn/pdp, outp/outn, bw_nominal, trim_force.
+* Needs: sources vdd and vrefsup, the trim bit sources of benches/pins.inc,
+* nodes pdn/pdp, outp/outn, bw_nominal, trim_force.
 
-* trim pins, driven like the range pins
 .param trim_code = {max(trim_force, 0)}
-vtrimbit0 trimbit0 0 dc {trim_code - 2 * floor(trim_code / 2)}
-vtrimbit1 trimbit1 0 dc {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
-vtrimbit2 trimbit2 0 dc {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
-vtrimbit3 trimbit3 0 dc {floor(trim_code / 8)}
-btrim0 trimsrc0 0 v = v(trimbit0) * v(vdd)
-btrim1 trimsrc1 0 v = v(trimbit1) * v(vdd)
-btrim2 trimsrc2 0 v = v(trimbit2) * v(vdd)
-btrim3 trimsrc3 0 v = v(trimbit3) * v(vdd)
-rtrim0 trimsrc0 trim0 2k
-rtrim1 trimsrc1 trim1 2k
-rtrim2 trimsrc2 trim2 2k
-rtrim3 trimsrc3 trim3 2k
-ctrim0 trim0 0 0.25p
-ctrim1 trim1 0 0.25p
-ctrim2 trim2 0 0.25p
-ctrim3 trim3 0 0.25p
 
 * search excitation: 0.5 A each way, so the response reads in Ohm
 isearch pdn pdp dc 0 ac 0

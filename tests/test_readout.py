@@ -40,7 +40,7 @@ def tone_case(folder, reference_gain, test_shape):
 
 def test_linear_tone_reads_80_dbohm_and_no_compression(tmp_path):
     tone_case(tmp_path, 1e4, lambda v: v)
-    figures = readout.run_tone(str(tmp_path), compression=True)
+    figures = readout.run_compression(str(tmp_path))
     assert figures["tone_dbohm"] == pytest.approx(80.0, abs=1e-3)
     assert figures["compression_db"] == pytest.approx(0.0, abs=1e-3)
     assert figures["peak_opampb_mv"] == pytest.approx(50.0, rel=1e-2)
@@ -51,21 +51,22 @@ def test_linear_tone_reads_80_dbohm_and_no_compression(tmp_path):
 def test_tone_that_clips_on_its_own_reports_compression(tmp_path):
     # the 20 uA tone clips at 150 mV differential even without the blocker
     tone_case(tmp_path, 1e4, lambda v: 0.15 * np.tanh(v / 0.15))
-    figures = readout.run_tone(str(tmp_path), compression=True)
+    figures = readout.run_compression(str(tmp_path))
     assert figures["compression_db"] > 1.0
     assert figures["tone_dbohm"] < 79.0
 
 
 def test_gain_rise_is_negative_compression(tmp_path):
     tone_case(tmp_path, 1e4 / 1.122, lambda v: v)
-    figures = readout.run_tone(str(tmp_path), compression=True)
+    figures = readout.run_compression(str(tmp_path))
     assert figures["compression_db"] == pytest.approx(-1.0, abs=0.01)
 
 
-def test_function_needs_its_data(tmp_path):
-    (tmp_path / "run.log").write_text("tone_hz = 1e6\nwindow_start_s = 3e-6\n")
+def test_compression_needs_its_reference(tmp_path):
+    tone_case(tmp_path, 1e4, lambda v: v)
+    (tmp_path / "tone_reference.txt").unlink()
     with pytest.raises(ReadoutError):
-        readout.run_tone(str(tmp_path), compression=False)
+        readout.run_compression(str(tmp_path))
 
 
 def injection_files(folder, loop, mode, amplifier, beta, output_resistance=0.01):

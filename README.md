@@ -74,7 +74,7 @@ Planted faults, each a patch that signoff applies to a copy and that must turn a
 
 `signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml. signoff/tia_crossing.toml holds the project's own rows at the two crossings of the ranges where the biquad's damping is tightest, and signoff/opampb.toml signs off OpampB's layout.
 
-Tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
+Tools: ngspice 45 with the kit's OSDI models and its d_cosim code model, Icarus Verilog 13 (tia_ctrl in the function and range-change testbenches, compiled by `make cosim`), the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
 
 ## Blocks
 

@@ -47,3 +47,12 @@ The start-up run on the extracted OpampB never settled in the 4 MHz range at typ
 
 ## Start-up oscillation at the hot crossing with fast passives
 With R1 = 13 kOhm, `make crossings` ran the start-up bench at ss transistors, bcs passives, 1.08 V and 85 C, and the 4 MHz range ended in the same biquad oscillation (0.56 V peak per side on the biquad outputs 20 us after the ramp), and the notch there was only 38.4 dB deep (make crossings of 2026-12-23, commit 9b3d033). That crossing has the slowest op-amps against the highest notch frequency, so the op-amps' lag leaves the biquad the least damping. R1 of 11.3 and 10.7 kOhm both settled there (0.5 and 0.2 us) and recovered from the pulses (3.1 and 2.7 us). Lower R1 deepens that notch but makes it shallower at the cold corners (ff with wcs passives at 1.32 V and -20 C, 41.5 dB at 10.2 kOhm and 39.6 dB at 9.2 kOhm), so R1 is 10.7 kOhm, where the two meet near 42 dB (ac runs of 2026-12-23 on each R1). Both crossings are now the corners of signoff/tia_crossing.toml, which CI runs.
+
+## Icarus that runs only once in an ngspice process
+The first function bench with tia_ctrl in the loop ran its operating point and then hung in the transient after "This VVP simulation has already run and can not be reused". Every analysis restarts a d_cosim instance, and Icarus's libvvp cannot be unloaded from the process (it holds unique C++ symbols), so only the first analysis gets a controller. The trim search's ac runs therefore drive the pins directly (benches/pins.inc), and the controller enters the netlist only after the search, through `.if (logic_pins == 1)`, `alterparam logic_pins = 1` and `reset`, for exactly one transient (benches/logic.inc). The range-change run puts all four changes into that one transient for the same reason.
+
+## Time reversal between d_cosim and Icarus
+With d_cosim's default output delay of 1 ns, a time step longer than that in which the controller changed an output was cut back by d_cosim after Icarus had already run to its end, and ngspice printed "time reversal ... in Icarus Shim VPI" (function bench, 1 MHz range, typical, with a 20 ns max step, 2026-12-23). Raising trtol back to 7 (`set xtrtol`) gave the same errors near ready. The controller's outputs now leave d_cosim 20 ns after the clock edge (logic_delay), and no bench that runs the controller takes a longer step, so no output ever cuts a step.
+
+## Operating point with every switch open
+In reset the controller holds sel1m, park1m and the trim pins low, so every switched bank floats. The operating point failed in gmin and source stepping and fell back to a transient one, which took about 25 s of the run (function bench, typical, 2026-12-23). The operating point is now solved with the pins in the state that the controller will apply, and the bridge takes over from the first time step, so the run still starts with every switch opening in reset.
