@@ -110,7 +110,9 @@ Every 1 MHz part of a bank (Cf, C_IN, C1, C2, C3 and each op-amp's Miller capaci
 | iref | input | 10 uA reference current, sunk into a diode-connected NMOS |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply. The range controller that will drive these pins and apply each range's trim word is not built yet.
+The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply (benches/drivers.inc). In the function testbench and the range-change run these levels come from tia_ctrl itself (rtl/tia_ctrl.sv), which runs in Icarus inside ngspice through d_cosim (benches/logic.inc) with its 20 MHz clock running throughout, its reset and both trim words. The trim search that every bench runs first still drives the pins directly, because XSPICE's event nodes carry no ac analysis, and the code that it finds goes into the controller as the selected range's word, as the host would load it after production test. The function testbench then reads the tone in a window after ready has risen (about 13.1 us after reset).
+
+`make range-change` runs the range-change testbench at slow_hot outside CI (range_change/tia_range_change.toml) and writes doc/range_change.md, doc/range_change.csv and doc/plots/range_change.png, which give the settling after each change of range and of the active trim word.
 
 ## Layout of the repository
 
@@ -119,6 +121,7 @@ The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and 
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | OpampB's layout script and the finger merge of its extracted netlist |
 | crossings/ | configuration and report of the runs at the crossings of the ranges (outside CI) |
+| range_change/ | configuration of the range-change run (outside CI) |
 | benches/ | ngspice testbenches, one a figure group, and the read-out script |
 | model/ | macro-model of the nested loops (loop budget), measurement functions |
 | signoff/ | sign-off configuration, locked limits, pending list |
