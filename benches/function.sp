@@ -4,8 +4,9 @@
 .include benches/supplies.inc
 .include benches/logic.inc
 
-* The search's code goes into the controller as the word of the selected
-* range, as the host would load it after production test. The other word is
+* The trim search is the production test and drives the pins directly
+* (benches/logic.inc). The code that it finds goes into the controller as
+* the selected range's word, as the host would load it. The other word is
 * its complement, so that the wrong word would show on the trim pins.
 .param trim_force = -1
 .include benches/trim.inc
@@ -26,12 +27,6 @@ vtrim1m3 trim1m3 0 dc {bit(word_1m, 3)}
 
 .include benches/tone.inc
 
-* With A devices present ngspice runs at trtol 1, which holds the tone and
-* blocker to fine steps on its own, so the max step is five times that of
-* the plain benches (within the controller's output delay) and the long
-* reset stretch stays cheap.
-.param logic_maxstep = {min(5 * tmaxstep, logic_delay)}
-.csparam logic_maxstep = logic_maxstep
 .csparam range_select = range_select
 .csparam ready_expected = ready_expected
 
@@ -43,7 +38,7 @@ alterparam window_at = $&ready_expected
 
 reset
 save v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
-tran $&tstep $&tstop 0 $&logic_maxstep
+tran $&tstep $&tstop 0 $&tmaxstep
 linearize v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@
 * Needs: nodes range_in, trim4m0..3 and trim1m0..3 (0 or 1 V) from the bench.
 .param logic_pins = 0
 .param clock_hz = 20e6
-.param reset_release = 100n
+.param reset_release = 110n
 .param reset_clocks = 256
 * Outputs leave d_cosim this long after the controller's clock edge. A time
 * step longer than this delay makes d_cosim cut the step back under Icarus,
@@ -22,7 +22,7 @@
 
 .if (logic_pins == 1)
 
-* clock running throughout, reset released on the clock's falling half
+* clock running throughout, reset released between two clock edges
 vclockcontrol clockcontrol 0 dc 0
 aclock clockcontrol clk clock
 .model clock d_osc cntl_array = [-1 1] freq_array = [{clock_hz} {clock_hz}]
