@@ -36,6 +36,10 @@ vtrim1m3 trim1m3 0 dc {bit(word_1m, 3)}
 alterparam logic_pins = 1
 alterparam window_at = $&ready_expected
 
+* ngspice lowers trtol to 1 once A devices are present, which almost
+* doubles the run. We keep the plain benches' 7: the controller's output
+* delay is longer than any step, so d_cosim never has to cut one back.
+set xtrtol = 7
 reset
 save v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
 tran $&tstep $&tstop 0 $&tmaxstep

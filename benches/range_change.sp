@@ -43,6 +43,8 @@ vtrim1m3 trim1m3 0 dc {bit(word_start, 3)} pwl(0 {bit(word_start, 3)} {trim_1m_a
 
 .control
 alterparam logic_pins = 1
+* plain benches' trtol, as in the function bench
+set xtrtol = 7
 reset
 save v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(ready) v(vdd)
 tran 5n $&tstop 0 $&logic_delay

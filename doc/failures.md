@@ -52,7 +52,7 @@ With R1 = 13 kOhm, `make crossings` ran the start-up bench at ss transistors, bc
 The first function bench with tia_ctrl in the loop ran its operating point and then hung in the transient after "This VVP simulation has already run and can not be reused". Every analysis restarts a d_cosim instance, and Icarus's libvvp cannot be unloaded from the process (it holds unique C++ symbols), so only the first analysis gets a controller. The trim search's ac runs therefore drive the pins directly (benches/pins.inc), and the controller enters the netlist only after the search, through `.if (logic_pins == 1)`, `alterparam logic_pins = 1` and `reset`, for exactly one transient (benches/logic.inc). The range-change run puts all four changes into that one transient for the same reason.
 
 ## Time reversal between d_cosim and Icarus
-With d_cosim's default output delay of 1 ns, a time step longer than that in which the controller changed an output was cut back by d_cosim after Icarus had already run to its end, and ngspice printed "time reversal ... in Icarus Shim VPI" (function bench, 1 MHz range, typical, with a 20 ns max step, 2026-12-23). Raising trtol back to 7 (`set xtrtol`) gave the same errors near ready. The controller's outputs now leave d_cosim 20 ns after the clock edge (logic_delay), and no bench that runs the controller takes a longer step, so no output ever cuts a step.
+With d_cosim's default output delay of 1 ns, a time step longer than that in which the controller changed an output was cut back by d_cosim after Icarus had already run to its end, and ngspice printed "time reversal ... in Icarus Shim VPI" (function bench, 1 MHz range, typical, once with a 20 ns max step and once with trtol raised back to 7 by `set xtrtol`, 2026-12-23). The controller's outputs now leave d_cosim 20 ns after the clock edge (logic_delay), and no bench that runs the controller takes a longer step, so no output ever cuts a step. With that delay the function bench runs at the plain benches' trtol of 7 instead of the 1 that ngspice sets for A devices, and at typical it reads the tone exactly as the bench without the controller did (80.1526 and 79.8723 dBOhm in the 4 MHz and 1 MHz ranges) in about two thirds of the time.
 
 ## Operating point with every switch open
 In reset the controller holds sel1m, park1m and the trim pins low, so every switched bank floats. The operating point failed in gmin and source stepping and fell back to a transient one, which took about 25 s of the run (function bench, typical, 2026-12-23). The operating point is now solved with the pins in the state that the controller will apply, and the bridge takes over from the first time step, so the run still starts with every switch opening in reset.
