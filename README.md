@@ -76,7 +76,7 @@ Planted faults, each a patch that signoff applies to a copy and that must turn a
 
 `signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml. signoff/tia_crossing.toml holds the project's own rows at the two crossings of the ranges where the biquad's damping is tightest, and signoff/opampb.toml signs off OpampB's layout.
 
-Tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
+Tools: ngspice 45 with the kit's OSDI models and its d_cosim code model, Icarus Verilog 13 (tia_ctrl in the function and range-change testbenches, compiled by `make cosim`), the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
 
 ## Blocks
 
@@ -112,7 +112,9 @@ Every 1 MHz part of a bank (Cf, C_IN, C1, C2, C3 and each op-amp's Miller capaci
 | iref | input | 10 uA reference current, sunk into a diode-connected NMOS |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply. The range controller that will drive these pins and apply each range's trim word is not built yet.
+The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply (benches/drivers.inc). In the function testbench and the range-change run these levels come from tia_ctrl itself (rtl/tia_ctrl.sv), which runs in Icarus inside ngspice through d_cosim (benches/logic.inc) with its 20 MHz clock running throughout, its reset and both trim words. The trim search that every bench runs first still drives the pins directly, because XSPICE's event nodes carry no ac analysis, and the code that it finds goes into the controller as the selected range's word, as the host would load it after production test. The function testbench then reads the tone in a window after ready has risen (about 13.1 us after reset).
+
+`make range-change` runs the range-change testbench at slow_hot outside CI (range_change/tia_range_change.toml) and writes doc/range_change.md, doc/range_change.csv and doc/plots/range_change.png, which give the settling after each change of range and of the active trim word.
 
 ## Layout of the repository
 
@@ -121,6 +123,7 @@ The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and 
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | OpampB's layout script and the finger merge of its extracted netlist |
 | crossings/ | configuration and report of the runs at the crossings of the ranges (outside CI) |
+| range_change/ | configuration of the range-change run (outside CI) |
 | benches/ | ngspice testbenches, one a figure group, and the read-out script |
 | model/ | the model of the TIA and its bench, the interferer sweeps in time, the macro-model of the nested loops (loop budget), measurement functions |
 | signoff/ | sign-off configuration, locked limits, pending list |
