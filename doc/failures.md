@@ -61,4 +61,4 @@ With d_cosim's default output delay of 1 ns, a time step longer than that in whi
 In reset the controller holds sel1m, park1m and the trim pins low, so every switched bank floats. The operating point failed in gmin and source stepping and fell back to a transient one, which took about 25 s of the run (function bench, typical, 2026-12-23). The operating point is now solved with the pins in the state that the controller will apply, and the bridge takes over from the first time step, so the run still starts with every switch opening in reset.
 
 ## OpampB's own loop bench on an old biquad network
-OpampB's sign-off bench (benches/opampb_loop.sp) still carried the biquad network of the first circuit: R1 as one 17.7 kOhm part in both ranges, C1 of 2.80 pF and a C_IN of 26.6 pF with no trim units. It was found in the model work, when the model's passives were read from the TIA netlist and compared. The move of the trim pin drivers into benches/pins.inc then stopped the deck on an undefined trim_code. The bench now has the TIA's network: R1 of 10.7 kOhm in the 4 MHz range through the NMOS on park1m, C1 of 2.71 pF plus 9.0 pF, and C_IN with its 1 MHz part and trim units at code 1, the lightest load that a search leaves in use. OpampB's margin there is 75.9 deg at worst (slow_cold, 1 MHz) against 77.1 deg on the old network (`signoff sim signoff/opampb.toml opampb_loop` at the four corners, commit after 3f1d2c0).
+OpampB's sign-off bench (benches/opampb_loop.sp) still carried the biquad network of the first circuit: R1 as one 17.7 kOhm part in both ranges, C1 of 2.80 pF and a C_IN of 26.6 pF with no trim units. It was found in the model work, when the model's passives were read from the TIA netlist and compared. The move of the trim pin drivers into benches/pins.inc then stopped the deck on an undefined trim_code. The bench now has the TIA's network: R1 of 10.7 kOhm in the 4 MHz range through the NMOS on park1m, C1 of 2.71 pF plus 9.0 pF, and C_IN with its 1 MHz part and trim units at code 1, the lightest load that a search leaves in use. OpampB's margin there is 75.9 deg at worst (slow_cold, 1 MHz) against 77.1 deg on the old network (`signoff sim signoff/opampb.toml opampb_loop` at the four corners, on the tree of commit f582f18).
