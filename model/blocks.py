@@ -260,7 +260,9 @@ def _opamp_lines(tag, loads, feedback):
 
 
 def _bias_lines():
+    # the op-amp decks have no C_IN, so the trim pins only need a level
     return [".include " + os.path.join(netlist.ROOT, "benches/supplies.inc"),
+            ".param trim_code = 0",
             netlist.expand("benches/pins.inc"),
             "xbias iref iba ibb ibc vcm vdd 0 tia_bias",
             "vl vl 0 dc {0.4 * vdd}"]
