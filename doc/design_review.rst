@@ -68,7 +68,14 @@ run on the extracted OpampB made necessary.
      - medium
      - Reset holds ready low for at least 200 clocks; a range-change run at
        slow_hot sets the settle counts.
-     - not built yet: the controller and its bench are on the pending list.
+     - The range-change run at slow_hot with tia_ctrl in the loop (make
+       range-change on commit afdabff, the record Settling after a range
+       change) measured at most 0.195 us into the 1 MHz range and 0.055 us
+       into the 4 MHz range, against settle counts of 8 us and 2 us. The
+       logic bench (row logic_bench, in CI) reads that record and fails when
+       a count does not exceed it or when reset holds ready low for less than
+       200 clocks or 10 us; tia_ctrl holds it for 256 clocks (12.8 us). The
+       function bench runs tia_ctrl through reset at every corner.
    * - R7
      - Compression was measured against the 20 uA tone without the blocker,
        so compression that the tone causes on its own went unseen.

@@ -68,9 +68,15 @@ ngspice's .noise gives the output noise density, shown here over the passband tr
 
 ## Linearity
 
-COMPRESSION_TEXT
+The compression rows hold on transistors at every corner and mismatch sample: at 1.08 V the gain of the 20 uA tone at a quarter of the bandwidth moves by less than 0.2 dB beside an interferer of 100 uA per side at 3.5 times the bandwidth (table above).
 
-![Compression of the in-band tone against interferer frequency and level. Model.](plots/compression_sweep.png)
+Over interferer frequency and level the model was run in time, with each op-amp held within the swing that its block run measured at slow_cold and 1.08 V (`make sweeps` on commit 18deaf3, the record Interferer sweeps). Beside 100 uA per side the tone does not compress measurably anywhere from 2 to 20 times the bandwidth. It compresses by 1 dB beside about 1 mA per side at twice the bandwidth, 1.7 mA (4 MHz range) and 2.0 mA (1 MHz range) at 3.5 times, and more than 10 mA from 14 times up. The model takes the input switches and the photodiode as linear, so the levels in the mA range are an upper bound.
+
+![Compression of the in-band tone against interferer frequency and level, slow_cold, 1.08 V. Model.](plots/sweeps.png)
+
+The model itself is compared with the transistors in the row model_agreement, on the attenuation at five times the bandwidth, at every corner in both ranges. The figure below shows both responses at typical (`make model-plot`, the record Model of the TIA).
+
+![Model against the whole TIA's ac at typical. Model and extracted OpampB.](plots/model_response.png)
 
 ## Stability
 
@@ -84,7 +90,9 @@ After a supply and reference ramp of 10 us, the op-amp outputs settle within 20 
 
 ![Start-up at typical, iref ramped before the supply. Extracted OpampB.](plots/startup.png)
 
-RANGE_CHANGE_TEXT
+tia_ctrl runs every range or trim change as break before make: ready drops, every series and park switch opens for one clock, the new state is applied, and ready rises after a settle count of {settle_1m} clocks ({settle_1m_us:.1f} us) into the 1 MHz range or {settle_4m} clocks ({settle_4m_us:.1f} us) into the 4 MHz range. After reset ready stays low for {reset_clocks} clocks ({reset_us:.1f} us), longer than the start-up row's 10 us.
+
+The counts are set against a transistor run at slow_hot with tia_ctrl in the loop through d_cosim and no input signal ({change_run}, the record Settling after a range change). Counted from the break edge, the outputs were back within the start-up windows after {settle[4m_to_1m]:.3f} us from 4 to 1 MHz, {settle[1m_to_4m]:.3f} us from 1 to 4 MHz, and {settle[trim_1m]:.3f} and {settle[trim_4m]:.3f} us after a change of the 1 MHz and the 4 MHz word. The logic bench fails if a count does not exceed these figures. With no signal the banks only exchange charge around vcm, so the figures mostly show the switches' charge injection. A change made with a large signal present settles more slowly, and that case has not been run.
 
 ![Range and trim change at slow_hot with tia_ctrl in the loop. Extracted OpampB.](plots/range_change.png)
 
