@@ -260,10 +260,19 @@ def _opamp_lines(tag, loads, feedback):
 
 
 def _bias_lines():
-    # the op-amp decks have no C_IN, so the trim pins only need a level
+    # Only the range pins: the op-amp decks have no trim units, and the trim
+    # pins' extra nodes sent OpampA's operating point at slow_cold in the
+    # 1 MHz range to a railed state after source stepping.
     return [".include " + os.path.join(netlist.ROOT, "benches/supplies.inc"),
-            ".param trim_code = 0",
-            netlist.expand("benches/pins.inc"),
+            ".param range_bit = {range_mhz < 2 ? 1 : 0}",
+            "vselbit selbit 0 dc {range_bit}",
+            "vparkbit parkbit 0 dc {1 - range_bit}",
+            "bsel selsrc 0 v = v(selbit) * v(vdd)",
+            "rsel selsrc sel1m 2k",
+            "csel sel1m 0 0.25p",
+            "bpark parksrc 0 v = v(parkbit) * v(vdd)",
+            "rpark parksrc park1m 2k",
+            "cpark park1m 0 0.25p",
             "xbias iref iba ibb ibc vcm vdd 0 tia_bias",
             "vl vl 0 dc {0.4 * vdd}"]
 
