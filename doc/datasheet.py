@@ -238,7 +238,10 @@ def plot_loops():
         for loop, label in names.items():
             freqs, gain, _ = readout.loop_gain(_need(folder), loop, "diff")
             magnitude.semilogx(freqs, 20 * np.log10(np.abs(gain)), label=label, linewidth=1)
-            phase.semilogx(freqs, np.degrees(np.unwrap(np.angle(gain))), linewidth=1)
+            degrees = np.degrees(np.unwrap(np.angle(gain)))
+            # unwrap from the lowest frequency, within one turn of zero there
+            degrees -= 360 * np.round(degrees[0] / 360)
+            phase.semilogx(freqs, degrees, linewidth=1)
         magnitude.axhline(0, color="grey", linewidth=0.5)
         magnitude.set_ylim(-40, 80)
         magnitude.set_title(f"{mhz} MHz range")

@@ -20,46 +20,76 @@ The filter is embedded in the TIA's feedback, so T(s) = A(s) / (1 + A(s) H(s)). 
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/tia.toml` of 2026-12-23 on commit 81ccb84 (SIGNOFF OPEN, with only the model and tia_ctrl rows failing, all on the pending list), which is the run that CI repeats, and the last two rows from `signoff run signoff/tia_crossing.toml` of the same commit (SIGNOFF PASS). OpampB is drawn, so every TIA row ran on its extracted netlist (capacitance only, parallel fingers merged) with the other blocks as schematics with junction areas and estimated wire loads: the source column says "extracted" for every row, and signoff's tables say "schematic" because the other blocks are not drawn. Each bench first runs the 27 C, 1.20 V trim search of its corner, process, passives and reference current, and then runs at the corner's supply and temperature. Typical is tt, 1.20 V, 27 C; the worst case is over typical, slow_cold, slow_hot and fast_cold, and the margin is to the nearer limit. Rows marked open are on the pending list.
+The datasheet, made by `make datasheet`, has the ports, the curves and every row. The table below is the datasheet's, written into this README by the same command from the same runs. Every TIA row ran on OpampB's extracted netlist (capacitance only, parallel fingers merged) with the other blocks as schematics with junction areas and estimated wire loads, so the source column says extracted where signoff's own tables say "met on the schematic". Each bench first runs the 27 C, 1.20 V trim search of its corner's process, passives and reference current, and then runs at the corner's supply and temperature. The worst figure is over typical, slow_cold, slow_hot and fast_cold (and the mismatch samples where a row has them), and the margin is its distance to the nearer limit. The rows of tia_crossing are the project's own at two crossings of the specification's ranges, and opampb is OpampB's sign-off on its own.
 
-| Row | Limit | Typical, 1 MHz | Typical, 4 MHz | Worst (where) | Margin | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Passband transimpedance, 100 kHz | 78.5 to 81.5 dBOhm | 79.98 | 80.00 | 78.98 (fast_cold, 1 MHz) | 0.48 dB | extracted | met |
-| -3 dB bandwidth, 1 MHz range, after the trim | 0.75 to 1.25 MHz | 1.000 | | 0.922 (slow_hot) | 0.17 MHz | extracted | met |
-| -3 dB bandwidth, 4 MHz range, after the trim | 3.0 to 5.0 MHz | | 4.003 | 3.608 (slow_hot) | 0.61 MHz | extracted | met |
-| Least attenuation, 3.5 to 20 x BW | 25 dB (30 stretch) | 36.8 | 35.1 | 32.18 (slow_hot, 4 MHz) | 7.18 dB (stretch 2.18) | extracted | met, stretch met |
-| Notch position over the nominal BW (own row) | 2.25 to 3.75 | 2.88 | 2.94 | 3.698 (fast_cold, 4 MHz) | 0.052 | extracted | met |
-| Notch depth (own row) | 40 dB | 50.2 | 61.2 | 44.85 (slow_cold, 1 MHz) | 4.85 dB | extracted | met |
-| Trim code found (own row) | 1 to 14 | 7 | 6 | 1 (slow_cold and slow_hot, 4 MHz); 12 (fast_cold) | 0 steps | extracted | met |
-| Compression at 1.08 V, tone beside the blocker | 1 dB | -0.003 | -0.008 | -0.0006 (fast_cold, 1 MHz) | 1.0 dB | extracted | met |
-| Compression, 20 mismatch samples, slow_cold | 1 dB | | | -0.009 (1 MHz), -0.043 (4 MHz) | 0.96 dB | extracted | met |
-| Output offset, untrimmed | 25 mV | 0.00 | 0.00 | 0.0000003 (slow_hot, 4 MHz) | 25 mV | extracted | met |
-| Output offset, 20 mismatch samples, slow_cold | 25 mV | | | 1.53 (both ranges, sample 4) | 23.5 mV | extracted | met |
-| Output noise, 1 kHz to 20 MHz, 4 MHz range | 40 nA (20 stretch) | | 28.0 | 31.37 (fast_cold) | 8.6 nA | extracted | met, stretch missed |
-| Supply current, 4 MHz range | 4 mA | | 3.33 | typical only | 0.67 mA | extracted | met |
-| Tone transimpedance beside the blocker, typical | 78.5 to 81.5 dBOhm | | 80.15 | typical only | 1.35 dB | extracted | met |
-| Tone transimpedance beside the blocker, every corner | 78.5 to 81.5 dBOhm | 79.87 | 80.15 | 81.436 (slow_hot, 4 MHz) | 0.064 dB | extracted | met, thin |
-| OpampA loop margin in place | 45 deg | 73.5 | 80.9 | 65.0 (fast_cold, 1 MHz) | 20.0 deg | extracted | met |
-| OpampB loop margin in place | 45 deg | 64.5 | 61.9 | 57.8 (slow_cold, 1 MHz) | 12.8 deg | extracted | met |
-| OpampC loop margin in place | 45 deg | 102.3 | 92.8 | 84.0 (fast_cold, 4 MHz) | 39.0 deg | extracted | met |
-| Outer loop margin (biquad through C_IN) | 45 deg | 65.1 | 79.7 | 56.6 (fast_cold, 1 MHz) | 11.6 deg | extracted | met |
-| Worst CMFB loop margin | 45 deg | 59.7 | 65.3 | 54.8 (fast_cold, 1 MHz) | 9.8 deg | extracted | met |
-| Loop margins at the top code, fast_cold (own rows) | 45 deg | | | 54.4 (CMFB, 1 MHz) | 9.4 deg | extracted | met |
-| Loop margins at the bottom code, slow_hot (own rows) | 45 deg | | | 63.5 (CMFB, 1 MHz) | 18.5 deg | extracted | met |
-| Start-up settling after a 10 us ramp, both orders | 10 us | 0 | 0 | 0 (every corner) | 10 us | extracted | met |
-| Recovery after a 30 pC and a 300 pC input pulse (own row) | 10 us | 2.94 | 1.48 | 4.04 (slow_hot, 1 MHz) | 6.0 us | extracted | met |
-| Notch depth, start-up and overload recovery at ss_bcs_hot and ff_wcs_cold (own rows) | 40 dB, 10 us, 10 us | | | 40.50 dB (ss_bcs_hot, 4 MHz), 0.54 us, 3.91 us | 0.50 dB, 9.5 us, 6.1 us | extracted | met, thin |
-| Loop margins at ss_bcs_hot and ff_wcs_cold (own rows) | 45 deg | | | 50.1 (CMFB, ss_bcs_hot, 1 MHz); OpampB 56.0 (ff_wcs_cold, 4 MHz) | 5.1 deg | extracted | met |
-| Model against transistors, attenuation at 5 x BW (model bench) | 2 dB | 0.49 | 0.82 | 1.15 (fast_cold, 4 MHz) | 0.85 dB | model against extracted | met, own run |
-| Range controller bench, reset test and flow | 0 failures, 0 ns slack | | | | | | open, not built |
+<!-- results table: generated by make datasheet -->
+From the run signoff run signoff/tia.toml of 2026-12-23 on commit 3b297c6 (SIGNOFF PASS), with the rows of tia_crossing and opampb from signoff run of signoff/tia_crossing.toml and of signoff/opampb.toml on commit 4b15c8f (both SIGNOFF PASS), whose circuits and benches are the same.
 
-After the trim the bandwidth lies within -7.8 % and +6.5 % of nominal in the 1 MHz range and within -9.8 % and +7.9 % in the 4 MHz range, inside the 15 % that the architecture budgets. Thin margins: the slow die finds code 1, the lowest that keeps a spare step, so trim_headroom is met with no step to spare; the tone row at slow_hot is 0.064 dB under its upper limit, because there the passband is 80.92 dBOhm and the response has risen by 0.44 dB at the tone's 1 MHz, on the way to 1.15 dB of peaking (ac bench of the same run); and the notch at ss transistors with bcs passives and 85 C is 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (doc/failures.md). Each loop's gain-bandwidth and crossover in place, per corner and code, are in doc/loops.md (`make loops`); the runs at all four crossings of the specification's ranges, outside CI, are in doc/crossings.md (`make crossings`), with no binding row missed.
+| Row | Requirement | Limit | Typical, 1 MHz | Typical, 4 MHz | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_1m | Passband transimpedance at 100 kHz, 1 MHz range | at least 78.5, at most 81.5 dBOhm | 79.98 |  | 78.98 | fast_cold range_mhz=1 | 0.483 | extracted | met |
+| gain_4m | Passband transimpedance at 100 kHz, 4 MHz range | at least 78.5, at most 81.5 dBOhm |  | 80 | 79.03 | fast_cold range_mhz=4 | 0.526 | extracted | met |
+| bw_1m | -3 dB bandwidth, 1 MHz range | at least 0.75, at most 1.25 MHz | 0.9995 |  | 0.9216 | slow_hot range_mhz=1 | 0.1716 | extracted | met |
+| bw_4m | -3 dB bandwidth, 4 MHz range | at least 3, at most 5 MHz |  | 4.003 | 3.608 | slow_hot range_mhz=4 | 0.6081 | extracted | met |
+| atten_1m | Least attenuation from 3.5 to 20 times the nominal bandwidth, 1 MHz range | at least 25 dB | 36.77 |  | 34.17 | slow_hot range_mhz=1 | 9.171 | extracted | met |
+| atten_4m | Least attenuation from 3.5 to 20 times the nominal bandwidth, 4 MHz range | at least 25 dB |  | 35.13 | 32.18 | slow_hot range_mhz=4 | 7.182 | extracted | met |
+| atten_stretch_1m | Stretch attenuation, 1 MHz range | at least 30 dB | 36.77 |  | 34.17 | slow_hot range_mhz=1 | 4.171 | extracted | stretch, met |
+| atten_stretch_4m | Stretch attenuation, 4 MHz range | at least 30 dB |  | 35.13 | 32.18 | slow_hot range_mhz=4 | 2.182 | extracted | stretch, met |
+| compression_1m | Gain drop of a 20 uA peak differential tone at BW/4 beside a 100 uA peak per side tone at 3.5 BW, against a 2 uA tone alone, 1.08 V, 1 MHz range | at most 1 dB | -0.0034 |  | -0.00055 | fast_cold range_mhz=1 vdd=1.08 | 1.001 | extracted | met |
+| compression_4m | Gain drop of a 20 uA peak differential tone at BW/4 beside a 100 uA peak per side tone at 3.5 BW, against a 2 uA tone alone, 1.08 V, 4 MHz range | at most 1 dB |  | -0.0077 | -0.0009 | fast_cold range_mhz=4 vdd=1.08 | 1.001 | extracted | met |
+| offset_1m | Untrimmed differential output offset, 1 MHz range | at most 25 mV | 4.2e-09 |  | 1.4e-07 | slow_hot range_mhz=1 | 25 | extracted | met |
+| offset_4m | Untrimmed differential output offset, 4 MHz range | at most 25 mV |  | 1.9e-08 | 3.1e-07 | slow_hot range_mhz=4 | 25 | extracted | met |
+| offset_mismatch_1m | Offset in every mismatch sample, slow corner, 1 MHz range | at most 25 mV |  |  | 1.526 | slow_cold range_mhz=1 sample 4 | 23.47 | extracted | met |
+| offset_mismatch_4m | Offset in every mismatch sample, slow corner, 4 MHz range | at most 25 mV |  |  | 1.526 | slow_cold range_mhz=4 sample 4 | 23.47 | extracted | met |
+| compression_mismatch_1m | Compression in every mismatch sample, slow corner, 1.08 V, 1 MHz range | at most 1 dB |  |  | -0.0094 | slow_cold range_mhz=1 vdd=1.08 sample 12 | 1.009 | extracted | met |
+| compression_mismatch_4m | Compression in every mismatch sample, slow corner, 1.08 V, 4 MHz range | at most 1 dB |  |  | -0.04253 | slow_cold range_mhz=4 vdd=1.08 sample 12 | 1.043 | extracted | met |
+| noise_4m | Output noise from 1 kHz to 20 MHz over the passband transimpedance, 4 MHz range, by .noise | at most 40 nA |  | 28.01 | 31.37 | fast_cold range_mhz=4 | 8.633 | extracted | met |
+| noise_stretch_4m | Stretch noise, 4 MHz range | at most 20 nA |  | 28.01 | 31.37 | fast_cold range_mhz=4 | -11.37 | extracted | stretch, missed |
+| supply_4m | Supply current, 4 MHz range, typical | at most 4 mA |  | 3.328 | 3.328 | typical range_mhz=4 | 0.6716 | extracted | met |
+| function_typical | Transimpedance of the in-band tone beside the blocker, transient, typical, 4 MHz range | at least 78.5, at most 81.5 dBOhm |  | 80.15 | 80.15 | typical range_mhz=4 | 1.347 | extracted | met |
+| function | Transimpedance of the in-band tone beside the blocker, transient, both ranges | at least 78.5, at most 81.5 dBOhm | 79.87 | 80.15 | 81.44 | slow_hot range_mhz=4 | 0.064 | extracted | met |
+| pm_opampa | OpampA differential loop phase margin in the TIA | at least 45 deg | 73.48 | 80.95 | 65.04 | fast_cold range_mhz=1 | 20.04 | extracted | met |
+| pm_opampb | OpampB differential loop phase margin in the TIA | at least 45 deg | 64.52 | 61.91 | 57.81 | slow_cold range_mhz=1 | 12.81 | extracted | met |
+| pm_opampc | OpampC differential loop phase margin in the TIA | at least 45 deg | 102.3 | 92.75 | 84.01 | fast_cold range_mhz=4 | 39.01 | extracted | met |
+| pm_outer | Outer feedback loop (biquad through C_IN) phase margin at its highest unity-gain crossing | at least 45 deg | 65.14 | 79.75 | 56.62 | fast_cold range_mhz=1 | 11.62 | extracted | met |
+| pm_cmfb | Worst common-mode feedback loop phase margin | at least 45 deg | 59.71 | 65.35 | 54.81 | fast_cold range_mhz=1 | 9.814 | extracted | met |
+| startup | Time from the end of the supply and reference ramp until every op-amp output common mode is within 20 mV of VCM and the differential output within 25 mV of zero; the whole run when never | at most 10 us | 0 | 0 | 0 | typical range_mhz=1 | 10 | extracted | met |
+| model_agreement | Model against transistors, attenuation at five times the bandwidth | at most 2 dB | 0.4909 | 0.8219 | 1.148 | fast_cold range_mhz=4 | 0.8517 | model against extracted | met |
+| logic_bench | Failed checks of the self-checking logic bench | at most 0 |  |  | 0 | typical | 0 | RTL, Icarus | met |
+| logic_reset | Outputs unknown after reset in the Icarus reset test | at most 0 |  |  | 0 | typical | 0 | RTL, Icarus | met |
+| flow_setup | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns |  |  | 23.22 | typical | 23.22 | routed, OpenROAD | met |
+| flow_hold | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns |  |  | 0.2023 | typical | 0.2023 | routed, OpenROAD | met |
+| flow_route | Violations left by the router | at most 0 |  |  | 0 | typical | 0 | routed, OpenROAD | met |
+| notch_position | Notch frequency over the nominal bandwidth, the same 25 % window as the bandwidth rows | at least 2.25, at most 3.75 | 2.884 | 2.937 | 3.698 | fast_cold range_mhz=4 | 0.0522 | extracted | met |
+| notch_depth | Notch depth below the passband, deeper than the ideal 35.4 dB stop-band ripple | at least 40 dB | 50.25 | 61.25 | 44.85 | slow_cold range_mhz=1 | 4.852 | extracted | met |
+| overload_recovery | Time after a 30 pC and after a 300 pC input current pulse until every op-amp output common mode is within 20 mV of VCM and the differential output within 25 mV of zero, the worse of the two; the whole 15 us window when never | at most 10 us | 2.94 | 1.48 | 4.04 | slow_hot range_mhz=1 | 5.96 | extracted | met |
+| trim_headroom | Code picked by the trim search at 27 C and 1.20 V, at least one step from either end | at least 1, at most 14 | 7 | 6 | 1 | slow_cold range_mhz=4 | 0 | extracted | met |
+| pm_opampa_top_code | OpampA differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 64.73 | fast_cold range_mhz=1 trim_force=15 | 19.73 | extracted | met |
+| pm_opampb_top_code | OpampB differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 56.23 | fast_cold range_mhz=4 trim_force=15 | 11.23 | extracted | met |
+| pm_opampc_top_code | OpampC differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 84.03 | fast_cold range_mhz=4 trim_force=15 | 39.03 | extracted | met |
+| pm_outer_top_code | Outer loop margin with the trim code forced to its top | at least 45 deg |  |  | 55.94 | fast_cold range_mhz=1 trim_force=15 | 10.94 | extracted | met |
+| pm_cmfb_top_code | Worst common-mode loop margin with the trim code forced to its top | at least 45 deg |  |  | 54.36 | fast_cold range_mhz=1 trim_force=15 | 9.356 | extracted | met |
+| pm_opampa_bottom_code | OpampA differential loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 80.39 | slow_hot range_mhz=1 trim_force=0 | 35.39 | extracted | met |
+| pm_opampb_bottom_code | OpampB differential loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 65.37 | slow_hot range_mhz=4 trim_force=0 | 20.37 | extracted | met |
+| pm_opampc_bottom_code | OpampC differential loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 100.4 | slow_hot range_mhz=4 trim_force=0 | 55.4 | extracted | met |
+| pm_outer_bottom_code | Outer loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 74.38 | slow_hot range_mhz=1 trim_force=0 | 29.38 | extracted | met |
+| pm_cmfb_bottom_code | Worst common-mode loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 63.47 | slow_hot range_mhz=1 trim_force=0 | 18.47 | extracted | met |
+| crossing_notch_depth | Notch depth below the passband at the crossings, as the row notch_depth | at least 40 dB |  |  | 40.5 | ss_bcs_hot range_mhz=4 | 0.502 | extracted | met |
+| crossing_startup | Start-up settling at the crossings, as the specification's row startup | at most 10 us |  |  | 0.54 | ss_bcs_hot range_mhz=4 | 9.46 | extracted | met |
+| crossing_overload_recovery | Recovery after a 30 pC and a 300 pC input pulse at the crossings, as the row overload_recovery | at most 10 us |  |  | 3.91 | ss_bcs_hot range_mhz=1 | 6.09 | extracted | met |
+| crossing_pm_opampa | OpampA differential loop margin in place at the crossings, as the row pm_opampa | at least 45 deg |  |  | 64.68 | ss_bcs_hot range_mhz=4 | 19.68 | extracted | met |
+| crossing_pm_opampb | OpampB differential loop margin in place at the crossings, as the row pm_opampb | at least 45 deg |  |  | 56.04 | ff_wcs_cold range_mhz=4 | 11.04 | extracted | met |
+| crossing_pm_opampc | OpampC differential loop margin in place at the crossings, as the row pm_opampc | at least 45 deg |  |  | 93.21 | ss_bcs_hot range_mhz=4 | 48.21 | extracted | met |
+| crossing_pm_outer | Outer loop margin in place at the crossings, as the row pm_outer | at least 45 deg |  |  | 60.39 | ss_bcs_hot range_mhz=1 | 15.39 | extracted | met |
+| crossing_pm_cmfb | Worst common-mode loop margin in place at the crossings, as the row pm_cmfb | at least 45 deg |  |  | 50.08 | ss_bcs_hot range_mhz=1 | 5.076 | extracted | met |
+| opampb_pm | OpampB phase margin in its biquad feedback network with its C_IN load, both ranges | at least 45 deg | 81.76 | 105.9 | 75.95 | slow_cold range_mhz=1 | 30.95 | extracted | met |
+<!-- end of results table -->
 
-The model row is not from the whole run above but from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each of the four corners on commit 9353d76, in both ranges. The document Model of the TIA gives every corner, the model's equations and the block runs it is built from. `make sweeps` runs the model in time against interferer frequency and level at slow_cold, and writes the record Interferer sweeps: at 3.5 times the bandwidth the tone compresses by 1 dB only beside 2.0 mA per side (1 MHz range) and 1.7 mA (4 MHz range), 17 or more times the nominal interferer.
+The stretch row noise_stretch_4m is missed (about 31 nA against the 20 nA stretch); stretch rows gate nothing. Thin margins, all met: the slow die finds trim code 1, the lowest that keeps a spare step; the tone row at slow_hot in the 4 MHz range sits just under its upper limit, because the response has risen by about 0.4 dB at the tone's frequency there; and the notch at ss transistors with bcs passives and 85 C is about 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (the design failures document). Each loop's gain-bandwidth and crossover in place are in the loop table document (`make loops`), and the runs at all four crossings of the specification's ranges, outside CI, are in the crossings record (`make crossings`), with no binding row missed.
 
-The stop band of the inverse Chebyshev response is equiripple at about 35 dB below the passband, with its notch at about three times the bandwidth (doc/plots/ac_response.png, made by `make plots` from the typical ac run).
+The model (the document Model of the TIA) builds A(s), H(s) = s C_IN H2(s) and T = A / (1 + A H) from block runs at each corner, and its bench compares it with the whole TIA's ac at five times the bandwidth (row model_agreement). `make sweeps` runs it in time against interferer frequency and level at 1.08 V (the record Interferer sweeps). The range controller, its testbench, reset test and flow are described in the document Range controller, and `make range-change` records the settling after a range or trim change at slow_hot (the record Settling after a range change), which the logic bench holds the settle counts to.
 
-![Transimpedance at typical](doc/plots/ac_response.png)
+![Transimpedance at every corner](doc/plots/response_corners.png)
 
 ## Running it
 
@@ -70,13 +100,20 @@ make main    # OpampB's layout and extraction, the loop budget, then every testb
 make test    # unit tests, the loop budget gate, and `signoff run` on each configuration in signoff/
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. A whole CI run on a clean clone with an empty HOME took 1382 s (23 min) on 8 cores (2026-12-23, commit 2430cee), almost all of it the three `signoff run`s: signoff/tia.toml about 20 min, signoff/tia_crossing.toml about 2 min, signoff/opampb.toml 10 s. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner.
+`.ci/run` installs what the checks use and calls `make test`. The three `signoff run`s take about 23 min on 8 cores (`make signoff` on commit 4b15c8f: signoff/tia.toml 21 min, signoff/tia_crossing.toml about 2 min, signoff/opampb.toml 10 s). `make sim BENCH=ac CORNER=typical` runs one testbench at one corner. `make logic` and `make flow` run tia_ctrl's testbenches and its flow alone.
 
-Planted faults, each a patch that signoff applies to a copy and that must turn a passing check into a failing one: tests/faults/trim_bit3_enable.patch (the top 4 MHz trim unit enabled by sel1m, caught by trim_headroom at fast_cold) and tests/faults/c3_side2_on_outp.patch (side 2 of C3 on outp, a fault that moves a figure of the model, caught by model_agreement) in signoff/tia.toml, and tests/faults/opampb_layout_resistor_jumpers.patch (caught by LVS) in signoff/opampb.toml. The logic fault comes with tia_ctrl.
+Planted faults, each a patch that signoff applies to a copy and that must turn a passing check into a failing one:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/trim_bit3_enable.patch | the top 4 MHz trim unit enabled by sel1m | trim_headroom (fast_cold) |
+| tests/faults/c3_side2_on_outp.patch | side 2 of C3 on outp, which the model, built from the drawn parts and the block runs, does not follow | model_agreement (4 MHz range) |
+| tests/faults/tia_ctrl_no_break.patch | tia_ctrl closes the new switches in the clock that opens the old ones | logic_bench |
+| tests/faults/opampb_layout_resistor_jumpers.patch | OpampB's nulling resistors wired wrong in the layout | LVS (signoff/opampb.toml) |
 
 `signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells and testbenches) is signoff/tia.toml. signoff/tia_crossing.toml holds the project's own rows at the two crossings of the ranges where the biquad's damping is tightest, and signoff/opampb.toml signs off OpampB's layout.
 
-Tools: ngspice 45 with the kit's OSDI models and its d_cosim code model, Icarus Verilog 13 (tia_ctrl in the function and range-change testbenches, compiled by `make cosim`), the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
+Tools: ngspice 45 with the kit's OSDI models and its d_cosim code model, Icarus Verilog 13 (also tia_ctrl's own testbenches), Yosys with read_slang and OpenROAD-flow-scripts at $FLOW_HOME (tia_ctrl's flow) (tia_ctrl in the function and range-change testbenches, compiled by `make cosim`), the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module ($PYTHON_EXE) for the layout, Magic and Netgen (run by signoff) for extraction and LVS, Python 3.11 with numpy, scipy, control, matplotlib and pytest (installed by `make setup` from requirements.txt).
 
 ## Blocks
 
@@ -89,12 +126,13 @@ Tools: ngspice 45 with the kit's OSDI models and its d_cosim code model, Icarus 
 | tia_bias | circuits/tia_bias.sp | copies of the reference current for each op-amp, vcm at 0.4 VDD |
 | tia_switch | circuits/tia_switch.sp | one switched 1 MHz part of a bank: series switch on both plates, park switches, gate drivers |
 | tia_trim | circuits/tia_trim.sp | one C_IN trim unit pair: series switches on both plates of both sides, park switches, break-before-make drivers from its trim bit and enable |
+| tia_ctrl | rtl/tia_ctrl.sv | range controller in standard cells: synchronisers, break-before-make sequencer, ready counter (the document Range controller) |
 
 C_IN is a fixed part plus binary-weighted trim units, four bits for each range on the same pins trim0 to trim3: the 4 MHz units (1.865 pF steps) serve both ranges, and the 1 MHz units (6.34 pF more per step) add to them only while sel1m is high. Codes 1 to 14 cover 0.67 to 1.35 of the value that centres the typical die, in bandwidth steps under 6 %, with a spare code at each end. The code is found at production test at 27 C and 1.20 V, one word for each range, and every bench models that test before it runs (benches/trim.inc).
 
-The biquad's damping resistor R1 is 10.7 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating, as did the start-up at ss transistors with bcs passives and 85 C with 13 kOhm; the overload bench and signoff/tia_crossing.toml hold that (doc/failures.md, doc/design_review.rst, row R13).
+The biquad's damping resistor R1 is 10.7 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating, as did the start-up at ss transistors with bcs passives and 85 C with 13 kOhm; the overload bench and signoff/tia_crossing.toml hold that (the design failures document, and the design review, row R13).
 
-OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. Area 219.6 x 227.4 um (49,930 um2), 2,177 fF of extracted wiring capacitance, and 77.1 deg of loop margin in its own bench at worst (slow_cold, 1 MHz), from `signoff run signoff/opampb.toml` of 2026-12-23 (SIGNOFF PASS).
+OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. Area 219.6 x 227.4 um (49,930 um2), 2,177 fF of extracted wiring capacitance, and its loop margin in its own bench is in the results table (row opampb_pm).
 
 ![OpampB layout](doc/plots/opampb_layout.png)
 
@@ -112,9 +150,20 @@ Every 1 MHz part of a bank (Cf, C_IN, C1, C2, C3 and each op-amp's Miller capaci
 | iref | input | 10 uA reference current, sunk into a diode-connected NMOS |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+tia_ctrl, which drives sel1m, park1m and trim0 to trim3:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 20 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| range_1m | input | asynchronous range select, high selects 1 MHz |
+| bwtrim_4m[3:0], bwtrim_1m[3:0] | input | trim word of each range from the host's memory |
+| sel1m, park1m, trim[3:0] | output | to the analog macro's pins |
+| ready | output | low from reset or a change of range or active trim word until the filter has settled |
+
 The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply (benches/drivers.inc). In the function testbench and the range-change run these levels come from tia_ctrl itself (rtl/tia_ctrl.sv), which runs in Icarus inside ngspice through d_cosim (benches/logic.inc) with its 20 MHz clock running throughout, its reset and both trim words. The trim search that every bench runs first still drives the pins directly, because XSPICE's event nodes carry no ac analysis, and the code that it finds goes into the controller as the selected range's word, as the host would load it after production test. The function testbench then reads the tone in a window after ready has risen (about 13.1 us after reset).
 
-`make range-change` runs the range-change testbench at slow_hot outside CI (range_change/tia_range_change.toml) and writes doc/range_change.md, doc/range_change.csv and doc/plots/range_change.png, which give the settling after each change of range and of the active trim word.
+`make range-change` runs the range-change testbench at slow_hot outside CI (range_change/tia_range_change.toml) and writes the record Settling after a range change with its CSV and plot, which give the settling after each change of range and of the active trim word.
 
 ## Layout of the repository
 
@@ -124,8 +173,11 @@ The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and 
 | layout/ | OpampB's layout script and the finger merge of its extracted netlist |
 | crossings/ | configuration and report of the runs at the crossings of the ranges (outside CI) |
 | range_change/ | configuration of the range-change run (outside CI) |
+| datasheet/ | configuration of the datasheet's own runs (outside CI) |
+| rtl/ | tia_ctrl and its testbenches |
+| flow/ | tia_ctrl's OpenROAD flow script, its constraints and read-outs |
 | benches/ | ngspice testbenches, one a figure group, and the read-out script |
 | model/ | the model of the TIA and its bench, the interferer sweeps in time, the macro-model of the nested loops (loop budget), measurement functions |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | unit tests of the model and the read-outs; inputs in tests/cases/ |
-| doc/ | model, interferer sweeps, loop budget, loops in place, crossings, design review, design failures, plots |
+| doc/ | datasheet and its generator, model, interferer sweeps, range controller, range change, loop budget, loops in place, crossings, design review, design failures, plots |
