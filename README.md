@@ -100,7 +100,7 @@ make main    # OpampB's layout and extraction, the loop budget, then every testb
 make test    # unit tests, the loop budget gate, and `signoff run` on each configuration in signoff/
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. The three `signoff run`s take about 23 min on 8 cores (`make signoff` on commit 4b15c8f: signoff/tia.toml 21 min, signoff/tia_crossing.toml about 2 min, signoff/opampb.toml 10 s). `make sim BENCH=ac CORNER=typical` runs one testbench at one corner. `make logic` and `make flow` run tia_ctrl's testbenches and its flow alone.
+`.ci/run` installs what the checks use and calls `make test`. A whole CI run on a clean clone with an empty HOME took 1539 s (26 min) on 8 cores (2026-12-23, commit 6f541d9), almost all of it the three `signoff run`s: signoff/tia.toml about 21 min, signoff/tia_crossing.toml about 2 min, signoff/opampb.toml 10 s. `make sim BENCH=ac CORNER=typical` runs one testbench at one corner. `make logic` and `make flow` run tia_ctrl's testbenches and its flow alone.
 
 Planted faults, each a patch that signoff applies to a copy and that must turn a passing check into a failing one:
 

@@ -64,4 +64,4 @@ In reset the controller holds sel1m, park1m and the trim pins low, so every swit
 OpampB's sign-off bench (benches/opampb_loop.sp) still carried the biquad network of the first circuit: R1 as one 17.7 kOhm part in both ranges, C1 of 2.80 pF and a C_IN of 26.6 pF with no trim units. It was found in the model work, when the model's passives were read from the TIA netlist and compared. The move of the trim pin drivers into benches/pins.inc then stopped the deck on an undefined trim_code. The bench now has the TIA's network: R1 of 10.7 kOhm in the 4 MHz range through the NMOS on park1m, C1 of 2.71 pF plus 9.0 pF, and C_IN with its 1 MHz part and trim units at code 1, the lightest load that a search leaves in use. OpampB's margin there is 75.9 deg at worst (slow_cold, 1 MHz) against 77.1 deg on the old network (`signoff sim signoff/opampb.toml opampb_loop` at the four corners, on the tree of commit f582f18).
 
 ## Model bench's OpampA deck railed at slow_cold
-In the whole `signoff run signoff/tia.toml` of commit 9071246 the model bench failed at slow_cold in the 1 MHz range: the operating point of OpampA's open-loop deck needed gmin and source stepping and ended with the output at a rail, and the bench stopped on a low-frequency gain that was not positive. The helper's runs before the trim pin drivers moved into benches/pins.inc had passed there. That file was inlined into the op-amp decks and brought the trim pins' sources and drivers, which no op-amp deck uses. With only the range pins in the op-amp decks, the bench gave 0.475 and 0.860 dB at slow_cold and 0.36 to 1.15 dB at the other corners (`signoff sim signoff/tia.toml model` at each corner, on the tree of commit 3b297c6). The deck's operating point stays sensitive at that corner; the bench stops, and never prints a figure, when it rails.
+In the whole `signoff run signoff/tia.toml` of commit 9071246 the model bench failed at slow_cold in the 1 MHz range: the operating point of OpampA's open-loop deck needed gmin and source stepping and ended with the output at a rail, and the bench stopped on a low-frequency gain that was not positive. The bench's runs on commit 9353d76, before the trim pin drivers moved into benches/pins.inc, had passed there. That file was inlined into the op-amp decks and brought the trim pins' sources and drivers, which no op-amp deck uses. With only the range pins in the op-amp decks, the bench gave 0.475 and 0.860 dB at slow_cold and 0.36 to 1.15 dB at the other corners (`signoff sim signoff/tia.toml model` at each corner, on the tree of commit 3b297c6). The deck's operating point stays sensitive at that corner; the bench stops, and never prints a figure, when it rails.
