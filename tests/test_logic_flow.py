@@ -63,7 +63,7 @@ def test_corner_libraries():
 def route(tmp_path):
     log = tmp_path / "5_2_route.log"
     metrics = tmp_path / "5_2_route.json"
-    shutil.copy(os.path.join(CASES, "flow_route.log"), log)
+    shutil.copy(os.path.join(CASES, "flow_route_case.txt"), log)
     shutil.copy(os.path.join(CASES, "flow_route.json"), metrics)
     return log, metrics
 

@@ -132,7 +132,7 @@ C_IN is a fixed part plus binary-weighted trim units, four bits for each range o
 
 The biquad's damping resistor R1 is 10.7 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating, as did the start-up at ss transistors with bcs passives and 85 C with 13 kOhm; the overload bench and signoff/tia_crossing.toml hold that (the design failures document, and the design review, row R13).
 
-OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. Area 219.6 x 227.4 um (49,930 um2), 2,177 fF of extracted wiring capacitance, and its loop margin in its own bench is in the results table (row opampb_pm).
+OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. In the CI run on commit 6f541d9 the drawn layout measured 219.6 x 227.4 um (49,930 um2, also printed by `signoff run signoff/opampb.toml` as opampb.area_um2), with 2,177 fF of wiring capacitance in Magic's extracted netlist (the sum of its 639 capacitors). Its loop margin in its own bench is in the results table (row opampb_pm).
 
 ![OpampB layout](doc/plots/opampb_layout.png)
 

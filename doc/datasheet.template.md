@@ -98,6 +98,6 @@ The counts are set against a transistor run at slow_hot with tia_ctrl in the loo
 
 ## Layout and area
 
-OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies, and signed off on its own (DRC, LVS and its loop margin on the extracted netlist, row opampb_pm). Its area is 219.6 x 227.4 um (49,930 um2). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to {mim:.3f} mm2. The other blocks are not drawn yet.
+OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies, and signed off on its own (DRC, LVS and its loop margin on the extracted netlist, row opampb_pm). Its area is 219.6 x 227.4 um (49,930 um2, measured on the GDS of the CI run on commit 6f541d9, and printed by `signoff run signoff/opampb.toml` as opampb.area_um2). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to {mim:.3f} mm2. The other blocks are not drawn yet.
 
 ![OpampB layout.](plots/opampb_layout.png)
