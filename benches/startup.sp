@@ -4,15 +4,16 @@
 xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 ipd pdn pdp dc 0
 
-* iref_first: iref rises over 0 to 2 us, vdd over 2 to 10 us
-* vdd_first: vdd rises over 0 to 8 us, iref over 8 to 10 us
+* iref_first: iref rises over the first fifth of the ramp, vdd over the rest
+* vdd_first: vdd rises over the first four fifths, iref over the rest
 .param iref_first = 1
 .param ramp_end = 10u
-.param tstop = 30u
-.param vdd_start = {iref_first ? 2u : 0}
-.param vdd_end = {iref_first ? 10u : 8u}
-.param iref_start = {iref_first ? 0 : 8u}
-.param iref_end = {iref_first ? 2u : 10u}
+.param tstop = {3 * ramp_end}
+.param ramp_split = {iref_first ? 0.2 * ramp_end : 0.8 * ramp_end}
+.param vdd_start = {iref_first ? ramp_split : 0}
+.param vdd_end = {iref_first ? ramp_end : ramp_split}
+.param iref_start = {iref_first ? 0 : ramp_split}
+.param iref_end = {iref_first ? ramp_split : ramp_end}
 
 * A ramp has no DC value of its own, so each ramped source also carries the
 * steady one that the trim search runs on.
@@ -25,6 +26,7 @@ iref refsup iref dc {iref} pwl(0 0 {iref_start} 0 {iref_end} {iref})
 .include benches/trim.inc
 
 .csparam tstop = tstop
+.csparam ramp_end = ramp_end
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,6 +37,6 @@ foreach order 1 0
   linearize v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm)
   wrdata startup_{$order}.txt v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm)
 end
-echo "ramp_end_s = 10e-6"
+echo "ramp_end_s = $&ramp_end"
 .endc
 .end

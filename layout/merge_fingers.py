@@ -50,11 +50,16 @@ def merge(lines):
     order = []
     for line in lines:
         fields = line.split()
-        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5] in MOS_MODELS:
+        is_mos = len(fields) > 5 and fields[0][0] in "Xx" and fields[5] in MOS_MODELS
+        if not is_mos and any(model in fields for model in MOS_MODELS):
+            raise NetlistError(f"cannot read the MOS line {line!r}")
+        if is_mos:
             name, drain, gate, source, bulk, model = fields[:6]
             params = {}
             for item in fields[6:]:
-                key, _, value = item.partition("=")
+                key, equals, value = item.partition("=")
+                if not equals or not value:
+                    raise NetlistError(f"{name}: cannot read the parameter {item!r}")
                 params[key.lower()] = value
             for key in ("w", "l") + JUNCTION:
                 if key not in params:

@@ -162,11 +162,16 @@ def settle_time(time, deviations, limits, ramp_end):
     Returns the whole run after the ramp when the last sample is still out.
     """
     time = np.asarray(time, dtype=float)
+    if len(deviations) != len(limits) or not deviations:
+        raise ReadoutError(f"{len(deviations)} deviations against {len(limits)} limits")
     if time[-1] <= ramp_end:
         raise ReadoutError("run ends before the ramp does")
     inside = np.ones(len(time), dtype=bool)
     for deviation, limit in zip(deviations, limits):
-        inside &= np.abs(np.asarray(deviation, dtype=float)) <= limit
+        deviation = np.asarray(deviation, dtype=float)
+        if deviation.shape != time.shape:
+            raise ReadoutError(f"deviation of {len(deviation)} samples against {len(time)} times")
+        inside &= np.abs(deviation) <= limit
     after = time >= ramp_end
     if not inside[-1]:
         return float(time[-1] - ramp_end)

@@ -52,14 +52,32 @@ def two_pole_loop(freqs, gain, p1, p2, sign=1.0):
     return sign * gain / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
 
 
+def two_pole_crossing(gain, p1, p2):
+    """Unity-gain frequency of gain / ((1 + jf/p1)(1 + jf/p2)), from the quadratic in f^2."""
+    a = 1 / (p1 * p2) ** 2
+    b = 1 / p1 ** 2 + 1 / p2 ** 2
+    c = 1 - gain ** 2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
 def test_phase_margin_of_two_pole_loop():
     freqs = np.logspace(3, 10, 4000)
     loop = two_pole_loop(freqs, 1000, 1e5, 2e8)
-    # crossing near 100 MHz; exact margin from the closed form
-    crossing = freqs[np.argmin(np.abs(np.abs(loop) - 1))]
+    crossing = two_pole_crossing(1000, 1e5, 2e8)
     expected = 180 - math.degrees(math.atan(crossing / 1e5) + math.atan(crossing / 2e8))
-    assert phase_margin(freqs, loop) == pytest.approx(expected, abs=0.5)
-    assert 60 < expected < 70
+    assert expected == pytest.approx(65.6, abs=0.1)
+    assert phase_margin(freqs, loop) == pytest.approx(expected, abs=0.05)
+
+
+def test_phase_margin_of_a_low_margin_loop():
+    # second pole under the crossing: about 18 deg, which a factor of two in
+    # the pole or a swapped sign would move far outside the tolerance
+    freqs = np.logspace(3, 10, 4000)
+    loop = two_pole_loop(freqs, 1e4, 1e4, 1e7)
+    crossing = two_pole_crossing(1e4, 1e4, 1e7)
+    expected = 180 - math.degrees(math.atan(crossing / 1e4) + math.atan(crossing / 1e7))
+    assert expected == pytest.approx(18.0, abs=0.1)
+    assert phase_margin(freqs, loop) == pytest.approx(expected, abs=0.05)
 
 
 def test_phase_margin_sign_of_feedback_matters():
@@ -89,8 +107,7 @@ def test_phase_margin_without_crossing_fails():
 def test_crossover_takes_highest_falling_crossing():
     freqs = np.logspace(3, 10, 4000)
     loop = two_pole_loop(freqs, 1000, 1e5, 2e8)
-    expected = freqs[np.argmin(np.abs(np.abs(loop) - 1))]
-    assert crossover(freqs, loop) == pytest.approx(expected, rel=0.01)
+    assert crossover(freqs, loop) == pytest.approx(two_pole_crossing(1000, 1e5, 2e8), rel=1e-3)
 
 
 def test_gain_bandwidth_reads_the_plateau_not_the_second_pole():
@@ -133,6 +150,15 @@ def test_settle_time_last_excursion():
     vd = np.where(time < 12e-6, 0.05, 0.0)
     assert settle_time(time, [cm, vd], [0.02, 0.025], 10e-6) == pytest.approx(4e-6, abs=2e-8)
     assert settle_time(time, [vd, cm], [0.025, 0.02], 10e-6) == pytest.approx(4e-6, abs=2e-8)
+
+
+def test_settle_time_refuses_mismatched_lengths():
+    time = np.linspace(0, 30e-6, 301)
+    quiet = np.zeros_like(time)
+    with pytest.raises(ReadoutError):
+        settle_time(time, [quiet, quiet], [0.02], 10e-6)
+    with pytest.raises(ReadoutError):
+        settle_time(time, [quiet[:-1]], [0.02], 10e-6)
 
 
 def test_settle_time_never_settled_is_whole_run():

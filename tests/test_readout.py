@@ -192,6 +192,15 @@ def test_stability_garbled_or_missing_file_fails(tmp_path):
         readout.run_stability(str(tmp_path))
 
 
+def test_compression_garbled_record_fails(tmp_path):
+    tone_case(tmp_path, 1e4, lambda v: v)
+    lines = (tmp_path / "tone_test.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "tone_test.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ReadoutError):
+        readout.run_compression(str(tmp_path))
+
+
 def startup_file(folder, order, settle_at):
     time = np.linspace(0, 30e-6, 1501)
     vcm = np.full_like(time, 0.432)
@@ -207,6 +216,13 @@ def test_startup_takes_worse_order(tmp_path, first, second):
     startup_file(tmp_path, 1, first)
     startup_file(tmp_path, 0, second)
     assert readout.run_startup(str(tmp_path))["settle_us"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_startup_missing_record_fails(tmp_path):
+    (tmp_path / "run.log").write_text("ramp_end_s = 1e-05\n")
+    startup_file(tmp_path, 1, 12e-6)
+    with pytest.raises(ReadoutError):
+        readout.run_startup(str(tmp_path))
 
 
 OVERLOAD_LOG = "first_end_s = 1.31e-06\nsecond_at_s = 1.63e-05\nsecond_end_s = 1.661e-05\n"
