@@ -21,7 +21,7 @@ extract: layout
 
 # layout picture, committed
 layout-plot: layout
-	$(PYTHON_EXE) doc/plot_layout.py
+	$(PYTHON_EXE) -m measure.layout_plot
 
 # tia_ctrl for the benches that run it in ngspice (d_cosim with Icarus)
 COSIM := build/cosim/tia_ctrl.vvp
@@ -73,26 +73,26 @@ test: build pytest check-model signoff pending
 # loops in place from the last signoff run (doc/loops.md, committed); RUN names that run
 RUN ?= the last signoff run of signoff/tia.toml
 loops:
-	$(PYTHON) doc/loop_table.py build/signoff/tia "$(RUN)"
+	$(PYTHON) -m measure.loops build/signoff/tia "$(RUN)"
 
 # ac, stability, start-up and overload at the crossings of the ranges, outside CI
 CROSSINGS := ss_bcs_hot ff_wcs_cold ff_hot_low ss_cold_high
 crossings: build
 	@rm -rf build/crossings; mkdir -p build/crossings; touch build/crossings/nonzero.txt
 	@for corner in $(CROSSINGS); do for bench in ac stability startup overload; do \
-	  signoff sim crossings/tia_crossings.toml $$bench --corner $$corner --samples 0 \
+	  signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner/$$bench > /dev/null \
 	    || echo "$$corner $$bench" >> build/crossings/nonzero.txt; \
 	done; done
-	$(PYTHON) crossings/report.py build/crossings doc/crossings.md
+	$(PYTHON) -m measure.crossings build/crossings doc/crossings.md
 
 # doc/datasheet.md, its plots and the README's results table, from the last
 # `make signoff` (RUN names it) and the trim steps at three corners
 DATASHEET_CORNERS := typical,slow_hot,fast_cold
 datasheet: build
-	signoff sim datasheet/tia_datasheet.toml trim_steps --corner $(DATASHEET_CORNERS) \
+	signoff sim runs/datasheet.toml trim_steps --corner $(DATASHEET_CORNERS) \
 	  --samples 0 --at range_mhz=1,4 > /dev/null
-	$(PYTHON) doc/datasheet.py "$(RUN)"
+	$(PYTHON) -m measure.datasheet "$(RUN)"
 
 # interferer sweeps with the model, from the model bench's block runs at 1.08 V (doc/sweeps.md, committed)
 SWEEP_CORNER ?= slow_cold
@@ -104,16 +104,16 @@ sweeps: build
 # model against transistors at typical (doc/plots/model_response.png, committed)
 model-plot: build
 	signoff sim signoff/tia.toml model --corner typical --samples 0 --out build/model_plot
-	$(PYTHON) doc/plot_model.py build/model_plot/spec/model typical doc/plots/model_response.png \
+	$(PYTHON) -m model.plot build/model_plot/spec/model typical doc/plots/model_response.png \
 	  "signoff sim signoff/tia.toml model --corner typical, commit $$(git rev-parse --short HEAD)"
 
 # settling after a range or trim change at slow_hot with tia_ctrl in the loop,
 # outside CI: doc/range_change.md, doc/range_change.csv and doc/plots/range_change.png
-RANGE_CHANGE := signoff sim range_change/tia_range_change.toml range_change --corner slow_hot --samples 0
+RANGE_CHANGE := signoff sim runs/range_change.toml range_change --corner slow_hot --samples 0
 range-change: build
 	@rm -rf build/range_change
 	$(RANGE_CHANGE) --out build/range_change
-	$(PYTHON) doc/range_change.py build/range_change "$(RANGE_CHANGE)"
+	$(PYTHON) -m measure.range_change build/range_change "$(RANGE_CHANGE)"
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import blocks, filter as model, netlist
-from .measure import ReadoutError, read_log_value, read_table
+from measure.signals import ReadoutError, read_log_value, read_table
 
 ATTENUATION_RATIO = 5.0
 REFERENCE_HZ = 100e3

@@ -10,7 +10,7 @@ from scipy.optimize import least_squares
 
 from . import netlist
 from .filter import Filter, Opamp
-from .measure import ReadoutError, gain_bandwidth, read_log_value, read_table
+from measure.signals import ReadoutError, gain_bandwidth, read_log_value, read_table
 
 TOP = "circuits/tia.sp"
 SOURCE_LOAD = "benches/source_load.inc"

@@ -3,7 +3,7 @@
 import os
 import re
 
-from .measure import ReadoutError
+from measure.signals import ReadoutError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

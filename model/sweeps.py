@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 from . import blocks, transient
-from .measure import ReadoutError
+from measure.signals import ReadoutError
 
 RATIOS = (2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 14, 20)
 NOMINAL_A = 100e-6

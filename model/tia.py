@@ -13,7 +13,7 @@ import numpy as np
 
 from . import netlist
 from .mna import Circuit
-from .measure import ReadoutError, phase_margin
+from measure.signals import ReadoutError, phase_margin
 
 # typical kit densities: cap_cmim per um2 and per um of edge, rppd per square
 CMIM_AREA = 1.5e-15

@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from .measure import ReadoutError, tone_amplitude
+from measure.signals import ReadoutError, tone_amplitude
 
 TONE_PER_SIDE_A = 10e-6
 REFERENCE_PER_SIDE_A = 1e-6

@@ -4,9 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc"))
-
-import datasheet  # noqa: E402
+from measure import datasheet
 
 
 def row(limit, worst, name="gain_1m", status="met on the schematic", config="tia"):

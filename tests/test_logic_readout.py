@@ -5,10 +5,8 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-
-import readout  # noqa: E402
-from model.measure import ReadoutError  # noqa: E402
+from measure import readout
+from measure.signals import ReadoutError
 from test_readout import write_table  # noqa: E402
 
 SUPPLY = 1.2

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from model.measure import (ReadoutError, crossover, gain_bandwidth, middlebrook, peak_deviation,
+from measure.signals import (ReadoutError, crossover, gain_bandwidth, middlebrook, peak_deviation,
                            phase_margin, read_log_value, read_table, settle_time, tone_amplitude)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import blocks, bench, netlist, sweeps
-from model.measure import ReadoutError
+from measure.signals import ReadoutError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 

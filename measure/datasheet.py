@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write doc/datasheet.md, its plots and the README's results table from the runs.
 
-Usage: python3 doc/datasheet.py RUN_NAME
+Usage: python3 -m measure.datasheet RUN_NAME
 RUN_NAME names the `signoff run`s whose folders are read (build/signoff/tia,
 tia_crossing and opampb) and the commit they ran on.
 """
@@ -20,13 +20,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from model.measure import ReadoutError, read_table  # noqa: E402
-import readout  # noqa: E402
+from measure import readout  # noqa: E402
+from measure.signals import ReadoutError, read_table  # noqa: E402
 
 RUNS = "build/signoff"
-TRIM_STEPS = "build/signoff/tia_datasheet.sim.trim_steps/spec/trim_steps"
+TRIM_STEPS = "build/signoff/datasheet.sim.trim_steps/spec/trim_steps"
 PLOTS = "doc/plots"
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 CONFIGS = (

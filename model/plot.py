@@ -7,10 +7,8 @@ import sys
 import matplotlib
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-
-from model import blocks, filter as model  # noqa: E402
-from model.measure import read_table  # noqa: E402
+from measure.signals import read_table
+from model import blocks, filter as model
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402

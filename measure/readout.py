@@ -13,11 +13,9 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-
-from model.measure import (ReadoutError, crossover, gain_bandwidth, middlebrook,  # noqa: E402
-                           peak_deviation, phase_margin, read_log_value, read_table,
-                           settle_time, tone_amplitude)
+from measure.signals import (ReadoutError, crossover, gain_bandwidth, middlebrook,
+                             peak_deviation, phase_margin, read_log_value, read_table,
+                             settle_time, tone_amplitude)
 
 TONE_REFERENCE_A = 2e-6
 TONE_TEST_A = 20e-6

@@ -1,0 +1,1 @@
+"""Measurements of the TIA testbenches and the reports made from them."""
