@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot cosim build main sim logic flow check-model pytest signoff pending test loops crossings datasheet sweeps model-plot range-change clean
+.PHONY: setup layout extract layout-plot cosim build main sim logic flow check-model pytest signoff pending test loops crossings datasheet sweeps model-plot range-change convergence clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -114,6 +114,15 @@ range-change: build
 	@rm -rf build/range_change
 	$(RANGE_CHANGE) --out build/range_change
 	$(PYTHON) -m measure.range_change build/range_change "$(RANGE_CHANGE)"
+
+# the compression bench's periods and time step against finer and coarser ones
+# at slow_cold, outside CI (doc/compression_convergence.md, committed)
+CONVERGENCE := signoff sim build/convergence/convergence.toml --corner slow_cold --at range_mhz=1,4 --samples 0
+convergence: build
+	@rm -rf build/convergence; mkdir -p build/convergence
+	$(PYTHON) -m measure.convergence decks build/convergence > build/convergence/benches.txt
+	$(CONVERGENCE) $$(cat build/convergence/benches.txt) --out build/convergence/run
+	$(PYTHON) -m measure.convergence report build/convergence/run "make convergence" doc/compression_convergence.md
 
 clean:
 	rm -rf build

@@ -47,7 +47,9 @@ linearize v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2)
 set wr_singlescale
 set wr_vecnames
 wrdata tone_test.txt v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
+let tone_test_a = 2 * tone_test_amp
 echo "tone_hz = $&ftone"
+echo "tone_test_a = $&tone_test_a"
 echo "window_start_s = $&tsettle"
 echo "range_1m = $&range_select"
 .endc

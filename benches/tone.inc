@@ -1,19 +1,26 @@
 * In-band tone at a quarter of the bandwidth and blocker at 3.5 times it
-* tone_amp and blocker_amp are per side, so the differential current is twice each
+* Amplitudes are per side, so the differential current is twice each. The
+* small reference tone is the compression bench's gain without compression.
 .param tone_amp = 10u
+.param tone_reference_amp = 1u
 .param blocker_amp = 100u
 .param ftone = {bw_nominal / 4}
 .param fblock = {3.5 * bw_nominal}
 .param tone_period = {1 / ftone}
 * The read-out window starts at window_at or later, and the tone and blocker
-* three tone periods before the window, so a bench may move both past a
-* quiet stretch of its own.
+* settle_periods before the window, so a bench may move both past a quiet
+* stretch of its own. Periods and steps are set by the convergence check of
+* make convergence, to the 0.01 dB that the compression row needs.
+.param settle_periods = 2
+.param window_periods = 1
+.param steps_per_bw = 1000
+.param max_step_ratio = 4
 .param window_at = 0
-.param tone_start = {max(window_at - 3 * tone_period, 0)}
-.param tsettle = {tone_start + 3 * tone_period}
-.param tstop = {tsettle + 2 * tone_period}
-.param tstep = {1 / (bw_nominal * 1000)}
-.param tmaxstep = {4 * tstep}
+.param tone_start = {max(window_at - settle_periods * tone_period, 0)}
+.param tsettle = {tone_start + settle_periods * tone_period}
+.param tstop = {tsettle + window_periods * tone_period}
+.param tstep = {1 / (bw_nominal * steps_per_bw)}
+.param tmaxstep = {max_step_ratio * tstep}
 ipd pdn pdp dc 0 sin(0 {tone_amp} {ftone} {tone_start})
 iblock pdn pdp dc 0 sin(0 {blocker_amp} {fblock} {tone_start})
 xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
@@ -22,3 +29,6 @@ xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 .csparam tmaxstep = tmaxstep
 .csparam tsettle = tsettle
 .csparam ftone = ftone
+.csparam tone_test_amp = tone_amp
+.csparam tone_reference_amp = tone_reference_amp
+.csparam blocker_test_amp = blocker_amp

@@ -17,8 +17,6 @@ from measure.signals import (ReadoutError, crossover, gain_bandwidth, middlebroo
                              peak_deviation, phase_margin, read_log_value, read_table,
                              settle_time, tone_amplitude)
 
-TONE_REFERENCE_A = 2e-6
-TONE_TEST_A = 20e-6
 CM_WINDOW_V = 20e-3
 DIFF_WINDOW_V = 25e-3
 SWITCH_PINS = ("sel1m", "park1m", "trim0", "trim1", "trim2", "trim3")
@@ -35,6 +33,14 @@ def _column(table, name):
     if name not in table:
         raise ReadoutError(f"record has no {name} column")
     return table[name]
+
+
+def _tone_current(log, name):
+    """Differential tone current that the deck printed, which must be positive."""
+    current = read_log_value(log, name)
+    if not current > 0:
+        raise ReadoutError(f"{log}: {name} = {current} is no tone")
+    return current
 
 
 def _crossings(time, signal, threshold):
@@ -97,6 +103,7 @@ def run_function(folder):
     """Tone transimpedance in the window after ready, with ready's time and the pins checked."""
     log = os.path.join(folder, "run.log")
     frequency = read_log_value(log, "tone_hz")
+    amplitude = _tone_current(log, "tone_test_a")
     start = read_log_value(log, "window_start_s")
     code = read_log_value(log, "trim_code")
     range_1m = read_log_value(log, "range_1m")
@@ -107,7 +114,7 @@ def run_function(folder):
     start, rise = window_after_ready(time, _column(test, "v(ready)"), start)
     check_pins(test, int(np.searchsorted(time, start)), bool(range_1m), int(code))
     check_pins(test, -1, bool(range_1m), int(code))
-    gain = tone_amplitude(time, _vd(test, "outp", "outn"), frequency, start) / TONE_TEST_A
+    gain = tone_amplitude(time, _vd(test, "outp", "outn"), frequency, start) / amplitude
     return {"tone_dbohm": 20 * math.log10(gain), "ready_us": rise * 1e6}
 
 
@@ -189,12 +196,14 @@ def run_compression(folder):
     log = os.path.join(folder, "run.log")
     frequency = read_log_value(log, "tone_hz")
     start = read_log_value(log, "window_start_s")
+    test_current = _tone_current(log, "tone_test_a")
+    reference_current = _tone_current(log, "tone_reference_a")
     test = read_table(os.path.join(folder, "tone_test.txt"))
-    gain_test = tone_amplitude(test["time"], _vd(test, "outp", "outn"), frequency, start) / TONE_TEST_A
+    gain_test = tone_amplitude(test["time"], _vd(test, "outp", "outn"), frequency, start) / test_current
     figures = {}
     reference = read_table(os.path.join(folder, "tone_reference.txt"))
     gain_reference = tone_amplitude(reference["time"], _vd(reference, "outp", "outn"),
-                                    frequency, start) / TONE_REFERENCE_A
+                                    frequency, start) / reference_current
     figures["compression_db"] = 20 * math.log10(gain_reference / gain_test)
     figures["tone_dbohm"] = 20 * math.log10(gain_test)
     count = int(np.sum(test["time"] >= start))

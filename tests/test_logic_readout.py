@@ -43,8 +43,8 @@ def function_case(folder, ready=None, code=6, shown_code=6, range_1m=0, gain=1e4
     step = 2e-9
     time = np.arange(0, 8e-6 + step / 2, step)
     (folder / "run.log").write_text(
-        f"trim_code = {code}\ntone_hz = 1e6\nwindow_start_s = 5e-6\nrange_1m = {range_1m}\n")
-    vd = gain * readout.TONE_TEST_A * np.sin(2 * math.pi * 1e6 * time)
+        f"trim_code = {code}\ntone_hz = 1e6\ntone_test_a = 2e-05\nwindow_start_s = 5e-6\nrange_1m = {range_1m}\n")
+    vd = gain * 20e-6 * np.sin(2 * math.pi * 1e6 * time)
     blocker = 0.03 * np.sin(2 * math.pi * 14e6 * time)
     columns = {"time": time, "v(outp)": VCM + vd / 2 + blocker, "v(outn)": VCM - vd / 2 - blocker,
                "v(ready)": edge(time, 4.2e-6) if ready is None else ready(time)}

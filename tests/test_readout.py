@@ -18,16 +18,21 @@ def write_table(path, columns):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
+TONE_REFERENCE_A = 2e-6
+TONE_TEST_A = 20e-6
+TONE_LOG = f"tone_hz = 1e6\nwindow_start_s = 3e-6\ntone_reference_a = {TONE_REFERENCE_A}\ntone_test_a = {TONE_TEST_A}\n"
+
+
 def tone_case(folder, reference_gain, test_shape):
     """Deck outputs for a 1 MHz tone; test_shape maps the ideal output to the real one."""
     step = 1e-9
     time = np.arange(0, 5e-6 + step / 2, step)
-    (folder / "run.log").write_text("tone_hz = 1e6\nwindow_start_s = 3e-6\n")
+    (folder / "run.log").write_text(TONE_LOG)
     tone = np.sin(2 * math.pi * 1e6 * time)
-    vd_reference = reference_gain * readout.TONE_REFERENCE_A * tone
+    vd_reference = reference_gain * TONE_REFERENCE_A * tone
     write_table(folder / "tone_reference.txt",
                 {"time": time, "v(outp)": 0.48 + vd_reference / 2, "v(outn)": 0.48 - vd_reference / 2})
-    vd = test_shape(1e4 * readout.TONE_TEST_A * tone)
+    vd = test_shape(1e4 * TONE_TEST_A * tone)
     blocker = 0.03 * np.sin(2 * math.pi * 14e6 * time)
     columns = {"time": time, "v(outp)": 0.48 + vd / 2 + blocker, "v(outn)": 0.48 - vd / 2 - blocker}
     for node, amplitude in (("xdut.b1", 0.05), ("xdut.b2", -0.04), ("xdut.c1", 0.1),
@@ -188,6 +193,25 @@ def test_stability_garbled_or_missing_file_fails(tmp_path):
     (tmp_path / "loop_a_diff_current.txt").unlink()
     with pytest.raises(ReadoutError):
         readout.run_stability(str(tmp_path))
+
+
+def test_compression_reads_the_amplitudes_that_the_deck_printed(tmp_path):
+    # the same waveforms with a reference tone said to be twice as large
+    tone_case(tmp_path, 1e4, lambda v: v)
+    (tmp_path / "run.log").write_text(TONE_LOG.replace(f"tone_reference_a = {TONE_REFERENCE_A}",
+                                                       f"tone_reference_a = {2 * TONE_REFERENCE_A}"))
+    assert readout.run_compression(str(tmp_path))["compression_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("old,new", [("tone_test_a = 2e-05", "tone_test_a = 0"),
+                                     ("tone_reference_a = 2e-06", "tone_reference_a = -2e-06"),
+                                     ("tone_test_a = 2e-05\n", "")])
+def test_compression_without_a_tone_amplitude_fails(tmp_path, old, new):
+    tone_case(tmp_path, 1e4, lambda v: v)
+    assert old in TONE_LOG
+    (tmp_path / "run.log").write_text(TONE_LOG.replace(old, new))
+    with pytest.raises(ReadoutError):
+        readout.run_compression(str(tmp_path))
 
 
 def test_compression_garbled_record_fails(tmp_path):
