@@ -17,8 +17,10 @@ from measure.signals import (ReadoutError, crossover, gain_bandwidth, middlebroo
                              peak_deviation, phase_margin, read_log_value, read_table,
                              settle_time, tone_amplitude)
 
+# settling windows of the start-up row, used by every settling figure
 CM_WINDOW_V = 20e-3
 DIFF_WINDOW_V = 25e-3
+SETTLE_LIMITS = (CM_WINDOW_V,) * 3 + (DIFF_WINDOW_V,)
 SWITCH_PINS = ("sel1m", "park1m", "trim0", "trim1", "trim2", "trim3")
 
 # Range-change sequence of benches/range_change.sp: name and range after it
@@ -145,8 +147,7 @@ def settle_after_switching(table, start, end):
     if np.count_nonzero(inside) < 2:
         raise ReadoutError(f"no samples from {start:.4g} to {end:.4g} s")
     deviations = [d[inside] for d in _op_amp_deviations(table)]
-    limits = [CM_WINDOW_V] * 3 + [DIFF_WINDOW_V]
-    return settle_time(time[inside], deviations, limits, start)
+    return settle_time(time[inside], deviations, SETTLE_LIMITS, start)
 
 
 def rise_after(time, signal, after, threshold=0.5):
@@ -287,8 +288,7 @@ def run_startup(folder):
     worst = 0.0
     for order in (1, 0):
         table = read_table(os.path.join(folder, f"startup_{order}.txt"))
-        limits = [CM_WINDOW_V] * 3 + [DIFF_WINDOW_V]
-        worst = max(worst, settle_time(table["time"], _op_amp_deviations(table), limits, ramp_end))
+        worst = max(worst, settle_time(table["time"], _op_amp_deviations(table), SETTLE_LIMITS, ramp_end))
     return {"settle_us": worst * 1e6}
 
 
@@ -306,11 +306,10 @@ def run_overload(folder):
         raise ReadoutError("pulse times out of order")
     table = read_table(os.path.join(folder, "overload.txt"))
     time = table["time"]
-    limits = [CM_WINDOW_V] * 3 + [DIFF_WINDOW_V]
     deviations = _op_amp_deviations(table)
     first = time < second_at
-    first_settle = settle_time(time[first], [d[first] for d in deviations], limits, first_end)
-    second_settle = settle_time(time, deviations, limits, second_end)
+    first_settle = settle_time(time[first], [d[first] for d in deviations], SETTLE_LIMITS, first_end)
+    second_settle = settle_time(time, deviations, SETTLE_LIMITS, second_end)
     return {"settle_small_us": first_settle * 1e6, "settle_large_us": second_settle * 1e6,
             "settle_us": max(first_settle, second_settle) * 1e6}
 
