@@ -1,0 +1,89 @@
+import hashlib
+import json
+
+import pytest
+
+from measure import records
+from measure.signals import ReadoutError
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Passband transimpedance at 100 kHz, 1 MHz range | at least 78.5, at most 81.5 | 78.98 | dBOhm | fast_cold range_mhz=1 | 78.98 | 80.1 | met |
+"""
+VALUES = """row,where,value,unit,netlist
+gain_1m,typical range_mhz=1,79.98,dBOhm,layout
+gain_1m,fast_cold range_mhz=1,78.98,dBOhm,layout
+"""
+
+
+def run_folder(tmp_path, inputs=None):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(TABLE)
+    (folder / "spec" / "values.csv").write_text(VALUES)
+    report = {"name": "tia", "verdict": "PASS", "not_run": [], "inputs": inputs or {},
+              "figures": {"spec.gain_1m": 78.98},
+              "checks": {"spec": {"status": "pass", "items": [{"name": "gain_1m", "status": "pass",
+                                                              "text": "78.98 dBOhm"}]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    config = tmp_path / "tia.toml"
+    config.write_text('[[spec]]\nname = "gain_1m"\nabout = "Passband transimpedance at 100 kHz, 1 MHz range"\n')
+    return folder, config
+
+
+def test_record_round_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "_run_commit", lambda inputs: "abc1234")
+    folder, config = run_folder(tmp_path)
+    path = records.write([str(config)], str(folder), "signoff run signoff/tia.toml", str(tmp_path / "tia.csv"))
+    header, lines = records.read(path)
+    assert header["commit"] == "abc1234" and header["verdict"] == "SIGNOFF PASS"
+    assert header["command"] == "signoff run signoff/tia.toml"
+    rows = [line for line in lines if line["section"] == "row"]
+    assert [(r["name"], r["value"], r["where"]) for r in rows] == [("gain_1m", "78.98", "fast_cold range_mhz=1")]
+    values = {line["where"]: float(line["value"]) for line in lines if line["section"] == "value"}
+    assert values == {"typical range_mhz=1": 79.98, "fast_cold range_mhz=1": 78.98}
+    assert any(line["section"] == "check" and line["status"] == "pass" for line in lines)
+
+
+def test_a_row_of_no_configuration_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "_run_commit", lambda inputs: "abc1234")
+    folder, config = run_folder(tmp_path)
+    config.write_text('[[spec]]\nname = "gain_4m"\nabout = "another row"\n')
+    with pytest.raises(ReadoutError):
+        records.write([str(config)], str(folder), "signoff run", str(tmp_path / "tia.csv"))
+
+
+def test_a_run_of_other_files_is_refused(tmp_path):
+    # README.md is tracked; a digest that is not HEAD's means the run read another file
+    with pytest.raises(ReadoutError):
+        records._run_commit({"README.md": hashlib.sha256(b"not the readme").hexdigest()})
+
+
+def test_a_partial_run_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "_run_commit", lambda inputs: "abc1234")
+    folder, config = run_folder(tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    report["not_run"] = ["faults"]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(ReadoutError):
+        records.write([str(config)], str(folder), "signoff run", str(tmp_path / "tia.csv"))
+
+
+@pytest.mark.parametrize("text", [
+    "# command: x\n# date: d\n# commit: c\nsection,name,about,limit,unit,where,value,status\n",
+    "# command: x\n# date: d\n# commit: c\n# verdict: v\nsection,name\nrow,a\n",
+    "# command: x\n# date: d\n# commit: c\n# verdict: v\n"
+    "section,name,about,limit,unit,where,value,status\nrow,a,b,c,d,e,f\n",
+    "# command: x\n# date: d\n# commit: c\n# verdict: v\n"
+    "section,name,about,limit,unit,where,value,status\nother,a,b,c,d,e,f,g\n",
+])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "record.csv"
+    path.write_text(text)
+    with pytest.raises(ReadoutError):
+        records.read(str(path))
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(ReadoutError):
+        records.read(str(tmp_path / "none.csv"))
