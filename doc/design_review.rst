@@ -51,8 +51,12 @@ run on the extracted OpampB made necessary.
        24.5 %, at the slow corner and 85 C lower it by 18 %. A typical of
        4.08 MHz becomes 5.09 MHz at fast_cold.
      - medium
-     - The typical is centred at 3.86 MHz and 0.965 MHz within 2 %.
-     - bw_1m and bw_4m at every corner.
+     - The typical was first centred at 3.86 MHz and 0.965 MHz. That could
+       not hold the window over the corners, so C_IN is now trimmed at
+       27 C and 1.20 V for each die (R8 to R12), which takes out the process
+       and passive spread and leaves the temperature and supply drift.
+     - bw_1m and bw_4m at every corner after the trim search; the crossing
+       runs of make crossings (the record Crossings).
    * - R5
      - Start-up measured against each output's own final value, so a CMFB or
        class-AB loop latched at a rail passed at once.
@@ -136,8 +140,8 @@ run on the extracted OpampB made necessary.
      - medium
      - The area budget is 0.5 mm2, with OpampA's Miller bank as the first place
        to save MIM.
-     - OpampB's layout area (signoff/opampb.toml); the MIM sum of the netlists
-       goes into the datasheet, which is not built yet.
+     - OpampB's layout area (signoff/opampb.toml) and the MIM sum of the
+       netlists, both in the datasheet (section Layout and area).
    * - R10
      - One production code for both ranges, while the same C_IN factor moves
        the ranges differently, so the benches ran codes that the silicon would
@@ -147,8 +151,9 @@ run on the extracted OpampB made necessary.
        1 MHz units add to them only while sel1m is high, so each range has its
        own 4-bit code on the same pins trim0 to trim3.
      - trim_headroom in both ranges; the search runs in each bench's own
-       range. The controller's checks of the word that follows the range are
-       not built yet.
+       range. tia_ctrl applies the selected range's word, and its logic bench
+       (row logic_bench) checks the word on the trim pins after every range
+       and word change.
    * - R11
      - After a 27 C search with half a step left, the drift to 85 C and -20 C
        leaves about 12.5 % of error, so 10 % after the trim could not hold, and
