@@ -54,28 +54,43 @@ xlp outp ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u
 xon outn xn vss vss sg13_lv_nmos w=10u l=0.2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
 xln outn ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
 
-* Miller compensation, 4 MHz part: 9.1 pF with 1.34k
+* Miller compensation, 4 MHz part: 7.9 pF with 1.34k
 * The zero sits near the output pole. A larger resistor pushes OpampA's crossover up into
 * OpampB's closed-loop pole and costs OpampB its margin in the 4 MHz range.
+* 7.9 pF makes OpampA fast enough for Cf to carry 0.6 of the A(s) pole, which keeps the
+* slow corners' passband flat (Cf in the top netlist).
 xrzp xp mp vss rsil w=1u l=190u
-xccp mp outp cap_cmim w=78u l=78u
+xccp mp outp cap_cmim w=72.52u l=72.52u
 xrzn xn mn vss rsil w=1u l=190u
-xccn mn outn cap_cmim w=78u l=78u
+xccn mn outn cap_cmim w=72.52u l=72.52u
 
-* Miller compensation, 1 MHz part: three more 8.2 pF units in their own 1.69k branch
+* Miller compensation, 1 MHz part: four 6.43 pF units in their own branch, 33.6 pF in all with the part above
 * The switch's NMOS side sits on the branch node, which stays at the first-stage level (0.5 to 0.65 V)
 * and hardly moves, while the output swings 250 mV. The transmission gate is therefore on the output.
 * A shared nulling resistor would put the 1 MHz zero well below the output pole, because the photodiode load does not scale with the range.
-xrwp xp wp vss rsil w=1u l=240u
-xcsp0 cpa cpb cap_cmim w=73.88u l=73.88u
-xcsp1 cpa cpb cap_cmim w=73.88u l=73.88u
-xcsp2 cpa cpb cap_cmim w=73.88u l=73.88u
+* 1.64k plus the switch's 80 Ohm at typical keeps the branch at its former 44 ns.
+xrwp xp wp vss rsil w=1u l=233u
+xcsp0 cpa cpb cap_cmim w=65.42u l=65.42u
+xcsp1 cpa cpb cap_cmim w=65.42u l=65.42u
+xcsp2 cpa cpb cap_cmim w=65.42u l=65.42u
+xcsp3 cpa cpb cap_cmim w=65.42u l=65.42u
 xswp wp cpa cpb outp vcm sel1m park1m vdd vss tia_switch wser=40u lser=0.5u wtgn=40u wtgp=80u ltg=0.5u
-xrwn xn wn vss rsil w=1u l=240u
-xcsn0 cna cnb cap_cmim w=73.88u l=73.88u
-xcsn1 cna cnb cap_cmim w=73.88u l=73.88u
-xcsn2 cna cnb cap_cmim w=73.88u l=73.88u
+xrwn xn wn vss rsil w=1u l=233u
+xcsn0 cna cnb cap_cmim w=65.42u l=65.42u
+xcsn1 cna cnb cap_cmim w=65.42u l=65.42u
+xcsn2 cna cnb cap_cmim w=65.42u l=65.42u
+xcsn3 cna cnb cap_cmim w=65.42u l=65.42u
 xswn wn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=40u lser=0.5u wtgn=40u wtgp=80u ltg=0.5u
+
+* PMOS beside each branch switch's NMOS
+* The branch node sits at 0.53 V (fast_cold) to 0.62 V (slow_cold), where the NMOS alone
+* had 54 to 585 Ohm and moved the branch zero with the corner. With the PMOS in parallel
+* the switch has 45 to 233 Ohm. Its well is tied to the branch node to avoid the body
+* effect, so it needs a well of its own.
+xsin selm sel1m vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsip selm sel1m vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xswpp wp selm cpa wp sg13_lv_pmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xswnp wn selm cna wn sg13_lv_pmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u
 
 * common-mode sense: 50k per side
 * The 0.1 pF across each sense resistor adds lead near the common-mode crossover.
@@ -104,4 +119,10 @@ xwfn fn vss cparasitic c=10f
 xwxp xp vss cparasitic c=10f
 xwxn xn vss cparasitic c=10f
 xwtail tail vss cparasitic c=10f
+
+* MIM bottom plates to substrate, 0.5 % of each Miller capacitor
+xwbp outp vss cparasitic c=40f
+xwbn outn vss cparasitic c=40f
+xwbsp cpb vss cparasitic c=129f
+xwbsn cnb vss cparasitic c=129f
 .ends opampa

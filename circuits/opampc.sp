@@ -99,4 +99,10 @@ xwfn fn vss cparasitic c=10f
 xwxp xp vss cparasitic c=10f
 xwxn xn vss cparasitic c=10f
 xwtail tail vss cparasitic c=10f
+
+* MIM bottom plates to substrate, 0.5 % of each Miller capacitor
+xwbp outp vss cparasitic c=8f
+xwbn outn vss cparasitic c=8f
+xwbsp cpb vss cparasitic c=32f
+xwbsn cnb vss cparasitic c=32f
 .ends opampc

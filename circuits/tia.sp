@@ -28,19 +28,20 @@ xopa iinp iinn aop aon outp outn vcm iba sel1m park1m vdd vss opampa
 * Rf 10 kOhm sets the 80 dBOhm passband; w = 2 um for matching
 xrf1 iinn outp vss rppd w=2u l=77.12u
 xrf2 iinp outn vss rppd w=2u l=77.12u
-* Cf 1.55 pF fixed, about 0.4 of 1/(Rf D w0): finite GBW adds the rest and sets
-* the 4 MHz bandwidth to 3.86 MHz at typical
-xcf1 iinn outp cap_cmim w=32.1u l=32.1u
-xcf2 iinp outn cap_cmim w=32.1u l=32.1u
-* Cf 1 MHz part, 6.25 pF, trimmed for 0.965 MHz at typical
+* Cf 2.27 pF fixed, 0.63 of 1/(Rf D w0): OpampA's finite GBW adds the rest of
+* the A(s) pole and sets the 4 MHz bandwidth. With 0.43 (1.55 pF) the slow
+* die's low GBW peaked the passband by 1.1 dB.
+xcf1 iinn outp cap_cmim w=38.85u l=38.85u
+xcf2 iinp outn cap_cmim w=38.85u l=38.85u
+* Cf 1 MHz part, 5.53 pF, 7.8 pF in all
 xcfs1 iinn cfa1 cfb1 outp vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
 xcfs2 iinp cfa2 cfb2 outn vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
-xcfc1 cfa1 cfb1 cap_cmim w=64.5u l=64.5u
-xcfc2 cfa2 cfb2 cap_cmim w=64.5u l=64.5u
+xcfc1 cfa1 cfb1 cap_cmim w=60.66u l=60.66u
+xcfc2 cfa2 cfb2 cap_cmim w=60.66u l=60.66u
 
 * OpampB lossy integrator: summing nodes y1 (inn) and y2 (inp)
 xopb y2 y1 bop bon b1 b2 vcm ibb sel1m park1m vdd vss opampb
-* C1 2.71 pF fixed, 9.0 pF more in the 1 MHz range; with C2, R2 and R3 it
+* C1 2.71 pF fixed, 9.0 pF more in the 1 MHz range as two units; with C2, R2 and R3 it
 * places the biquad poles, the notch. Both parts centre the notch in its
 * window (2.25 to 3.75 times the bandwidth) over the corners, the 1 MHz part
 * 4 % lower than a scaled copy because its switches and wiring add lag there.
@@ -48,8 +49,10 @@ xc1a y1 b1 cap_cmim w=42.45u l=42.45u
 xc1b y2 b2 cap_cmim w=42.45u l=42.45u
 xc1s1 y1 c1a1 c1b1 b1 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
 xc1s2 y2 c1a2 c1b2 b2 vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
-xc1c1 c1a1 c1b1 cap_cmim w=77.3u l=77.3u
-xc1c2 c1a2 c1b2 cap_cmim w=77.3u l=77.3u
+xc1c1a c1a1 c1b1 cap_cmim w=54.64u l=54.64u
+xc1c1b c1a1 c1b1 cap_cmim w=54.64u l=54.64u
+xc1c2a c1a2 c1b2 cap_cmim w=54.64u l=54.64u
+xc1c2b c1a2 c1b2 cap_cmim w=54.64u l=54.64u
 * R1, the biquad's damping: 10.7 kOhm in the 4 MHz range (a design Q near 2.5)
 * and 17.4 kOhm in the 1 MHz range (Q near 4), which the finite-GBW Q
 * enhancement of the two-integrator loop raises to a deep notch. The notch
@@ -70,13 +73,15 @@ xr1a1 y1 r1m1 vss rppd w=0.5u l=13u
 xr1b1 y2 r1m2 vss rppd w=0.5u l=13u
 xr1s1 y1 park1m r1m1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xr1s2 y2 park1m r1m2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* C3 2.80 pF feedforward from the TIA output
+* C3 2.80 pF feedforward from the TIA output, 8.4 pF more as two units
 xc3a y1 outp cap_cmim w=43.15u l=43.15u
 xc3b y2 outn cap_cmim w=43.15u l=43.15u
 xc3s1 y1 c3a1 c3b1 outp vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
 xc3s2 y2 c3a2 c3b2 outn vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
-xc3c1 c3a1 c3b1 cap_cmim w=74.78u l=74.78u
-xc3c2 c3a2 c3b2 cap_cmim w=74.78u l=74.78u
+xc3c1a c3a1 c3b1 cap_cmim w=52.86u l=52.86u
+xc3c1b c3a1 c3b1 cap_cmim w=52.86u l=52.86u
+xc3c2a c3a2 c3b2 cap_cmim w=52.86u l=52.86u
+xc3c2b c3a2 c3b2 cap_cmim w=52.86u l=52.86u
 * R4 20 kOhm, the zeros' s term, refitted for finite GBW
 xr4a y1 outp vss rppd w=1u l=77.57u
 xr4b y2 outn vss rppd w=1u l=77.57u
@@ -87,13 +92,15 @@ xr2b y2 c1 vss rppd w=1u l=16.5u
 
 * OpampC integrator: summing nodes z1 (inn) and z2 (inp)
 xopc z2 z1 cop con c1 c2 vcm ibc sel1m park1m vdd vss opampc
-* C2 2.71 pF, 9.0 pF more in the 1 MHz range, as C1
+* C2 2.71 pF, 9.0 pF more in the 1 MHz range as two units, as C1
 xc2a z1 c1 cap_cmim w=42.45u l=42.45u
 xc2b z2 c2 cap_cmim w=42.45u l=42.45u
 xc2s1 z1 c2a1 c2b1 c1 vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
 xc2s2 z2 c2a2 c2b2 c2 vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
-xc2c1 c2a1 c2b1 cap_cmim w=77.3u l=77.3u
-xc2c2 c2a2 c2b2 cap_cmim w=77.3u l=77.3u
+xc2c1a c2a1 c2b1 cap_cmim w=54.64u l=54.64u
+xc2c1b c2a1 c2b1 cap_cmim w=54.64u l=54.64u
+xc2c2a c2a2 c2b2 cap_cmim w=54.64u l=54.64u
+xc2c2b c2a2 c2b2 cap_cmim w=54.64u l=54.64u
 * R3 4.31 kOhm from OpampB
 xr3a z1 b1 vss rppd w=1u l=16.5u
 xr3b z2 b2 vss rppd w=1u l=16.5u
@@ -225,6 +232,23 @@ xw9 z1 vss cparasitic c=20f
 xw10 z2 vss cparasitic c=20f
 xw11 c1 vss cparasitic c=20f
 xw12 c2 vss cparasitic c=20f
+* MIM bottom plates of Cf, C1, C2 and C3 to substrate, about 0.5 % of each
+xw3cf outp vss cparasitic c=11f
+xw4cf outn vss cparasitic c=11f
+xw3c3 outp vss cparasitic c=14f
+xw4c3 outn vss cparasitic c=14f
+xw7c1 b1 vss cparasitic c=14f
+xw8c1 b2 vss cparasitic c=14f
+xw11c2 c1 vss cparasitic c=14f
+xw12c2 c2 vss cparasitic c=14f
+xw_cf_1 cfb1 vss cparasitic c=28f
+xw_cf_2 cfb2 vss cparasitic c=28f
+xw_c1_1 c1b1 vss cparasitic c=45f
+xw_c1_2 c1b2 vss cparasitic c=45f
+xw_c3_1 c3b1 vss cparasitic c=42f
+xw_c3_2 c3b2 vss cparasitic c=42f
+xw_c2_1 c2b1 vss cparasitic c=45f
+xw_c2_2 c2b2 vss cparasitic c=45f
 * MIM bottom plates of the C_IN banks to substrate, about 0.5 % of each
 xw13 k1 vss cparasitic c=110f
 xw14 k2 vss cparasitic c=110f

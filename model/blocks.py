@@ -24,12 +24,12 @@ FIT_TOLERANCE = 0.3
 # side-1 instances of the top netlist, by their part of the filter
 PARTS = {
     "rf": "xrf1", "cf": "xcf1", "cf_1m": "xcfc1",
-    "c1": "xc1a", "c1_1m": "xc1c1", "r1": "xr1a", "r1_1m": "xr1a1",
-    "c3": "xc3a", "c3_1m": "xc3c1", "r4": "xr4a", "r2": "xr2a",
-    "c2": "xc2a", "c2_1m": "xc2c1", "r3": "xr3a", "r5": "xr5a",
+    "c1": "xc1a", "c1_1m": "xc1c1[a-z]", "r1": "xr1a", "r1_1m": "xr1a1",
+    "c3": "xc3a", "c3_1m": "xc3c1[a-z]", "r4": "xr4a", "r2": "xr2a",
+    "c2": "xc2a", "c2_1m": "xc2c1[a-z]", "r3": "xr3a", "r5": "xr5a",
     "cin": "xcin1[a-z]", "cin_1m": "xcs1[a-z]",
-    "wire_x": "xw1", "wire_o": "xw3", "wire_y": "xw5", "wire_b": "xw7",
-    "wire_z": "xw9", "wire_c": "xw11", "wire_k": "xw13",
+    "wire_x": "xw1", "wire_o": "xw3(cf|c3)?", "wire_y": "xw5", "wire_b": "xw7(c1)?",
+    "wire_z": "xw9", "wire_c": "xw11(c2)?", "wire_k": "xw13",
 }
 for _bit in range(TRIM_BITS):
     PARTS[f"trim{_bit}"] = f"xtm{_bit}c1[a-z]?"
