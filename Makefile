@@ -80,7 +80,7 @@ CROSSINGS := ss_bcs_hot ff_wcs_cold ff_hot_low ss_cold_high
 crossings: build
 	@rm -rf build/crossings; mkdir -p build/crossings; touch build/crossings/nonzero.txt
 	@for corner in $(CROSSINGS); do for bench in ac stability startup overload; do \
-	  signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
+	  signoff sim offline/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner/$$bench > /dev/null \
 	    || echo "$$corner $$bench" >> build/crossings/nonzero.txt; \
 	done; done
@@ -90,7 +90,7 @@ crossings: build
 # `make signoff` (RUN names it) and the trim steps at three corners
 DATASHEET_CORNERS := typical,slow_hot,fast_cold
 datasheet: build
-	signoff sim runs/datasheet.toml trim_steps --corner $(DATASHEET_CORNERS) \
+	signoff sim offline/datasheet.toml trim_steps --corner $(DATASHEET_CORNERS) \
 	  --samples 0 --at range_mhz=1,4 > /dev/null
 	$(PYTHON) -m measure.datasheet "$(RUN)"
 
@@ -109,7 +109,7 @@ model-plot: build
 
 # settling after a range or trim change at slow_hot with tia_ctrl in the loop,
 # outside CI: doc/range_change.md, doc/range_change.csv and doc/plots/range_change.png
-RANGE_CHANGE := signoff sim runs/range_change.toml range_change --corner slow_hot --samples 0
+RANGE_CHANGE := signoff sim offline/range_change.toml range_change --corner slow_hot --samples 0
 range-change: build
 	@rm -rf build/range_change
 	$(RANGE_CHANGE) --out build/range_change

@@ -56,7 +56,7 @@ The passband stays within about 1 dB up to the -3 dB point. The most peaking, 1.
 
 ![Transimpedance at every corner, after the trim. Extracted OpampB.](plots/response_corners.png)
 
-The trim moves the bandwidth in steps of {step_low:.1f} to {step_high:.1f} % (typical, slow_hot and fast_cold). At typical, codes 0 to 15 span {span_4} MHz in the 4 MHz range and {span_1} MHz in the 1 MHz range, at the corner's supply and temperature. The curves come from `make datasheet` (runs/datasheet.toml, bench trim_steps) on the same commit as the main run.
+The trim moves the bandwidth in steps of {step_low:.1f} to {step_high:.1f} % (typical, slow_hot and fast_cold). At typical, codes 0 to 15 span {span_4} MHz in the 4 MHz range and {span_1} MHz in the 1 MHz range, at the corner's supply and temperature. The curves come from `make datasheet` (offline/datasheet.toml, bench trim_steps) on the same commit as the main run.
 
 ![-3 dB bandwidth against trim code. Extracted OpampB.](plots/trim_steps.png)
 
