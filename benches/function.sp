@@ -1,7 +1,14 @@
-* function: the whole IP with tia_ctrl in the loop, tone beside the blocker after ready
+* function: the whole IP with tia_ctrl in the loop, powered up, tone beside the blocker after ready
 .include circuits/tia.sp
 .include benches/source_load.inc
-.include benches/supplies.inc
+
+* Supply and reference ramp from zero with tia_ctrl in reset, its clock
+* running and its pins following the supply. Each ramped source also carries
+* the steady value that the trim search runs on.
+.param supply_ramp = 2u
+vdd vdd 0 dc {vdd} pwl(0 0 {supply_ramp} {vdd})
+vrefsup refsup 0 dc {vdd}
+iref refsup iref dc {iref} pwl(0 0 {supply_ramp} {iref})
 .include benches/logic.inc
 
 * The trim search is the production test and drives the pins directly

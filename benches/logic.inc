@@ -5,10 +5,12 @@
 * sets logic_pins = 1 and resets, so that the controller drives the pins for
 * exactly one transient: Icarus can run only once in an ngspice process, and
 * every analysis restarts the d_cosim instance.
-* Needs: nodes range_in, trim4m0..3 and trim1m0..3 (0 or 1 V) from the bench.
+* Needs: nodes range_in, trim4m0..3 and trim1m0..3 (0 or 1 V) from the bench,
+* and supply_ramp, the time at which the bench's supply is up.
 .param logic_pins = 0
 .param clock_hz = 20e6
-.param reset_release = 110n
+* reset released after the supply is up, between two clock edges
+.param reset_release = {supply_ramp + 110n}
 .param reset_clocks = 256
 * Outputs leave d_cosim this long after the controller's clock edge. A time
 * step longer than this delay makes d_cosim cut the step back under Icarus,
@@ -50,10 +52,11 @@ aoutputs [sel_logic park_logic trim_logic3 trim_logic2 trim_logic1 trim_logic0 r
 + t_rise = 0.1n t_fall = 0.1n
 cready ready 0 10f
 
-* The operating point is solved with the pins in the state that the
-* controller will set, and the bridge takes over from the first time step.
-* With every switch open, as in reset, the banks float and the operating
-* point falls back to a slow transient one.
+* With steady supplies the operating point is solved with the pins in the
+* state that the controller will set, and the bridge takes over from the
+* first time step: with every switch open, as in the break clock, the banks
+* float and the operating point falls back to a slow transient one. A bench
+* that ramps its supply from zero starts with every pin at 0 V anyway.
 bselbit selbit 0 v = time > 0 ? v(sel_bridge) : v(range_in)
 bparkbit parkbit 0 v = time > 0 ? v(park_bridge) : 1 - v(range_in)
 btrimbit0 trimbit0 0 v = time > 0 ? v(trim_bridge0) : (v(range_in) > 0.5 ? v(trim1m0) : v(trim4m0))

@@ -28,7 +28,7 @@ rlowz1 z1 vcm 10
 rlowz2 z2 vcm 10
 
 * C1 and R1 in feedback, as in the TIA: R1 10.7 kOhm in the 4 MHz range, its
-* 6.7 kOhm series part shorted by the NMOS on park1m
+* 6.7 kOhm series part shorted by the NMOS on the inverse of sel1m
 xc1a y1 b1 cap_cmim w=42.45u l=42.45u
 xc1b y2 b2 cap_cmim w=42.45u l=42.45u
 xc1s1 y1 c1a1 c1b1 b1 vcm sel1m park1m vdd 0 tia_switch wser=50u lser=0.25u wtgn=60u wtgp=20u ltg=0.3u wpark=2u lpark=0.5u
@@ -39,8 +39,10 @@ xr1a r1m1 b1 0 rppd w=0.5u l=21u
 xr1b r1m2 b2 0 rppd w=0.5u l=21u
 xr1a1 y1 r1m1 0 rppd w=0.5u l=13u
 xr1b1 y2 r1m2 0 rppd w=0.5u l=13u
-xr1s1 y1 park1m r1m1 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xr1s2 y2 park1m r1m2 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr1s1 y1 r1short r1m1 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr1s2 y2 r1short r1m2 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr1i1 r1short sel1m 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xr1i2 r1short sel1m vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * C3, R4 and R2 at the summing nodes
 xc3a y1 outp cap_cmim w=43.15u l=43.15u
@@ -61,34 +63,34 @@ xr3b z2 b2 0 rppd w=1u l=16.5u
 * C_IN, crossed: b2 drives the iinn side, b1 the iinp side. The fixed part,
 * the 1 MHz part and the trim units are those of the TIA, at code 1, the
 * lightest load that a trim search leaves in use.
-xcin1a iinn b2 cap_cmim w=70.18u l=70.18u
-xcin1b iinn b2 cap_cmim w=70.18u l=70.18u
-xcin1c iinn b2 cap_cmim w=70.18u l=70.18u
-xcin2a iinp b1 cap_cmim w=70.18u l=70.18u
-xcin2b iinp b1 cap_cmim w=70.18u l=70.18u
-xcin2c iinp b1 cap_cmim w=70.18u l=70.18u
+xcin1a iinn b2 cap_cmim w=67.16u l=67.16u
+xcin1b iinn b2 cap_cmim w=67.16u l=67.16u
+xcin1c iinn b2 cap_cmim w=67.16u l=67.16u
+xcin2a iinp b1 cap_cmim w=67.16u l=67.16u
+xcin2b iinp b1 cap_cmim w=67.16u l=67.16u
+xcin2c iinp b1 cap_cmim w=67.16u l=67.16u
 xcins1 iinn cina1 cinb1 b2 vcm sel1m park1m vdd 0 tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
 xcins2 iinp cina2 cinb2 b1 vcm sel1m park1m vdd 0 tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
-xcs1a cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1b cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1c cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1d cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1e cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1f cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1g cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1h cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1i cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1j cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs2a cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2b cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2c cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2d cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2e cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2f cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2g cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2h cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2i cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2j cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs1a cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1b cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1c cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1d cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1e cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1f cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1g cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1h cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1i cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1j cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs2a cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2b cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2c cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2d cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2e cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2f cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2g cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2h cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2i cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2j cina2 cinb2 cap_cmim w=67.82u l=67.82u
 xtm0 iinn tm0a1 tm0b1 b2 iinp tm0a2 tm0b2 b1 vcm trim0 vdd vdd 0 tia_trim wser=14u wtgn=14u wtgp=4u
 xtm1 iinn tm1a1 tm1b1 b2 iinp tm1a2 tm1b2 b1 vcm trim1 vdd vdd 0 tia_trim wser=28u wtgn=28u wtgp=7u
 xtm2 iinn tm2a1 tm2b1 b2 iinp tm2a2 tm2b2 b1 vcm trim2 vdd vdd 0 tia_trim wser=56u wtgn=56u wtgp=14u

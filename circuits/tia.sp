@@ -68,8 +68,15 @@ xr1b r1m2 b2 vss rppd w=0.5u l=21u
 * every run of the 4 MHz range carries as part of R1
 xr1a1 y1 r1m1 vss rppd w=0.5u l=13u
 xr1b1 y2 r1m2 vss rppd w=0.5u l=13u
-xr1s1 y1 park1m r1m1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xr1s2 y2 park1m r1m2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr1s1 y1 r1short r1m1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr1s2 y2 r1short r1m2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* The short follows the 1 MHz capacitors, not the park pin, so that every
+* state with them disconnected (4 MHz, reset, the break clock, pins not yet
+* driven) has the 4 MHz damping. With sel1m and park1m both low, 17.4 kOhm
+* on the 4 MHz capacitors held a limit cycle after an overload.
+* minimum inverter, about 40 fF of gates
+xr1i1 r1short sel1m vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xr1i2 r1short sel1m vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * C3 2.80 pF feedforward from the TIA output
 xc3a y1 outp cap_cmim w=43.15u l=43.15u
 xc3b y2 outn cap_cmim w=43.15u l=43.15u
@@ -101,42 +108,44 @@ xr3b z2 b2 vss rppd w=1u l=16.5u
 xr5a z1 outp vss rppd w=1u l=115.72u
 xr5b z2 outn vss rppd w=1u l=115.72u
 
-* C_IN, fixed part: 22.2 pF per side, 0.62 of the value that centres the first
-* circuit, as three units with the bottom plate on the driven side
-xcin1a iinn k1 cap_cmim w=70.18u l=70.18u
-xcin1b iinn k1 cap_cmim w=70.18u l=70.18u
-xcin1c iinn k1 cap_cmim w=70.18u l=70.18u
-xcin2a iinp k2 cap_cmim w=70.18u l=70.18u
-xcin2b iinp k2 cap_cmim w=70.18u l=70.18u
-xcin2c iinp k2 cap_cmim w=70.18u l=70.18u
+* C_IN, fixed part: 20.3 pF per side, 0.568 of the value that centres the first
+* circuit, as three units with the bottom plate on the driven side. It sits one
+* trim step under its first value, so that the slow die picks code 2 or so and
+* keeps a spare step below it.
+xcin1a iinn k1 cap_cmim w=67.16u l=67.16u
+xcin1b iinn k1 cap_cmim w=67.16u l=67.16u
+xcin1c iinn k1 cap_cmim w=67.16u l=67.16u
+xcin2a iinp k2 cap_cmim w=67.16u l=67.16u
+xcin2b iinp k2 cap_cmim w=67.16u l=67.16u
+xcin2c iinp k2 cap_cmim w=67.16u l=67.16u
 
-* C_IN, 1 MHz fixed part: ten 7.55 pF units per side, 97.7 pF with the part above
-* behind a low-resistance switch
+* C_IN, 1 MHz fixed part: ten 6.91 pF units per side, 89.4 pF with the part above,
+* behind a low-resistance switch; one 1 MHz trim unit under its first value
 xcins1 iinn cina1 cinb1 k1 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
 xcins2 iinp cina2 cinb2 k2 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
-xcs1a cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1b cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1c cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1d cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1e cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1f cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1g cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1h cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1i cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs1j cina1 cinb1 cap_cmim w=70.87u l=70.87u
-xcs2a cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2b cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2c cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2d cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2e cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2f cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2g cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2h cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2i cina2 cinb2 cap_cmim w=70.87u l=70.87u
-xcs2j cina2 cinb2 cap_cmim w=70.87u l=70.87u
+xcs1a cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1b cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1c cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1d cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1e cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1f cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1g cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1h cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1i cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs1j cina1 cinb1 cap_cmim w=67.82u l=67.82u
+xcs2a cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2b cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2c cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2d cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2e cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2f cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2g cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2h cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2i cina2 cinb2 cap_cmim w=67.82u l=67.82u
+xcs2j cina2 cinb2 cap_cmim w=67.82u l=67.82u
 
 * C_IN trim, 4 MHz units: binary weights of 1.865 pF (0.052 of the centred
-* value), in use in both ranges. Code 1 gives 0.67 and code 14 gives 1.35 of
+* value), in use in both ranges. Code 1 gives 0.62 and code 14 gives 1.30 of
 * the centred value, with a spare code at each end; one step moves the
 * bandwidth by under 6 %. The switches are about 7 um per pF, four times
 * the 1 MHz bank's, because the 4 MHz loop crosses over four times higher.

@@ -12,11 +12,27 @@ xds3 selp selb vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 xds4 selp selb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * park drivers
-* minimum inverters, the park gates are small
+* The park request waits for the buffered series gate line, so a part is
+* parked only after its series switches have opened. Reset raises park1m in
+* the same instant as it drops sel1m, with no open clock between.
+* minimum gates, the park gates are small
 xdp1 parkb park vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xdp2 parkb park vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xdp3 parkp parkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdp4 parkp parkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* park request: nor(parkb, selp), high only once the series lines are low
+* Skewed low (wide NMOS on selp, narrow stacked PMOS), so that the request
+* waits for selp to fall under vcm, where the series NMOS is off. The large
+* series line falls over 1 to 2.5 ns, the park chain takes a few tens of ps.
+xnk1 kreq parkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xnk2 kreq selp vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpk1 kx parkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xpk2 kreq selp kx vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* park gate line, two minimum inverters
+xdp3 kreqb kreq vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdp4 kreqb kreq vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdp5 parkp kreqb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdp6 parkp kreqb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * series switch, quiet side
 * Fingers are kept at 10 um or less because the kit models are fitted only up to there.

@@ -8,7 +8,8 @@ first written, the fix that the design now carries, and the run that covers it.
 Rows C1 and C2 come from a second reading of the revised plan, rows R8 to
 R12 from the review of the bandwidth trim that the first transistor runs made
 necessary, and row R13 from the review of the damping change that a start-up
-run on the extracted OpampB made necessary.
+run on the extracted OpampB made necessary. Rows R14, R17 and R26 come from the
+review of the signed-off circuit.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +194,34 @@ run on the extracted OpampB made necessary.
        notch_depth and notch_position; signoff/tia_crossing.toml, which
        holds the notch depth, the start-up and the overload recovery at the
        two crossings where the damping is tightest.
+   * - R14
+     - R1's short was driven by park1m, so tia_ctrl's reset and break state
+       (sel1m and park1m low) gave the 4 MHz capacitors 17.4 kOhm. At ss, bcs
+       passives, 85 C and 1.08 V with every pin low, a 30 pC pulse left a
+       6.5 MHz limit cycle of 2.1 V peak to peak on OpampB that never ended.
+     - high
+     - R1's short follows a local inverter of sel1m in the top netlist, so
+       every state with the 1 MHz capacitors disconnected has the 4 MHz
+       damping. tia_ctrl resets to the parked 4 MHz state (sel1m low, park1m
+       high, trim 0).
+     - row overload_recovery_reset (overload bench with every pin low and in
+       the reset state, each entered from the range's state, every corner,
+       both ranges) and its planted fault r1_short_on_park.patch; the function
+       bench, which powers up with tia_ctrl in reset; logic_bench and
+       logic_reset.
+   * - R17
+     - The slow die's search picked code 1 and the fast die's 12, and the
+       headroom row read the four corners only.
+     - medium
+     - C_IN's fixed part is one step lower in both ranges (1.865 pF and
+       6.34 pF a side), so the codes come out near 2, 7 and 13.
+     - rows trim_headroom and trim_headroom_mismatch (the 20 samples of the
+       offset bench at slow_cold, both ranges).
+   * - R26
+     - With reset raising park1m, an asynchronous reset in the 1 MHz range
+       closed the park switches 1.0 to 1.8 ns before their series switches
+       opened.
+     - low
+     - tia_switch makes its park gates from park1m and its own series gate
+       line (nor, then two inverters), as tia_trim does.
+     - row reset_break_before_make (benches/reset_switch.sp, every corner).

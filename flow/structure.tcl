@@ -6,6 +6,13 @@ proc is_buffer {inst} {
   regexp {^sg13g2_(buf|dlygate)} [[$inst getMaster] getName]
 }
 
+# park1m resets high, and the library has no flop with an asynchronous set
+# other than a scan flop, so synthesis puts an inverter after a reset flop.
+# A single-input cell after one flop still gives a glitch-free output.
+proc is_inverter {inst} {
+  regexp {^sg13g2_inv} [[$inst getMaster] getName]
+}
+
 proc is_flop {inst} {
   regexp {^sg13g2_s?df} [[$inst getMaster] getName]
 }
@@ -35,12 +42,12 @@ proc sinks {net} {
   return $found
 }
 
-# the pin that drives a net, through buffers
+# the pin that drives a net, through buffers and inverters
 proc source {net} {
   foreach iterm [$net getITerms] {
     if {![$iterm isOutputSignal]} continue
     set inst [$iterm getInst]
-    if {![is_buffer $inst]} {
+    if {![is_buffer $inst] && ![is_inverter $inst]} {
       return [pin_name $iterm]
     }
     foreach in [$inst getITerms] {

@@ -85,10 +85,12 @@ ROWS = [
     ["rzp", "rcp", "rcn", "rzn"],
     ["nop", "non"],
     ["pop", "rpo", "pon"],
-    ["swp.sa", "swp.sbn", "swp.ka", "swp.kb", "swp.ds1", "swp.ds3", "swp.dp1", "swp.dp3",
-     "swn.sa", "swn.sbn", "swn.ka", "swn.kb", "swn.ds1", "swn.ds3", "swn.dp1", "swn.dp3"],
-    ["swp.sbp", "swp.ds2", "swp.ds4", "swp.dp2", "swp.dp4",
-     "swn.sbp", "swn.ds2", "swn.ds4", "swn.dp2", "swn.dp4"],
+    ["swp.sa", "swp.sbn", "swp.ka", "swp.kb", "swp.ds1", "swp.ds3", "swp.dp1", "swp.nk1", "swp.nk2",
+     "swp.dp3", "swp.dp5",
+     "swn.sa", "swn.sbn", "swn.ka", "swn.kb", "swn.ds1", "swn.ds3", "swn.dp1", "swn.nk1", "swn.nk2",
+     "swn.dp3", "swn.dp5"],
+    ["swp.sbp", "swp.ds2", "swp.ds4", "swp.dp2", "swp.pk1", "swp.pk2", "swp.dp4", "swp.dp6",
+     "swn.sbp", "swn.ds2", "swn.ds4", "swn.dp2", "swn.pk1", "swn.pk2", "swn.dp4", "swn.dp6"],
     ["fnp", "cnp", "scp", "rfn", "bcn", "scn", "cnn", "fnn"],
     ["snp", "bn0", "bn1", "bn2", "rno", "bcnt", "cmd1", "cmd2", "snn"],
     ["cpp", "cpn", "rfp", "fpp", "fpn"],
@@ -148,7 +150,7 @@ def via1_pad(x, y):
 def switch_devices(prefix, a, pa, pb, b):
     s = SWITCH
     fingers = {key: math.ceil(s[key] / 10.001) for key in ("wser", "wtgn", "wtgp", "wpark")}
-    net = {name: f"{prefix}_{name}" for name in ("selb", "selp", "parkb", "parkp")}
+    net = {name: f"{prefix}_{name}" for name in ("selb", "selp", "parkb", "parkp", "kreq", "kx", "kreqb")}
     return {
         f"{prefix}.ds1": ("nmos", 1, 0.13, 1, 1, net["selb"], "sel1m", "vss", "vss"),
         f"{prefix}.ds2": ("pmos", 2, 0.13, 1, 1, net["selb"], "sel1m", "vdd", "vdd"),
@@ -156,8 +158,14 @@ def switch_devices(prefix, a, pa, pb, b):
         f"{prefix}.ds4": ("pmos", 4, 0.13, 1, 1, net["selp"], net["selb"], "vdd", "vdd"),
         f"{prefix}.dp1": ("nmos", 1, 0.13, 1, 1, net["parkb"], "park1m", "vss", "vss"),
         f"{prefix}.dp2": ("pmos", 2, 0.13, 1, 1, net["parkb"], "park1m", "vdd", "vdd"),
-        f"{prefix}.dp3": ("nmos", 1, 0.13, 1, 1, net["parkp"], net["parkb"], "vss", "vss"),
-        f"{prefix}.dp4": ("pmos", 2, 0.13, 1, 1, net["parkp"], net["parkb"], "vdd", "vdd"),
+        f"{prefix}.nk1": ("nmos", 1, 0.13, 1, 1, net["kreq"], net["parkb"], "vss", "vss"),
+        f"{prefix}.nk2": ("nmos", 4, 0.13, 1, 1, net["kreq"], net["selp"], "vss", "vss"),
+        f"{prefix}.pk1": ("pmos", 2, 0.13, 1, 1, net["kx"], net["parkb"], "vdd", "vdd"),
+        f"{prefix}.pk2": ("pmos", 2, 0.13, 1, 1, net["kreq"], net["selp"], net["kx"], "vdd"),
+        f"{prefix}.dp3": ("nmos", 1, 0.13, 1, 1, net["kreqb"], net["kreq"], "vss", "vss"),
+        f"{prefix}.dp4": ("pmos", 2, 0.13, 1, 1, net["kreqb"], net["kreq"], "vdd", "vdd"),
+        f"{prefix}.dp5": ("nmos", 1, 0.13, 1, 1, net["parkp"], net["kreqb"], "vss", "vss"),
+        f"{prefix}.dp6": ("pmos", 2, 0.13, 1, 1, net["parkp"], net["kreqb"], "vdd", "vdd"),
         f"{prefix}.sa": ("nmos", s["wser"], s["lser"], fingers["wser"], 1, a, net["selp"], pa, "vss"),
         f"{prefix}.sbn": ("nmos", s["wtgn"], s["ltg"], fingers["wtgn"], 1, b, net["selp"], pb, "vss"),
         f"{prefix}.sbp": ("pmos", s["wtgp"], s["ltg"], fingers["wtgp"], 1, b, net["selb"], pb, "vdd"),

@@ -20,7 +20,7 @@ CMIM_AREA = 1.5e-15
 CMIM_PERIMETER = 40e-18
 RPPD_SHEET = 260.0
 RPPD_WIDTH_GAIN = 0.006
-TRIM_FIXED = 0.62
+TRIM_FIXED = 0.568
 
 # Normalised third-order inverse Chebyshev prototype,
 # T = (s^2 + N) / ((s + D) (s^2 + B s + C)), -3 dB at W3 (rad/s).
@@ -71,7 +71,7 @@ class TiaParams:
     ron_cin: float = 100.0
     # C_IN trim: fixed share, step per code, and the switch time constant of
     # the trim part in each range (series R times the trim capacitance)
-    trim_fixed: float = 0.62
+    trim_fixed: float = TRIM_FIXED
     trim_step: float = 0.0521
     trim_rc_4m: float = 3e-9
     trim_rc_1m: float = 15e-9

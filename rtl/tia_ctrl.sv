@@ -3,8 +3,9 @@
 // wanted state (range and the selected range's trim word) differs from the
 // applied one, ready drops, every series and park switch opens for one clock,
 // the new sel1m, park1m and trim bits are applied, and ready rises after the
-// settle count of the new range. Reset holds ready low for RESET_CLOCKS, and a
-// change before ready has first risen starts that count again.
+// settle count of the new range. Reset puts the pins in the parked 4 MHz state
+// with trim 0 at once and holds ready low for RESET_CLOCKS, and a change before
+// ready has first risen starts that count again.
 `timescale 1ns / 1ps
 
 module tia_ctrl #(
@@ -82,15 +83,18 @@ module tia_ctrl #(
       applied_1m   <= 1'b0;
       applied_trim <= '0;
       sel1m        <= 1'b0;
-      park1m       <= 1'b0;
+      park1m       <= 1'b1;
       trim         <= '0;
       ready        <= 1'b0;
     end else begin
       case (state)
-        // two clocks for the synchronisers to fill, every switch open
+        // two clocks for the synchronisers to fill, parked, then every switch open
         WAIT_SYNC: begin
           count <= count + 1'b1;
-          if (count == COUNT_BITS'(1)) state <= BREAK;
+          if (count == COUNT_BITS'(1)) begin
+            park1m <= 1'b0;
+            state  <= BREAK;
+          end
         end
 
         // every switch has been open for at least one clock: apply the new state

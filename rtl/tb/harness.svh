@@ -3,6 +3,9 @@
   localparam real PERIOD_NS = 50.0;
   localparam int REPORT_LIMIT = 40;
 
+  // pins in reset {sel1m, park1m, trim}: parked 4 MHz state, trim 0
+  localparam logic [5:0] RESET_PINS = 6'b01_0000;
+
   logic       clk = 1'b0;
   logic       rst_n, range_1m;
   logic [3:0] bwtrim_4m, bwtrim_1m;

@@ -24,7 +24,7 @@ module tia_ctrl_reset_tb;
     if (checking) begin
       checks++;
       count_unknown();
-      if (rst_n === 1'b0 && rst_n_delayed === 1'b0 && {sel1m, park1m, trim, ready} !== 7'b0)
+      if (rst_n === 1'b0 && rst_n_delayed === 1'b0 && {sel1m, park1m, trim, ready} !== {RESET_PINS, 1'b0})
         fail($sformatf("in reset: sel1m %b park1m %b trim %b ready %b", sel1m, park1m, trim, ready));
     end
   end

@@ -73,7 +73,7 @@ module tia_ctrl_tb;
       stage1              <= '0;
       stage2              <= '0;
       reset_hold          <= 1'b1;
-      expect_switches     <= '0;
+      expect_switches     <= RESET_PINS;
       expect_ready        <= 1'b0;
     end else if (edges_after_release < RESET_SYNC_CLOCKS) begin
       edges_after_release <= edges_after_release + 1;
@@ -91,9 +91,14 @@ module tia_ctrl_tb;
           phase     <= M_FILL;
         end
 
+        // parked until the synchroniser is full, then one clock fully open
         M_FILL: begin
-          if (fill_left == 1) phase <= M_OPEN;
-          else fill_left <= fill_left - 1;
+          if (fill_left == 1) begin
+            expect_switches <= '0;
+            phase           <= M_OPEN;
+          end else begin
+            fill_left <= fill_left - 1;
+          end
         end
 
         M_OPEN: begin
@@ -210,14 +215,16 @@ module tia_ctrl_tb;
     end
   end
 
-  // outputs open and ready low at once on reset, with no clock
+  // Reset parks the 4 MHz state at once, with no clock and no open clock
+  // before it. The macro's own switches keep break before make there.
   always @(negedge rst_n) begin
     checking         = 1'b1;
     held_since_reset = 1'b1;
+    last_switches    = RESET_PINS;
     #0.001;
     checks++;
     count_unknown();
-    if (switches !== '0 || ready !== 1'b0)
+    if (switches !== RESET_PINS || ready !== 1'b0)
       fail($sformatf("reset left switches %b and ready %b", switches, ready));
   end
 

@@ -85,7 +85,7 @@ From the run signoff run signoff/tia.toml of 2026-12-23 on commit 3b297c6 (SIGNO
 | opampb_pm | OpampB phase margin in its biquad feedback network with its C_IN load, both ranges | at least 45 deg | 81.76 | 105.9 | 75.95 | slow_cold range_mhz=1 | 30.95 | extracted | met |
 <!-- end of results table -->
 
-The stretch row noise_stretch_4m is missed (about 31 nA against the 20 nA stretch); stretch rows gate nothing. Thin margins, all met: the slow die finds trim code 1, the lowest that keeps a spare step; the tone row at slow_hot in the 4 MHz range sits just under its upper limit, because the response has risen by about 0.4 dB at the tone's frequency there; and the notch at ss transistors with bcs passives and 85 C is about 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (the design failures document). Each loop's gain-bandwidth and crossover in place are in the loop table document (`make loops`), and the runs at all four crossings of the specification's ranges, outside CI, are in the crossings record (`make crossings`), with no binding row missed.
+The stretch row noise_stretch_4m is missed (about 31 nA against the 20 nA stretch); stretch rows gate nothing. Thin margins, all met: the tone row at slow_hot in the 4 MHz range sits just under its upper limit, because the response has risen by about 0.4 dB at the tone's frequency there; and the notch at ss transistors with bcs passives and 85 C is about 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (the design failures document). Each loop's gain-bandwidth and crossover in place are in the loop table document (`make loops`), and the runs at all four crossings of the specification's ranges, outside CI, are in the crossings record (`make crossings`), with no binding row missed.
 
 The model (the document Model of the TIA) builds A(s), H(s) = s C_IN H2(s) and T = A / (1 + A H) from block runs at each corner, and its bench compares it with the whole TIA's ac at five times the bandwidth (row model_agreement). `make sweeps` runs it in time against interferer frequency and level at 1.08 V (the record Interferer sweeps). The range controller, its testbench, reset test and flow are described in the document Range controller, and `make range-change` records the settling after a range or trim change at slow_hot (the record Settling after a range change), which the logic bench holds the settle counts to.
 
@@ -108,6 +108,7 @@ Planted faults, each a patch that signoff applies to a copy and that must turn a
 |---|---|---|
 | tests/faults/trim_bit3_enable.patch | the top 4 MHz trim unit enabled by sel1m | trim_headroom (fast_cold) |
 | tests/faults/c3_side2_on_outp.patch | side 2 of C3 on outp, which the model, built from the drawn parts and the block runs, does not follow | model_agreement (4 MHz range) |
+| tests/faults/r1_short_on_park.patch | R1's short driven by park1m again, so every pin low gives the 4 MHz capacitors the 1 MHz damping | overload_recovery_reset |
 | tests/faults/tia_ctrl_no_break.patch | tia_ctrl closes the new switches in the clock that opens the old ones | logic_bench |
 | tests/faults/opampb_layout_resistor_jumpers.patch | OpampB's nulling resistors wired wrong in the layout | LVS (signoff/opampb.toml) |
 
@@ -124,13 +125,13 @@ Tools: ngspice 45 with the kit's OSDI models and its d_cosim code model, Icarus 
 | opampb | circuits/opampb.sp | lossy integrator, drives C_IN: PMOS input, folded cascode, Monticelli class-AB output, Miller, CMFB |
 | opampc | circuits/opampc.sp | integrator: same topology as OpampA, own sizing |
 | tia_bias | circuits/tia_bias.sp | copies of the reference current for each op-amp, vcm at 0.4 VDD |
-| tia_switch | circuits/tia_switch.sp | one switched 1 MHz part of a bank: series switch on both plates, park switches, gate drivers |
+| tia_switch | circuits/tia_switch.sp | one switched 1 MHz part of a bank: series switch on both plates, park switches, gate drivers with a park-after-open interlock |
 | tia_trim | circuits/tia_trim.sp | one C_IN trim unit pair: series switches on both plates of both sides, park switches, break-before-make drivers from its trim bit and enable |
 | tia_ctrl | rtl/tia_ctrl.sv | range controller in standard cells: synchronisers, break-before-make sequencer, ready counter (the document Range controller) |
 
-C_IN is a fixed part plus binary-weighted trim units, four bits for each range on the same pins trim0 to trim3: the 4 MHz units (1.865 pF steps) serve both ranges, and the 1 MHz units (6.34 pF more per step) add to them only while sel1m is high. Codes 1 to 14 cover 0.67 to 1.35 of the value that centres the typical die, in bandwidth steps under 6 %, with a spare code at each end. The code is found at production test at 27 C and 1.20 V, one word for each range, and every bench models that test before it runs (benches/trim.inc).
+C_IN is a fixed part plus binary-weighted trim units, four bits for each range on the same pins trim0 to trim3: the 4 MHz units (1.865 pF steps) serve both ranges, and the 1 MHz units (6.34 pF more per step) add to them only while sel1m is high. Codes 1 to 14 cover 0.62 to 1.30 of the value that centred the first circuit, in bandwidth steps under 6 %, with a spare code at each end. The fixed part sits one step under its first value in both ranges, so the search picks codes 2 and 3 on the slow die, 7 and 8 on the typical die and 13 on the fast die, and the row trim_headroom_mismatch reads the code in every mismatch sample too. The code is found at production test at 27 C and 1.20 V, one word for each range, and every bench models that test before it runs (benches/trim.inc).
 
-The biquad's damping resistor R1 is 10.7 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating, as did the start-up at ss transistors with bcs passives and 85 C with 13 kOhm; the overload bench and signoff/tia_crossing.toml hold that (the design failures document, and the design review, row R13).
+The biquad's damping resistor R1 is 10.7 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS shorts the series part, driven by a local inverter of sel1m, so that every state with the 1 MHz capacitors disconnected has the 4 MHz damping: the 4 MHz range, reset, the break clock and a macro whose controller does not drive it yet). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating, as did the start-up at ss transistors with bcs passives and 85 C with 13 kOhm; the overload bench and signoff/tia_crossing.toml hold that (the design failures document, and the design review, row R13). While R1's short still followed park1m, every pin low gave the 4 MHz capacitors 17.4 kOhm, and the row overload_recovery_reset now runs the overload bench with every pin low and in tia_ctrl's reset state.
 
 OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. In the CI run on commit 6f541d9 the drawn layout measured 219.6 x 227.4 um (49,930 um2, also printed by `signoff run signoff/opampb.toml` as opampb.area_um2), with 2,177 fF of wiring capacitance in Magic's extracted netlist (the sum of its 639 capacitors). Its loop margin in its own bench is in the results table (row opampb_pm).
 
@@ -144,8 +145,8 @@ Every 1 MHz part of a bank (Cf, C_IN, C1, C2, C3 and each op-amp's Miller capaci
 |---|---|---|
 | iinp, iinn | input | baseband current; the nodes are virtual grounds at vcm |
 | outp, outn | output | differential output; v(outp) - v(outn) = 10 kOhm x (i(iinp) - i(iinn)) in band |
-| sel1m | input | high connects the 1 MHz part of every bank |
-| park1m | input | high parks the idle 1 MHz parts at vcm, and shorts R1's 1 MHz part |
+| sel1m | input | high connects the 1 MHz part of every bank; low shorts R1's 1 MHz part |
+| park1m | input | high parks the idle 1 MHz parts at vcm once their series switches have opened |
 | trim0 to trim3 | input | C_IN trim code of the selected range, trim0 the least significant bit; high connects a unit |
 | iref | input | 10 uA reference current, sunk into a diode-connected NMOS |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -161,7 +162,7 @@ tia_ctrl, which drives sel1m, park1m and trim0 to trim3:
 | sel1m, park1m, trim[3:0] | output | to the analog macro's pins |
 | ready | output | low from reset or a change of range or active trim word until the filter has settled |
 
-The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply (benches/drivers.inc). In the function testbench and the range-change run these levels come from tia_ctrl itself (rtl/tia_ctrl.sv), which runs in Icarus inside ngspice through d_cosim (benches/logic.inc) with its 20 MHz clock running throughout, its reset and both trim words. The trim search that every bench runs first still drives the pins directly, because XSPICE's event nodes carry no ac analysis, and the code that it finds goes into the controller as the selected range's word, as the host would load it after production test. The function testbench then reads the tone in a window after ready has risen (about 13.1 us after reset).
+The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and park1m low. Reset puts the pins at once in the parked 4 MHz state with trim 0, so no idle part floats while the controller is held. An asynchronous reset in the 1 MHz range drops sel1m and raises park1m together, and break before make then rests on tia_switch, whose park gates wait for its series gate line to fall, as tia_trim's do (row reset_break_before_make). The benches drive every control pin through 2 kOhm and 0.25 pF from levels that follow the supply (benches/drivers.inc). In the function testbench and the range-change run these levels come from tia_ctrl itself (rtl/tia_ctrl.sv), which runs in Icarus inside ngspice through d_cosim (benches/logic.inc) with its 20 MHz clock running throughout, its reset and both trim words. The trim search that every bench runs first still drives the pins directly, because XSPICE's event nodes carry no ac analysis, and the code that it finds goes into the controller as the selected range's word, as the host would load it after production test. The function testbench powers the macro up: the supply and the reference current ramp from zero over 2 us with the controller held in reset and its clock running, reset is released 110 ns after the ramp, and the tone is read in a window after ready has risen (about 15.1 us into the run).
 
 `make range-change` runs the range-change testbench at slow_hot outside CI (range_change/tia_range_change.toml) and writes the record Settling after a range change with its CSV and plot, which give the settling after each change of range and of the active trim word.
 

@@ -58,10 +58,19 @@ The first function bench with tia_ctrl in the loop ran its operating point and t
 With d_cosim's default output delay of 1 ns, a time step longer than that in which the controller changed an output was cut back by d_cosim after Icarus had already run to its end, and ngspice printed "time reversal ... in Icarus Shim VPI" (function bench, 1 MHz range, typical, once with a 20 ns max step and once with trtol raised back to 7 by `set xtrtol`, 2026-12-23). The controller's outputs now leave d_cosim 20 ns after the clock edge (logic_delay), and no bench that runs the controller takes a longer step, so no output ever cuts a step. With that delay the function bench runs at the plain benches' trtol of 7 instead of the 1 that ngspice sets for A devices, and at typical it reads the tone exactly as the bench without the controller did (80.1526 and 79.8723 dBOhm in the 4 MHz and 1 MHz ranges) in about two thirds of the time.
 
 ## Operating point with every switch open
-In reset the controller holds sel1m, park1m and the trim pins low, so every switched bank floats. The operating point failed in gmin and source stepping and fell back to a transient one, which took about 25 s of the run (function bench, typical, 2026-12-23). The operating point is now solved with the pins in the state that the controller will apply, and the bridge takes over from the first time step, so the run still starts with every switch opening in reset.
+In reset the controller holds sel1m, park1m and the trim pins low, so every switched bank floats. The operating point failed in gmin and source stepping and fell back to a transient one, which took about 25 s of the run (function bench, typical, 2026-12-23). The operating point is now solved with the pins in the state that the controller will apply, and the bridge takes over from the first time step, so the run still starts with every switch opening in reset. Reset now parks the 4 MHz state instead, and the function bench powers up from zero, where every pin starts at 0 V and the operating point is trivial.
 
 ## OpampB's own loop bench on an old biquad network
 OpampB's sign-off bench (benches/opampb_loop.sp) still carried the biquad network of the first circuit: R1 as one 17.7 kOhm part in both ranges, C1 of 2.80 pF and a C_IN of 26.6 pF with no trim units. It was found in the model work, when the model's passives were read from the TIA netlist and compared. The move of the trim pin drivers into benches/pins.inc then stopped the deck on an undefined trim_code. The bench now has the TIA's network: R1 of 10.7 kOhm in the 4 MHz range through the NMOS on park1m, C1 of 2.71 pF plus 9.0 pF, and C_IN with its 1 MHz part and trim units at code 1, the lightest load that a search leaves in use. OpampB's margin there is 75.9 deg at worst (slow_cold, 1 MHz) against 77.1 deg on the old network (`signoff sim signoff/opampb.toml opampb_loop` at the four corners, on the tree of commit f582f18).
 
 ## Model bench's OpampA deck railed at slow_cold
 In the whole `signoff run signoff/tia.toml` of commit 9071246 the model bench failed at slow_cold in the 1 MHz range: the operating point of OpampA's open-loop deck needed gmin and source stepping and ended with the output at a rail, and the bench stopped on a low-frequency gain that was not positive. The bench's runs on commit 9353d76, before the trim pin drivers moved into benches/pins.inc, had passed there. That file was inlined into the op-amp decks and brought the trim pins' sources and drivers, which no op-amp deck uses. With only the range pins in the op-amp decks, the bench gave 0.475 and 0.860 dB at slow_cold and 0.36 to 1.15 dB at the other corners (`signoff sim signoff/tia.toml model` at each corner, on the tree of commit 3b297c6). The deck's operating point stays sensitive at that corner; the bench stops, and never prints a figure, when it rails.
+
+## Limit cycle with every control pin low
+R1's short was driven by park1m, so with sel1m and park1m both low (tia_ctrl's reset and break clock, or a macro whose controller does not drive it yet) the 4 MHz capacitors had the 1 MHz damping of 17.4 kOhm. The overload bench with every pin dropped 0.5 us before the first pulse (reset_pins = 1) ran at ss transistors, bcs passives, 1.08 V and 85 C in the 4 MHz range (signoff/tia_crossing.toml, code 10, extracted OpampB, tree of commit 7afbb67 with the new bench parameter). The circuit stayed quiet until the 30 pC pulse, which left a 6.5 MHz limit cycle of 2.1 V peak to peak on OpampB's differential output and 0.51 V on the TIA output, still there at the end of the run, so both windows read 15 us. In the range's own pins the same run recovered in 2.93 us. The short now follows a local inverter of sel1m, and tia_ctrl resets to the parked 4 MHz state. The same runs then recovered in 2.14 us with every pin low and 2.16 us in the reset state, in both ranges.
+
+## Park switches closing before the series switches at reset
+With tia_ctrl resetting to park1m high, an asynchronous reset in the 1 MHz range drops sel1m and raises park1m together. tia_switch made its park gates from park1m alone, through two small inverters, while its series gate line carries up to 1 pF. In benches/reset_switch.sp (C_IN's and Cf's switch sizes, pins through 2 kOhm and 0.25 pF) the park gate line rose through vcm 1.0 ns (fast_cold) to 1.8 ns (slow_hot) before the series gate line fell through it, so both switches of a part conducted together. tia_switch now makes the park request from nor(inverted park1m, series gate line), as tia_trim does, followed by two inverters. With the NOR's stacked PMOS at 4 um the park line followed the series line by 60 ps at fast_cold, and skewing the NOR low (4 um NMOS on the series line, 2 um stacked PMOS) gave 107 ps at fast_cold and 295 ps at slow_cold. OpampB's layout draws its two Miller switches, so it carries the new devices too.
+
+## park1m's reset value and the flow's structure check
+Resetting park1m high needs a flop with an asynchronous set, which the kit's library has only as a scan flop, so synthesis put an inverter after a reset flop. flow/structure.tcl, which requires every output to come from a flop through buffers alone, reported "park1m reaches gate/Y, not flop/Q" (make flow, NUM_CORES = 2). An inverter after one flop is as free of glitches as a buffer, so the check now follows outputs through inverters as well as buffers. A gate with two inputs still fails it.

@@ -19,7 +19,9 @@ A new word in the selected range runs the same sequence. sel1m and park1m have t
 
 If another change arrives while the count runs, the sequencer breaks again, applies the newest state and starts the count of the new range from the beginning. The bits of a word that change together can reach the synchroniser in two different clocks when the host's pins are skewed. The sequencer then applies the intermediate word for one clock and breaks again, so break before make holds for every step.
 
-rst_n asserts at once, with or without a clock: every switch opens and ready drops. It is released through its own two-flop synchroniser. The sequencer then waits two clocks for the input synchroniser to fill, spends one clock with every switch open, applies the state on the pins and holds ready low for RESET_CLOCKS. A change before ready has first risen starts the reset count again, so ready never rises sooner than RESET_CLOCKS after the last state was applied following a reset.
+rst_n asserts at once, with or without a clock: sel1m falls, park1m rises, trim goes to 0 and ready drops. That is the parked 4 MHz state, so no idle 1 MHz part floats while the controller is held, and the macro's R1 short, which follows the inverse of sel1m, gives the 4 MHz capacitors their own damping. rst_n is released through its own two-flop synchroniser. The sequencer then waits two clocks for the input synchroniser to fill, still parked, spends one clock with every switch open, applies the state on the pins and holds ready low for RESET_CLOCKS. A change before ready has first risen starts the reset count again, so ready never rises sooner than RESET_CLOCKS after the last state was applied following a reset.
+
+A reset that arrives in the 1 MHz range drops sel1m and raises park1m in the same instant, with no open clock between. Break before make then holds inside the macro: tia_switch makes its park gates from park1m and its own buffered series gate line, as tia_trim does, so a plate is parked only after its series switches have opened. The row reset_break_before_make (benches/reset_switch.sp) measures that margin at every corner.
 
 ## Ports and parameters
 
@@ -46,14 +48,14 @@ RESET_CLOCKS must be at least 200 clocks and at least the start-up row's limit o
 
 The testbench (rtl/tb/tia_ctrl_tb.sv) runs the RTL against a reference model of the sequence that is written from the operation above, not from the RTL. The model is advanced on the same clock edges from the inputs just before each edge and is compared with every output once a clock. Next to the model, a set of checks reads only the output stream:
 
-- no clock in which two different sets of closed switches follow each other without a clock with every switch open, and never sel1m and park1m together,
+- no clock in which two different sets of closed switches follow each other without a clock with every switch open, except the step into the reset state that rst_n makes at once, and never sel1m and park1m together,
 - no switch moves while ready stays high,
 - with ready high, the switches match the synchronised request,
 - ready rises only after the settle count of the applied state, or after RESET_CLOCKS following a reset.
 
 The stimulus starts with directed cases and goes on with 500 random events from a fixed seed: range changes both ways, word changes in each range, changes of the inactive word, changes while settling, in the break clock and in the clock after a new state is applied, a word whose bits reach the synchroniser in two clocks, a range pulse shorter than a clock, and resets in every phase of the model. Input edges land at random points of the clock and now and then 1 ps before or after a rising edge. The testbench counts the range changes each way, the word changes and inactive-word changes in each range, the changes while settling, while reset holds ready low and in the clock after an apply, the edges 1 ps from a clock edge and the resets in each phase. A case that never happens is a failure.
 
-The reset test (rtl/tb/tia_ctrl_reset_tb.sv) starts from an unknown rst_n with no clock and with unknown and floating inputs. From the first reset edge on it samples every output each nanosecond and counts each unknown (x or z) one. It asserts and releases reset in each of the first clocks after a release, while settling, about the clock where ready rises, with the clock stopped, with the inputs unknown until two clocks after the release, and as a pulse shorter than a clock. During reset every output must be low.
+The reset test (rtl/tb/tia_ctrl_reset_tb.sv) starts from an unknown rst_n with no clock and with unknown and floating inputs. From the first reset edge on it samples every output each nanosecond and counts each unknown (x or z) one. It asserts and releases reset in each of the first clocks after a release, while settling, about the clock where ready rises, with the clock stopped, with the inputs unknown until two clocks after the release, and as a pulse shorter than a clock. During reset park1m must be high and every other output low.
 
 rtl/tb/logic_bench.py compiles and runs both benches with Icarus, then checks the settle counts against doc/range_change.csv. That file holds a header line `transition,range_mhz,settle_us` and one row a transition, where range_mhz is the range after the change and settle_us the measured settling. Lines that start with # are comments. The file must hold at least one change into each range. A row whose transition starts with startup or reset is compared with the reset hold instead of a settle count. Every miss counts as one failure, and so does a missing or garbled file. The command exits non-zero when Icarus fails or a result line is missing. `signoff sim signoff/tia.toml logic --corner typical --samples 0` runs it as the bench logic, and `make logic` runs it alone.
 
