@@ -85,7 +85,7 @@ From the run signoff run signoff/tia.toml of 2026-12-23 on commit 3b297c6 (SIGNO
 | opampb_pm | OpampB phase margin in its biquad feedback network with its C_IN load, both ranges | at least 45 deg | 81.76 | 105.9 | 75.95 | slow_cold range_mhz=1 | 30.95 | extracted | met |
 <!-- end of results table -->
 
-The stretch row noise_stretch_4m is missed (about 31 nA against the 20 nA stretch); stretch rows gate nothing. Thin margins, all met: the tone row at slow_hot in the 4 MHz range sits just under its upper limit, because the response has risen by about 0.4 dB at the tone's frequency there; and the notch at ss transistors with bcs passives and 85 C is about 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (the design failures document). Each loop's gain-bandwidth and crossover in place are in the loop table document (`make loops`), and the runs at all four crossings of the specification's ranges, outside CI, are in the crossings record (`make crossings`), with no binding row missed.
+The stretch row noise_stretch_4m is missed (about 31 nA against the 20 nA stretch); stretch rows gate nothing. Thin margins, all met: two of the 20 mismatch samples at slow_cold pick trim code 1 in the 4 MHz range, the lowest that keeps a spare step; the tone row at slow_hot in the 4 MHz range sits just under its upper limit, because the response has risen by about 0.4 dB at the tone's frequency there; and the notch at ss transistors with bcs passives and 85 C is about 40.5 dB deep, because R1 is a compromise between that crossing and the cold ones (the design failures document). Each loop's gain-bandwidth and crossover in place are in the loop table document (`make loops`), and the runs at all four crossings of the specification's ranges, outside CI, are in the crossings record (`make crossings`), with no binding row missed.
 
 The model (the document Model of the TIA) builds A(s), H(s) = s C_IN H2(s) and T = A / (1 + A H) from block runs at each corner, and its bench compares it with the whole TIA's ac at five times the bandwidth (row model_agreement). `make sweeps` runs it in time against interferer frequency and level at 1.08 V (the record Interferer sweeps). The range controller, its testbench, reset test and flow are described in the document Range controller, and `make range-change` records the settling after a range or trim change at slow_hot (the record Settling after a range change), which the logic bench holds the settle counts to.
 
