@@ -2,63 +2,85 @@
 * The embedded notch makes the outer loop conditionally stable: its gain is
 * above one where the biquad's phase turns through 180 deg. A pulse that
 * saturates OpampA lowers that gain, and a biquad with too little damping then
-* holds a rail-to-rail oscillation that never ends. Two pulses, a small one
-* (30 pC) and a large one (300 pC, the input is driven outside the rails), each
-* followed by 15 us, so that a recovery that never comes reads 15 us, over the
-* row's 10 us.
+* holds a rail-to-rail oscillation that never ends. Each pulse (30 pC small,
+* 300 pC large, which drives the input outside the rails) is followed by a
+* window longer than the row's 10 us, so that a recovery that never comes
+* reads the whole window.
 .include circuits/tia.sp
 .include benches/source_load.inc
 .include benches/supplies.inc
 xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 
-* Pin state during the pulses. 0 keeps the range's own pins. 1 drops every
-* control pin at reset_at, as in the break clock or in a powered macro whose
-* controller does not drive it yet. 2 moves to tia_ctrl's reset state at
-* reset_at (sel1m low, park1m high, trim 0), as an asynchronous reset does.
-* Both start from the range's own state, because the operating point with
+.param pulse_small = 100u
+.param pulse_large = 1m
+.param pulse_width = 300n
+.param window = 11u
+.param pulse_1_at = 1u
+.param pulse_2_at = {pulse_1_at + pulse_width + window}
+.param pulse_3_at = {pulse_2_at + pulse_width + window}
+
+* Pin states. With reset_pins = 0 the range's own pins stay, for a small and
+* a large pulse. With reset_pins = 1 the pins go through the states around a
+* reset, each entered from the one before: every control pin low at open_at
+* (the break clock, or a powered macro whose controller does not drive it
+* yet) for a small and a large pulse, then tia_ctrl's reset state at
+* reset_at (sel1m low, park1m high, trim 0) for a third, large pulse. The
+* run starts in the range's own state, because the operating point with
 * every switch open leaves the idle banks floating.
 .param reset_pins = 0
-.param reset_at = 0.5u
+.param open_at = 0.5u
+.param reset_at = {pulse_3_at - 0.5u}
+.param pulses = {reset_pins > 0 ? 3 : 2}
+.param tstop = {pulse_1_at + pulses * (pulse_width + window)}
 .param range_bit = {range_mhz < 2 ? 1 : 0}
 .param held = {reset_pins > 0 ? 0 : 1}
-.param sel_late = {held * range_bit}
-.param park_late = {reset_pins == 2 ? 1 : held * (1 - range_bit)}
+.param sel_open = {held * range_bit}
+.param park_open = {held * (1 - range_bit)}
+.param park_reset = {held * (1 - range_bit) + 1 - held}
 .func trim_bit(k) {floor(trim_code / 2 ** k) - 2 * floor(trim_code / 2 ** (k + 1))}
-vselbit selbit 0 dc {range_bit} pwl(0 {range_bit} {reset_at} {range_bit} {reset_at + 1n} {sel_late})
-vparkbit parkbit 0 dc {1 - range_bit} pwl(0 {1 - range_bit} {reset_at} {1 - range_bit} {reset_at + 1n} {park_late})
-vtrimbit0 trimbit0 0 dc {trim_bit(0)} pwl(0 {trim_bit(0)} {reset_at} {trim_bit(0)} {reset_at + 1n} {held * trim_bit(0)})
-vtrimbit1 trimbit1 0 dc {trim_bit(1)} pwl(0 {trim_bit(1)} {reset_at} {trim_bit(1)} {reset_at + 1n} {held * trim_bit(1)})
-vtrimbit2 trimbit2 0 dc {trim_bit(2)} pwl(0 {trim_bit(2)} {reset_at} {trim_bit(2)} {reset_at + 1n} {held * trim_bit(2)})
-vtrimbit3 trimbit3 0 dc {trim_bit(3)} pwl(0 {trim_bit(3)} {reset_at} {trim_bit(3)} {reset_at + 1n} {held * trim_bit(3)})
+vselbit selbit 0 dc {range_bit} pwl(0 {range_bit} {open_at} {range_bit} {open_at + 1n} {sel_open})
+vparkbit parkbit 0 dc {1 - range_bit} pwl(0 {1 - range_bit} {open_at} {1 - range_bit} {open_at + 1n} {park_open}
++ {reset_at} {park_open} {reset_at + 1n} {park_reset})
+vtrimbit0 trimbit0 0 dc {trim_bit(0)} pwl(0 {trim_bit(0)} {open_at} {trim_bit(0)} {open_at + 1n} {held * trim_bit(0)})
+vtrimbit1 trimbit1 0 dc {trim_bit(1)} pwl(0 {trim_bit(1)} {open_at} {trim_bit(1)} {open_at + 1n} {held * trim_bit(1)})
+vtrimbit2 trimbit2 0 dc {trim_bit(2)} pwl(0 {trim_bit(2)} {open_at} {trim_bit(2)} {open_at + 1n} {held * trim_bit(2)})
+vtrimbit3 trimbit3 0 dc {trim_bit(3)} pwl(0 {trim_bit(3)} {open_at} {trim_bit(3)} {open_at + 1n} {held * trim_bit(3)})
 .include benches/drivers.inc
 
 .param trim_force = -1
 .include benches/trim.inc
 
-.param pulse_small = 100u
-.param pulse_large = 1m
-.param pulse_width = 300n
-.param window = 15u
-.param first_at = 1u
-.param second_at = {first_at + pulse_width + window}
-.param tstop = {second_at + pulse_width + window}
-ipd pdn pdp dc 0 pwl(0 0 {first_at} 0 {first_at + 10n} {pulse_small}
-+ {first_at + pulse_width} {pulse_small} {first_at + pulse_width + 10n} 0
-+ {second_at} 0 {second_at + 10n} {pulse_large}
-+ {second_at + pulse_width} {pulse_large} {second_at + pulse_width + 10n} 0)
+* the third pulse is there only with reset_pins = 1
+ipd pdn pdp dc 0 pwl(0 0 {pulse_1_at} 0 {pulse_1_at + 10n} {pulse_small}
++ {pulse_1_at + pulse_width} {pulse_small} {pulse_1_at + pulse_width + 10n} 0
++ {pulse_2_at} 0 {pulse_2_at + 10n} {pulse_large}
++ {pulse_2_at + pulse_width} {pulse_large} {pulse_2_at + pulse_width + 10n} 0
++ {pulse_3_at} 0 {pulse_3_at + 10n} {(1 - held) * pulse_large}
++ {pulse_3_at + pulse_width} {(1 - held) * pulse_large} {pulse_3_at + pulse_width + 10n} 0)
 
 .csparam tstop = tstop
-.csparam first_end = {first_at + pulse_width + 10n}
-.csparam second_end = {second_at + pulse_width + 10n}
-.csparam second_at = second_at
+.csparam pulses = pulses
+.csparam pulse_1_at = pulse_1_at
+.csparam pulse_2_at = pulse_2_at
+.csparam pulse_3_at = pulse_3_at
+.csparam pulse_end = {pulse_width + 10n}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n $&tstop 0 10n
 linearize v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm)
 wrdata overload.txt v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm)
-echo "first_end_s = $&first_end"
-echo "second_at_s = $&second_at"
-echo "second_end_s = $&second_end"
+let pulse_1_end = pulse_1_at + pulse_end
+let pulse_2_end = pulse_2_at + pulse_end
+let pulse_3_end = pulse_3_at + pulse_end
+echo "pulses = $&pulses"
+echo "pulse_1_at_s = $&pulse_1_at"
+echo "pulse_1_end_s = $&pulse_1_end"
+echo "pulse_2_at_s = $&pulse_2_at"
+echo "pulse_2_end_s = $&pulse_2_end"
+if pulses > 2
+  echo "pulse_3_at_s = $&pulse_3_at"
+  echo "pulse_3_end_s = $&pulse_3_end"
+end
 .endc
 .end

@@ -293,25 +293,33 @@ def run_startup(folder):
 
 
 def run_overload(folder):
-    """Recovery after each of the two pulses, the worse of the two.
+    """Recovery after each input pulse, and the worst of them.
 
-    The first pulse's window ends where the second pulse starts. A recovery
-    that never comes counts as the whole window.
+    Each pulse's window runs from its end to the next pulse (the last one's
+    to the end of the record). A recovery that never comes counts as the
+    whole window.
     """
     log = os.path.join(folder, "run.log")
-    first_end = read_log_value(log, "first_end_s")
-    second_at = read_log_value(log, "second_at_s")
-    second_end = read_log_value(log, "second_end_s")
-    if not first_end < second_at < second_end:
-        raise ReadoutError("pulse times out of order")
+    count = read_log_value(log, "pulses")
+    if count != int(count) or count < 1:
+        raise ReadoutError(f"{log}: pulses = {count}")
+    count = int(count)
+    starts = [read_log_value(log, f"pulse_{k}_at_s") for k in range(1, count + 1)]
+    ends = [read_log_value(log, f"pulse_{k}_end_s") for k in range(1, count + 1)]
     table = read_table(os.path.join(folder, "overload.txt"))
     time = table["time"]
+    limits = starts[1:] + [float(time[-1]) + 1.0]
+    times = [t for pair in zip(starts, ends) for t in pair]
+    if any(b <= a for a, b in zip(times, times[1:])) or ends[-1] >= time[-1]:
+        raise ReadoutError(f"pulse times out of order or after the record: {times}")
     deviations = _op_amp_deviations(table)
-    first = time < second_at
-    first_settle = settle_time(time[first], [d[first] for d in deviations], SETTLE_LIMITS, first_end)
-    second_settle = settle_time(time, deviations, SETTLE_LIMITS, second_end)
-    return {"settle_small_us": first_settle * 1e6, "settle_large_us": second_settle * 1e6,
-            "settle_us": max(first_settle, second_settle) * 1e6}
+    figures = {}
+    for k, (end, limit) in enumerate(zip(ends, limits), start=1):
+        window = time < limit
+        settle = settle_time(time[window], [d[window] for d in deviations], SETTLE_LIMITS, end)
+        figures[f"settle_pulse_{k}_us"] = settle * 1e6
+    figures["settle_us"] = max(figures.values())
+    return figures
 
 
 def main(argv=None):

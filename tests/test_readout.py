@@ -247,15 +247,24 @@ def test_startup_missing_record_fails(tmp_path):
         readout.run_startup(str(tmp_path))
 
 
-OVERLOAD_LOG = "first_end_s = 1.31e-06\nsecond_at_s = 1.63e-05\nsecond_end_s = 1.661e-05\n"
+def overload_log(starts):
+    lines = [f"pulses = {len(starts)}"]
+    for k, start in enumerate(starts, start=1):
+        lines += [f"pulse_{k}_at_s = {start}", f"pulse_{k}_end_s = {start + 0.31e-6}"]
+    return "\n".join(lines) + "\n"
 
 
-def overload_file(folder, first_settles, second_settles, diff=True):
+PULSES = (1e-6, 12.3e-6, 23.6e-6)
+
+
+def overload_file(folder, settles, diff=True, starts=PULSES):
     """Overload record whose output leaves its window at each pulse and comes back at the given times."""
-    time = np.linspace(0, 31.61e-6, 3162)
+    (folder / "run.log").write_text(overload_log(starts[:len(settles)]))
+    time = np.linspace(0, starts[len(settles) - 1] + 11.31e-6, 3600)
     vcm = np.full_like(time, 0.432)
-    out = (time >= 1e-6) & (time < first_settles)
-    out |= (time >= 16.3e-6) & (time < second_settles)
+    out = np.zeros_like(time, dtype=bool)
+    for start, settle in zip(starts, settles):
+        out |= (time >= start) & (time < settle)
     vd = np.where(out, 0.5, 0.0) if diff else np.zeros_like(time)
     bcm = vcm if diff else np.where(out, 0.8, 0.432)
     columns = {"time": time, "v(outp)": vcm + vd / 2, "v(outn)": vcm - vd / 2, "v(xdut.b1)": bcm,
@@ -263,47 +272,57 @@ def overload_file(folder, first_settles, second_settles, diff=True):
     write_table(folder / "overload.txt", columns)
 
 
-@pytest.mark.parametrize("first,second,worst", [(3.31e-6, 18.61e-6, 2.0), (5.31e-6, 17.61e-6, 4.0)])
+@pytest.mark.parametrize("first,second,worst", [(3.31e-6, 14.61e-6, 2.0), (5.31e-6, 13.61e-6, 4.0)])
 def test_overload_takes_worse_pulse(tmp_path, first, second, worst):
-    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
-    overload_file(tmp_path, first, second)
+    overload_file(tmp_path, (first, second))
     figures = readout.run_overload(str(tmp_path))
     assert figures["settle_us"] == pytest.approx(worst, abs=0.03)
-    assert figures["settle_small_us"] == pytest.approx((first - 1.31e-6) * 1e6, abs=0.03)
-    assert figures["settle_large_us"] == pytest.approx((second - 16.61e-6) * 1e6, abs=0.03)
+    assert figures["settle_pulse_1_us"] == pytest.approx((first - 1.31e-6) * 1e6, abs=0.03)
+    assert figures["settle_pulse_2_us"] == pytest.approx((second - 12.61e-6) * 1e6, abs=0.03)
+
+
+@pytest.mark.parametrize("settles,worst", [((2.31e-6, 13.61e-6, 30.91e-6), 7.0),
+                                           ((8.31e-6, 13.61e-6, 24.91e-6), 7.0)])
+def test_overload_reads_every_pulse_of_the_reset_states(tmp_path, settles, worst):
+    overload_file(tmp_path, settles)
+    figures = readout.run_overload(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(worst, abs=0.03)
+    assert figures["settle_pulse_3_us"] == pytest.approx((settles[2] - 23.91e-6) * 1e6, abs=0.03)
 
 
 def test_overload_sees_a_common_mode_that_stays_out(tmp_path):
     # OpampB's common mode never comes back after the second pulse: the whole window
-    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
-    overload_file(tmp_path, 2e-6, 1.0, diff=False)
-    assert readout.run_overload(str(tmp_path))["settle_us"] == pytest.approx(15.0, abs=0.03)
+    overload_file(tmp_path, (2e-6, 1.0), diff=False)
+    assert readout.run_overload(str(tmp_path))["settle_us"] == pytest.approx(11.0, abs=0.03)
 
 
 def test_overload_oscillation_that_never_ends_reads_the_whole_window(tmp_path):
-    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
-    overload_file(tmp_path, 2e-6, 1.0)
+    overload_file(tmp_path, (2e-6, 13e-6, 25e-6))
     table = readout.read_table(str(tmp_path / "overload.txt"))
-    ring = 0.9 * np.sin(2 * math.pi * 6.4e6 * table["time"]) * (table["time"] > 16.3e-6)
+    ring = 0.9 * np.sin(2 * math.pi * 6.4e6 * table["time"]) * (table["time"] > 23.6e-6)
     table["v(outp)"] = table["v(xdut.xcore.vcm)"] + ring / 2
     table["v(outn)"] = table["v(xdut.xcore.vcm)"] - ring / 2
     write_table(tmp_path / "overload.txt", table)
-    assert readout.run_overload(str(tmp_path))["settle_us"] > 10
+    figures = readout.run_overload(str(tmp_path))
+    assert figures["settle_us"] > 10 and figures["settle_pulse_2_us"] < 1
 
 
 def test_overload_missing_line_or_file_fails(tmp_path):
-    (tmp_path / "run.log").write_text("first_end_s = 1.31e-06\nsecond_end_s = 1.661e-05\n")
-    overload_file(tmp_path, 2e-6, 17e-6)
+    overload_file(tmp_path, (2e-6, 13e-6))
+    (tmp_path / "run.log").write_text(overload_log(PULSES[:2]).replace("pulse_2_at_s", "pulse_two"))
     with pytest.raises(ReadoutError):
         readout.run_overload(str(tmp_path))
-    (tmp_path / "run.log").write_text(OVERLOAD_LOG)
+    (tmp_path / "run.log").write_text(overload_log(PULSES[:3]))
+    with pytest.raises(ReadoutError):
+        readout.run_overload(str(tmp_path))
+    (tmp_path / "run.log").write_text(overload_log(PULSES[:2]))
     (tmp_path / "overload.txt").unlink()
     with pytest.raises(ReadoutError):
         readout.run_overload(str(tmp_path))
 
 
 def test_overload_pulses_out_of_order_fail(tmp_path):
-    (tmp_path / "run.log").write_text("first_end_s = 2e-05\nsecond_at_s = 1.63e-05\nsecond_end_s = 1.661e-05\n")
-    overload_file(tmp_path, 2e-6, 17e-6)
+    overload_file(tmp_path, (2e-6, 13e-6))
+    (tmp_path / "run.log").write_text(overload_log((12.3e-6, 1e-6)))
     with pytest.raises(ReadoutError):
         readout.run_overload(str(tmp_path))
