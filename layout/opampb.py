@@ -1,6 +1,5 @@
 """OpampB layout from the IHP SG13G2 PCells, written to build/layout/opampb.gds."""
 
-import math
 import os
 import sys
 
@@ -10,92 +9,99 @@ sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import schematic  # noqa: E402
+
 OUTPUT = "build/layout/opampb.gds"
 
-# sizes as in circuits/opampb.sp: kind, w, l, ng, m, drain, gate, source, bulk (um)
-DEVICES = {
-    "bp0": ("pmos", 10, 0.5, 1, 1, "ib", "ib", "vdd", "vdd"),
-    "bp1": ("pmos", 10, 0.5, 1, 1, "vbn", "ib", "vdd", "vdd"),
-    "bp2": ("pmos", 10, 0.5, 1, 1, "vbcn", "ib", "vdd", "vdd"),
-    "bp3": ("pmos", 10, 0.5, 1, 4, "vgfn", "ib", "vdd", "vdd"),
-    "bcp": ("pmos", 10, 0.5, 1, 1, "vbcp", "vbcp", "xcp", "vdd"),
-    "bcpt": ("pmos", 2, 2, 1, 1, "xcp", "vbcp", "vdd", "vdd"),
-    "bn0": ("nmos", 4, 1, 1, 1, "vbn", "vbn", "vss", "vss"),
-    "bn1": ("nmos", 4, 1, 1, 1, "vbcp", "vbn", "vss", "vss"),
-    "bn2": ("nmos", 4, 1, 1, 4, "vgfp", "vbn", "vss", "vss"),
-    "bcn": ("nmos", 2.5, 0.5, 1, 1, "vbcn", "vbcn", "xcn", "vss"),
-    "bcnt": ("nmos", 1, 2, 1, 1, "xcn", "vbcn", "vss", "vss"),
-    "rfn": ("nmos", 10, 0.5, 1, 1, "vgfn", "vgfn", "rn", "vss"),
-    "rno": ("nmos", 3, 0.4, 1, 4, "rn", "rn", "vss", "vss"),
-    "rpo": ("pmos", 3.75, 0.15, 1, 4, "rp", "rp", "vdd", "vdd"),
-    "rfp": ("pmos", 40, 0.5, 4, 1, "vgfp", "vgfp", "rp", "rp"),
-    "tail": ("pmos", 10, 0.5, 1, 28, "tail", "ib", "vdd", "vdd"),
-    "spp": ("pmos", 10, 0.5, 1, 8, "sp", "ib", "vdd", "vdd"),
-    "cpp": ("pmos", 40, 0.5, 4, 1, "ap", "vbcp", "sp", "vdd"),
-    "fnp": ("nmos", 10, 0.5, 1, 1, "ap", "vgfn", "bp", "vss"),
-    "fpp": ("pmos", 40, 0.5, 4, 1, "bp", "vgfp", "ap", "ap"),
-    "cnp": ("nmos", 10, 0.5, 1, 1, "bp", "vbcn", "fp", "vss"),
-    "snp": ("nmos", 4, 1, 1, 6, "fp", "vbn", "vss", "vss"),
-    "scp": ("nmos", 32, 0.5, 4, 1, "fp", "cmd", "vss", "vss"),
-    "pop": ("pmos", 3.75, 0.15, 1, 54, "outp", "ap", "vdd", "vdd"),
-    "nop": ("nmos", 3, 0.4, 1, 54, "outp", "bp", "vss", "vss"),
-    "spn": ("pmos", 10, 0.5, 1, 8, "sn", "ib", "vdd", "vdd"),
-    "cpn": ("pmos", 40, 0.5, 4, 1, "an", "vbcp", "sn", "vdd"),
-    "fnn": ("nmos", 10, 0.5, 1, 1, "an", "vgfn", "bn", "vss"),
-    "fpn": ("pmos", 40, 0.5, 4, 1, "bn", "vgfp", "an", "an"),
-    "cnn": ("nmos", 10, 0.5, 1, 1, "bn", "vbcn", "fn", "vss"),
-    "snn": ("nmos", 4, 1, 1, 6, "fn", "vbn", "vss", "vss"),
-    "scn": ("nmos", 32, 0.5, 4, 1, "fn", "cmd", "vss", "vss"),
-    "pon": ("pmos", 3.75, 0.15, 1, 54, "outn", "an", "vdd", "vdd"),
-    "non": ("nmos", 3, 0.4, 1, 54, "outn", "bn", "vss", "vss"),
-    "cmt": ("pmos", 10, 0.5, 1, 4, "tcm", "ib", "vdd", "vdd"),
-    "cm1": ("pmos", 20, 0.5, 2, 1, "cmd", "vcms", "tcm", "vdd"),
-    "cm2": ("pmos", 20, 0.5, 2, 1, "cmx", "vcm", "tcm", "vdd"),
-    "cmd1": ("nmos", 4, 0.5, 1, 1, "cmd", "cmd", "vss", "vss"),
-    "cmd2": ("nmos", 4, 0.5, 1, 1, "cmx", "cmx", "vss", "vss"),
-}
+SCHEMATIC = "circuits/opampb.sp"
+SWITCH_SCHEMATIC = "circuits/tia_switch.sp"
 
-# input pair: units of each side in sections of ABBA groups, one dummy finger at each end of a section
-PAIR = {"units": 12, "sections": 2, "w": 20, "l": 0.5, "ng": 2,
-        "a": ("fp", "inp"), "b": ("fn", "inn"), "tail": "tail"}
+# layout choices: resistor segments (even), capacitor columns, input pair sections
+SEGMENTS = {"rzp": 4, "rzn": 4, "rcp": 2, "rcn": 2}
+CAP_COLUMNS = [["ccp", "cwp", "cabp", "csp"], ["ccn", "cwn", "cabn", "csn", "cgr"]]
+PAIR_SECTIONS = 2
+PAIR_TAIL = "tail"
 
-# tia_switch parameters of xswp and xswn, and their pins a, pa, pb, b
-SWITCH = {"wser": 50, "lser": 0.25, "wtgn": 60, "wtgp": 20, "ltg": 0.3, "wpark": 2, "lpark": 0.5}
-SWITCHES = {"swp": ("bp", "cpa", "cpb", "outp"), "swn": ("bn", "cna", "cnb", "outn")}
 
-# MIM capacitors: top plate, bottom plate, side (um)
-CAPS = {
-    "ccp": ("zp", "outp", 41.6), "cwp": ("cpa", "cpb", 20.0),
-    "cabp": ("ap", "bp", 15), "csp": ("sensep", "vcms", 12),
-    "ccn": ("zn", "outn", 41.6), "cwn": ("cna", "cnb", 20.0),
-    "cabn": ("an", "bn", 15), "csn": ("sensen", "vcms", 12),
-}
-CAP_COLUMNS = [["ccp", "cwp", "cabp", "csp"], ["ccn", "cwn", "cabn", "csn"]]
+def read_schematic():
+    """Devices, input pair, capacitors, resistors and switches of circuits/opampb.sp.
 
-# resistors: PCell, first and second terminal, w, total l, series segments (even)
-RESISTORS = {
-    "rzp": ("rsil", "bp", "zp", 1, 140, 4),
-    "rzn": ("rsil", "bn", "zn", 1, 140, 4),
-    "rcp": ("rppd", "sensep", "vcms", 0.5, 77, 2),
-    "rcn": ("rppd", "sensen", "vcms", 0.5, 77, 2),
-}
+    MOS: kind, w, l, ng, m, drain, gate, source, bulk (um). The input pair is
+    every PMOS on the tail net, drawn as one common-centroid array. Each
+    tia_switch instance is drawn flat from circuits/tia_switch.sp.
+    """
+    devices, caps, resistors, switches, pair = {}, {}, {}, {}, {}
+    for instance, model, nets, size in schematic.devices(SCHEMATIC, "opampb"):
+        name = instance[1:]
+        if model in schematic.MOS:
+            entry = (model.split("_")[-1], size["w"], size["l"], size["ng"], size["m"], *nets)
+            if entry[0] == "pmos" and nets[2] == PAIR_TAIL:
+                pair.setdefault((nets[0], nets[1]), []).append(entry)
+            else:
+                devices[name] = entry
+        elif model == "cap_cmim":
+            if abs(size["w"] - size["l"]) > 1e-6:
+                raise SystemExit(f"{instance}: only square capacitors are drawn")
+            caps[name] = (nets[0], nets[1], size["w"])
+        elif model in schematic.RESISTORS:
+            resistors[name] = (model, nets[0], nets[1], size["w"], size["l"], SEGMENTS[name])
+        elif model == "tia_switch":
+            ports, parts = schematic.switch_devices(SWITCH_SCHEMATIC, size)
+            mapping = dict(zip(ports, nets))
+            switches[name] = []
+            for part, part_model, part_nets, part_size in parts:
+                mapped = [mapping.get(net, f"{name}_{net}") for net in part_nets]
+                key = f"{name}.{part[1:]}"
+                devices[key] = (part_model.split("_")[-1], part_size["w"], part_size["l"],
+                                part_size["ng"], part_size["m"], *mapped)
+                switches[name].append(key)
+        else:
+            raise SystemExit(f"{instance}: no drawing for model {model}")
+
+    # input pair: two equal halves of equal units
+    if len(pair) != 2:
+        raise SystemExit(f"input pair: {len(pair)} drain and gate groups on {PAIR_TAIL}")
+    (a, units_a), (b, units_b) = pair.items()
+    shapes = {(kind, w, l, ng, m, bulk) for kind, w, l, ng, m, _, _, _, bulk in units_a + units_b}
+    if len(units_a) != len(units_b) or len(shapes) != 1:
+        raise SystemExit("input pair: halves differ in count or size")
+    _, w, l, ng, m, bulk = shapes.pop()
+    if m != 1 or ng % 2:
+        raise SystemExit("input pair: units need an even ng and no m")
+    pair = {"units": len(units_a), "sections": PAIR_SECTIONS, "w": w, "l": l, "ng": ng,
+            "a": a, "b": b, "tail": PAIR_TAIL, "bulk": bulk}
+    return devices, pair, caps, resistors, switches
+
+
+DEVICES, PAIR, CAPS, RESISTORS, SWITCHES = read_schematic()
+
+
+def switch_row(kind):
+    return [key for keys in SWITCHES.values() for key in keys if DEVICES[key][0] == kind]
+
 
 # rows from bottom to top; the output stages and switches sit level with the Miller capacitors
 ROWS = [
     ["rzp", "rcp", "rcn", "rzn"],
     ["nop", "non"],
     ["pop", "rpo", "pon"],
-    ["swp.sa", "swp.sbn", "swp.ka", "swp.kb", "swp.ds1", "swp.ds3", "swp.dp1", "swp.dp3",
-     "swn.sa", "swn.sbn", "swn.ka", "swn.kb", "swn.ds1", "swn.ds3", "swn.dp1", "swn.dp3"],
-    ["swp.sbp", "swp.ds2", "swp.ds4", "swp.dp2", "swp.dp4",
-     "swn.sbp", "swn.ds2", "swn.ds4", "swn.dp2", "swn.dp4"],
+    switch_row("nmos"),
+    switch_row("pmos"),
     ["fnp", "cnp", "scp", "rfn", "bcn", "scn", "cnn", "fnn"],
-    ["snp", "bn0", "bn1", "bn2", "rno", "bcnt", "cmd1", "cmd2", "snn"],
-    ["cpp", "cpn", "rfp", "fpp", "fpn"],
+    ["snp", "bn0", "bn1", "rno", "sd", "sm", "pass", "bcnt", "cmd1", "cmd2", "snn"],
+    ["cpp", "cpn", "rfp", "sen", "fpp", "fpn"],
     ["spp", "tail", "spn"],
     ["pair"],
-    ["bp0", "bp1", "bp2", "bcp", "bcpt", "bp3", "cmt", "cm1", "cm2"],
+    ["bp0", "bp1", "bp2", "bcp", "bcpt", "bp3", "ref", "cmt", "cm1", "cm2"],
 ]
+placed = [name for names in ROWS for name in names if name != "pair" and name not in RESISTORS]
+unplaced = set(DEVICES) - set(placed)
+unknown = set(placed) - set(DEVICES)
+if unplaced or unknown or len(placed) != len(set(placed)):
+    raise SystemExit(f"rows: unplaced {sorted(unplaced)}, unknown {sorted(unknown)}")
+if {name for column in CAP_COLUMNS for name in column} != set(CAPS):
+    raise SystemExit("capacitor columns do not hold exactly the schematic's capacitors")
 
 PORTS = ["inp", "inn", "outp", "outn", "sensep", "sensen", "vcm", "ib", "sel1m", "park1m", "vdd", "vss"]
 WIDE = {"vdd": 1.2, "vss": 1.2, "outp": 0.6, "outn": 0.6}
@@ -143,31 +149,6 @@ def pcell(name, params, x, y):
 def via1_pad(x, y):
     rect("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
     rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def switch_devices(prefix, a, pa, pb, b):
-    s = SWITCH
-    fingers = {key: math.ceil(s[key] / 10.001) for key in ("wser", "wtgn", "wtgp", "wpark")}
-    net = {name: f"{prefix}_{name}" for name in ("selb", "selp", "parkb", "parkp")}
-    return {
-        f"{prefix}.ds1": ("nmos", 1, 0.13, 1, 1, net["selb"], "sel1m", "vss", "vss"),
-        f"{prefix}.ds2": ("pmos", 2, 0.13, 1, 1, net["selb"], "sel1m", "vdd", "vdd"),
-        f"{prefix}.ds3": ("nmos", 2, 0.13, 1, 1, net["selp"], net["selb"], "vss", "vss"),
-        f"{prefix}.ds4": ("pmos", 4, 0.13, 1, 1, net["selp"], net["selb"], "vdd", "vdd"),
-        f"{prefix}.dp1": ("nmos", 1, 0.13, 1, 1, net["parkb"], "park1m", "vss", "vss"),
-        f"{prefix}.dp2": ("pmos", 2, 0.13, 1, 1, net["parkb"], "park1m", "vdd", "vdd"),
-        f"{prefix}.dp3": ("nmos", 1, 0.13, 1, 1, net["parkp"], net["parkb"], "vss", "vss"),
-        f"{prefix}.dp4": ("pmos", 2, 0.13, 1, 1, net["parkp"], net["parkb"], "vdd", "vdd"),
-        f"{prefix}.sa": ("nmos", s["wser"], s["lser"], fingers["wser"], 1, a, net["selp"], pa, "vss"),
-        f"{prefix}.sbn": ("nmos", s["wtgn"], s["ltg"], fingers["wtgn"], 1, b, net["selp"], pb, "vss"),
-        f"{prefix}.sbp": ("pmos", s["wtgp"], s["ltg"], fingers["wtgp"], 1, b, net["selb"], pb, "vdd"),
-        f"{prefix}.ka": ("nmos", s["wpark"], s["lpark"], fingers["wpark"], 1, pa, net["parkp"], "vcm", "vss"),
-        f"{prefix}.kb": ("nmos", s["wpark"], s["lpark"], fingers["wpark"], 1, pb, net["parkp"], "vcm", "vss"),
-    }
-
-
-for prefix, pins in SWITCHES.items():
-    DEVICES.update(switch_devices(prefix, *pins))
 
 
 class Row:
@@ -284,7 +265,7 @@ def build_row(names, y, x0):
         if name in RESISTORS:
             row.resistor(name)
             continue
-        kind, bulk = ("pmos", "vdd") if name == "pair" else (DEVICES[name][0], DEVICES[name][8])
+        kind, bulk = ("pmos", PAIR["bulk"]) if name == "pair" else (DEVICES[name][0], DEVICES[name][8])
         nwell = kind == "pmos"
         if group and (group[0], group[1]) != (bulk, nwell):
             if group[1]:

@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+"""Operating point of the TIA in place: each op-amp's DC gain and OpampB's quiescent current."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import netlist  # noqa: E402
+from model.measure import ReadoutError, read_table  # noqa: E402
+
+REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RANGE_MHZ")
+
+# OpampB's output-stage current per side at typical, 709.4 uA in both ranges
+# (signoff sim signoff/tia.toml operating_point --corner typical, extracted OpampB,
+# the redrawn OpampB of this bench's first commit)
+IQ_TYPICAL_UA = 709.4
+
+# timing of the settled transient
+RAMP_S = 1e-6
+SETTLE_S = {1: 6e-6, 4: 3e-6}
+STEP_SETTLE_S = {1: 9e-6, 4: 3.5e-6}
+WINDOW_S = 1e-6
+EDGE_S = 0.2e-6
+STEP_PRINT_S = 0.1e-6
+STEP_MAX_S = 0.5e-6
+
+# differential input current of the gain steps, 50 mV per side on the TIA output
+STEP_A = 5e-6
+
+# A window counts as settled when its two halves differ by less than this
+# share of the step that each differential input makes.
+DRIFT = 0.01
+
+# The gains are differences of a few uV between node voltages. Newton converges
+# far below these tolerances on a settled circuit: reltol 1e-6, vntol 1e-9,
+# abstol 1e-14 and a 0.1 us step limit moved no gain by more than 0.02 dB.
+TOLERANCES = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
+
+# op-amp instances in tia_core: inputs (+, -) and outputs (+, -), all nets of tia_core
+OPAMPS = {
+    "opampa": (("iinp", "iinn"), ("outp", "outn")),
+    "opampb": (("y2", "y1"), ("b1", "b2")),
+    "opampc": (("z2", "z1"), ("c1", "c2")),
+}
+TOP_NETS = ("iinp", "iinn", "outp", "outn")
+TIA_NETS = ("b1", "b2", "c1", "c2")
+
+# OpampB's output devices by their nets inside opampb: side, model, gate, channel ends
+OUTPUT_DEVICES = (
+    ("p", "sg13_lv_pmos", "ap", {"outp", "vdd"}),
+    ("p", "sg13_lv_nmos", "bp", {"outp", "vss"}),
+    ("n", "sg13_lv_pmos", "an", {"outn", "vdd"}),
+    ("n", "sg13_lv_nmos", "bn", {"outn", "vss"}),
+)
+OPAMPB_PATH = "xdut.xcore.xopb"
+
+
+def subckt_lines(path, name):
+    """Lines of one subcircuit of a netlist, continuations joined, comments dropped."""
+    if not os.path.isfile(path):
+        raise ReadoutError(f"missing netlist {path}")
+    lines, inside, found = [], False, False
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split(";")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+"):
+                if inside and lines:
+                    lines[-1] += " " + line[1:]
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                inside, found = True, True
+                continue
+            if inside and words[0].lower() == ".ends":
+                inside = False
+                break
+            if inside:
+                lines.append(line)
+    if not found:
+        raise ReadoutError(f"{path}: no subcircuit {name}")
+    if inside:
+        raise ReadoutError(f"{path}: subcircuit {name} has no .ends")
+    return lines
+
+
+def output_devices(path):
+    """OpampB's output MOS found by their nets: {side: [(instance, model, kind)]}.
+
+    The extracted netlist renumbers its devices and merges fingers, so the
+    names are looked up on every run. Every side needs its PMOS and its NMOS.
+    """
+    found = {"p": [], "n": []}
+    for line in subckt_lines(path, "opampb"):
+        words = [w.lower() for w in line.split() if "=" not in w]
+        if len(words) < 6 or not words[0].startswith("x"):
+            continue
+        name, drain, gate, source, _, model = words[:6]
+        for side, kind, gate_net, ends in OUTPUT_DEVICES:
+            if model == kind and gate == gate_net and {drain, source} == ends:
+                found[side].append((name, model, "pmos" if "pmos" in model else "nmos"))
+    for side, devices in found.items():
+        kinds = {kind for _, _, kind in devices}
+        if kinds != {"pmos", "nmos"}:
+            raise ReadoutError(f"{path}: output side {side} lacks {sorted({'pmos', 'nmos'} - kinds)}")
+    return found
+
+
+def probe(name, model):
+    """ngspice vector of a kit MOS's channel current, inside OpampB."""
+    return f"@n.{OPAMPB_PATH}.{name}.n{model}[ids]"
+
+
+def node(net):
+    if net in TOP_NETS:
+        return net
+    return f"xdut.{net}" if net in TIA_NETS else f"xdut.xcore.{net}"
+
+
+def timeline(range_mhz):
+    """Ends of the quiescent, positive and negative windows, and the stop time."""
+    quiet = RAMP_S + SETTLE_S[range_mhz]
+    positive = quiet + STEP_SETTLE_S[range_mhz]
+    negative = positive + STEP_SETTLE_S[range_mhz]
+    return quiet, positive, negative
+
+
+def deck(env, devices, range_mhz):
+    quiet, positive, negative = timeline(range_mhz)
+    ramp = f"0 0 {RAMP_S:g} "
+    step = (f"0 0 {quiet:g} 0 {quiet + EDGE_S:g} {STEP_A:g} {positive:g} {STEP_A:g}"
+            f" {positive + EDGE_S:g} {-STEP_A:g}")
+    columns = []
+    lines = [f"* operating point: settled transient at {env.get('SIGNOFF_CORNER', 'the corner')}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             ".control", "set num_threads=1", ".endc",
+             netlist.expand("circuits/tia.sp"), netlist.expand("benches/source_load.inc"),
+             "xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia",
+             "",
+             "* supply and reference ramped up from zero (tran uic), as at power-on",
+             f"vdd vdd 0 dc {{vdd}} pwl({ramp}{{vdd}})",
+             "vrefsup refsup 0 dc {vdd}",
+             f"iref refsup iref dc {{iref}} pwl({ramp}{{iref}})",
+             netlist.expand("benches/pins.inc"),
+             ".param trim_force = -1",
+             netlist.expand("benches/trim.inc"),
+             "",
+             "* differential input: none, then a step each way",
+             f"ipd pdn pdp dc 0 pwl({step})",
+             "",
+             ".control",
+             f"option {TOLERANCES}"]
+    saves = []
+    for tag, ((inp, inn), (outp, outn)) in OPAMPS.items():
+        saves += [f"v({node(n)})" for n in (inp, inn, outp, outn)]
+    for side, found in devices.items():
+        saves += [probe(name, model) for name, model, _ in found]
+    lines.append("save " + " ".join(saves))
+    lines.append(f"tran {STEP_PRINT_S:g} {negative:g} 0 {STEP_MAX_S:g} uic")
+    for tag, ((inp, inn), (outp, outn)) in OPAMPS.items():
+        lines.append(f"let {tag}_in = v({node(inp)}) - v({node(inn)})")
+        lines.append(f"let {tag}_out = v({node(outp)}) - v({node(outn)})")
+        columns += [f"{tag}_in", f"{tag}_out"]
+    for side, found in devices.items():
+        for kind in ("pmos", "nmos"):
+            terms = [f"abs({probe(name, model)})" for name, model, k in found if k == kind]
+            lines.append(f"let iq_{side}_{kind} = {' + '.join(terms)}")
+            columns.append(f"iq_{side}_{kind}")
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata operating_point.txt {' '.join(columns)}",
+              f'echo "window_ends_s = {quiet:g} {positive:g} {negative:g}"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_mean(time, signal, end, width=WINDOW_S):
+    """Time average of signal over [end - width, end], and its drift (second half less first)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    start = end - width
+    if time[0] > start or time[-1] < end * (1 - 1e-9):
+        raise ReadoutError(f"record does not cover the window {start:.4g} to {end:.4g} s")
+    grid = np.linspace(start, end, 201)
+    values = np.interp(grid, time, signal)
+    halves = values[:101].mean(), values[100:].mean()
+    return float(values.mean()), float(halves[1] - halves[0])
+
+
+def dc_gain(table, tag, ends):
+    """Differential DC gain of one op-amp from its positive and negative windows."""
+    _, positive, negative = ends
+    time = table["time"]
+    readings = {}
+    for column in (f"{tag}_in", f"{tag}_out"):
+        if column not in table:
+            raise ReadoutError(f"record has no {column} column")
+        plus, drift_plus = window_mean(time, table[column], positive)
+        minus, drift_minus = window_mean(time, table[column], negative)
+        delta = plus - minus
+        if delta == 0:
+            raise ReadoutError(f"{column} does not move with the input step")
+        if max(abs(drift_plus), abs(drift_minus)) > DRIFT * abs(delta):
+            raise ReadoutError(f"{column} still drifts at the end of a window")
+        readings[column] = delta
+    gain = readings[f"{tag}_out"] / readings[f"{tag}_in"]
+    if gain <= 0:
+        raise ReadoutError(f"{tag}: output moves against its input, gain {gain:.4g}")
+    return 20 * math.log10(gain)
+
+
+def quiescent(table, ends):
+    """OpampB's output-stage current per side, the mean of its PMOS and NMOS, in uA."""
+    quiet = ends[0]
+    currents = {}
+    for side in ("p", "n"):
+        values = []
+        for kind in ("pmos", "nmos"):
+            column = f"iq_{side}_{kind}"
+            if column not in table:
+                raise ReadoutError(f"record has no {column} column")
+            mean, drift = window_mean(table["time"], table[column], quiet)
+            if mean <= 0:
+                raise ReadoutError(f"{column} carries no current")
+            if abs(drift) > DRIFT * mean:
+                raise ReadoutError(f"{column} still drifts at the end of the quiescent window")
+            values.append(mean)
+        currents[side] = 1e6 * sum(values) / 2
+    return currents
+
+
+def worse_ratio(currents, typical=IQ_TYPICAL_UA):
+    """The side's current over the typical that lies farther from 1 in ratio."""
+    if typical <= 0:
+        raise ReadoutError("typical current must be positive")
+    ratios = [currents[side] / typical for side in sorted(currents)]
+    return max(ratios, key=lambda r: abs(math.log(r)))
+
+
+def read_ends(log):
+    pattern = re.compile(r"^\s*window_ends_s\s*=\s*(\S+)\s+(\S+)\s+(\S+)")
+    ends = None
+    with open(log) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match:
+                ends = tuple(float(x) for x in match.groups())
+    if ends is None:
+        raise ReadoutError(f"{log}: no window_ends_s line")
+    return ends
+
+
+def readout(folder):
+    table = read_table(os.path.join(folder, "operating_point.txt"))
+    ends = read_ends(os.path.join(folder, "operating_point.log"))
+    figures = {f"gain_{tag}_db": dc_gain(table, tag, ends) for tag in OPAMPS}
+    currents = quiescent(table, ends)
+    figures["iq_opampb_p_ua"] = currents["p"]
+    figures["iq_opampb_n_ua"] = currents["n"]
+    figures["iq_opampb_ratio"] = worse_ratio(currents)
+    return figures
+
+
+def run(env):
+    missing = [name for name in REQUIRED if not env.get(name)]
+    if missing:
+        raise ReadoutError(f"not set: {', '.join(missing)}")
+    folder = env["SIGNOFF_DIR"]
+    range_mhz = int(float(env["SIGNOFF_RANGE_MHZ"]))
+    if range_mhz not in SETTLE_S:
+        raise ReadoutError(f"no timing for the {range_mhz} MHz range")
+    devices = output_devices(env["SIGNOFF_NETLIST"])
+    path = os.path.join(folder, "operating_point.sp")
+    log = os.path.join(folder, "operating_point.log")
+    with open(path, "w") as handle:
+        handle.write(deck(env, devices, range_mhz))
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    errors = [line.strip() for line in text.splitlines()
+              if re.match(r"\s*(error|.*fatal)", line, re.IGNORECASE)]
+    if code != 0 or errors:
+        raise ReadoutError(f"ngspice exit {code}; {'; '.join(errors[:3])}")
+    match = re.findall(r"^trim_code = (\S+)", text, re.MULTILINE)
+    if not match:
+        raise ReadoutError("no trim_code in the log")
+    figures = {"trim_code": float(match[-1])}
+    figures.update(readout(folder))
+    return figures
+
+
+def main():
+    try:
+        figures = run(os.environ)
+    except (ReadoutError, OSError, ValueError) as error:
+        print(f"operating point bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
