@@ -1,7 +1,7 @@
 # TIA build, benches and checks
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac compression offset noise supply function stability startup overload
+BENCHES := ac compression offset noise supply function stability startup overload operating_point
 BENCH ?= ac
 CORNER ?= typical
 

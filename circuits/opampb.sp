@@ -111,8 +111,8 @@ xswn bn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=50u lser=0.25u wtg
 * on the load side of the stability testbench's break.
 xrcp sensep vcms vss rppd w=0.5u l=77u  ; 39 kOhm, light load on the output
 xrcn sensen vcms vss rppd w=0.5u l=77u  ; 39 kOhm, light load on the output
-xcsp sensep vcms cap_cmim w=12u l=12u  ; 0.2 pF bypass, lead in the CMFB loop
-xcsn sensen vcms cap_cmim w=12u l=12u  ; 0.2 pF bypass, lead in the CMFB loop
+xcsp sensep vcms cap_cmim w=16.4u l=16.4u  ; 0.38 pF bypass, lead in the CMFB loop
+xcsn sensen vcms cap_cmim w=16.4u l=16.4u  ; 0.38 pF bypass, lead in the CMFB loop
 xcmt tcm ib vdd vdd sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u m=4  ; 40 uA CMFB tail; tcm 0.91 V typical, 0.92 V slow_cold
 xcm1 cmd vcms tcm tcm sg13_lv_pmos w=30u l=0.5u as=8.7p ad=8.7p ps=60.58u pd=60.58u ng=3  ; CMFB pair, sense side, well on the tail
 xcm2 cmx vcm tcm tcm sg13_lv_pmos w=30u l=0.5u as=8.7p ad=8.7p ps=60.58u pd=60.58u ng=3  ; CMFB pair, reference side

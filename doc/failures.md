@@ -65,3 +65,12 @@ OpampB's sign-off bench (benches/opampb_loop.sp) still carried the biquad networ
 
 ## Model bench's OpampA deck railed at slow_cold
 In the whole `signoff run signoff/tia.toml` of commit 9071246 the model bench failed at slow_cold in the 1 MHz range: the operating point of OpampA's open-loop deck needed gmin and source stepping and ended with the output at a rail, and the bench stopped on a low-frequency gain that was not positive. The bench's runs on commit 9353d76, before the trim pin drivers moved into benches/pins.inc, had passed there. That file was inlined into the op-amp decks and brought the trim pins' sources and drivers, which no op-amp deck uses. With only the range pins in the op-amp decks, the bench gave 0.475 and 0.860 dB at slow_cold and 0.36 to 1.15 dB at the other corners (`signoff sim signoff/tia.toml model` at each corner, on the tree of commit 3b297c6). The deck's operating point stays sensitive at that corner; the bench stops, and never prints a figure, when it rails.
+
+## OpampB's replica sink under 40 mV at slow_cold
+OpampB's PMOS-side class-AB replica stacked the output PMOS replica and the floating PMOS replica over a current sink. The sink's drain is the floating PMOS gate, vgfp, and the main path fixes that voltage at VDD less the output PMOS's Vsg and the floating PMOS's Vsg, about 0.04 V at ss, 1.08 V, -20 C once the quiescent current tracks. No sizing of the replica moves it. A sink at 2.5 uA a unit with L = 2 um still lost 20 % of its current in the knee, and the quiescent current at slow_cold came out 0.55 of typical (operating-point runs of OpampB alone, schematic, uncommitted variants on commit 7afbb67). The string is now regulated: a pass NMOS sits under the replica, and a loop sets its gate so that a quarter copy of the floating PMOS replica carries 10 uA. The pass device runs in triode at the slow corners by design, and the current-defining devices stay saturated.
+
+## OpampB margin lost to a denser floating pair and longer output devices
+Moving the floating pair to a 60/20 uA split with a 30/0.5 floating NMOS (to lower vgfn) cut OpampB's in-place margin at ff_wcs_cold in the 4 MHz range from 59.3 to 52.0 deg, and output devices at L = 0.2 and 0.5 um (for headroom) cut it to 51.2 deg (stability bench, schematic, uncommitted variants on commit 7afbb67). The split is back to 40/40 uA with a 20/0.5 floating NMOS and an 80/0.5 floating PMOS, and the output devices keep their lengths with 60 units a side. Better tracking also lowers the quiescent current at the fast corners, where the old design ran 1.44 times typical, so 60 units bring the typical current to 0.7 mA to keep the margin there.
+
+## CMFB balance and margin in the wider CMFB parts
+A 40/0.5 CMFB pair (for its tail's headroom) took 6 deg of OpampB's CMFB margin at ss_bcs_hot in the 1 MHz range (59.8 to 53.7 deg, stability bench, schematic); 30/0.5 is used. A wider CMFB sink (48/0.5 with a 6/0.5 diode, same ratio) put OpampB's output common mode 15 mV low at slow_cold because the diode and the sink no longer matched, so the sink stays 32/0.5. A CMFB tail at half density from its own diode came out 28 % high because the NMOS feeding that diode sits 0.4 V higher than the reference diode.
