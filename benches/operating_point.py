@@ -16,9 +16,8 @@ from model.measure import ReadoutError, read_table  # noqa: E402
 
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RANGE_MHZ")
 
-# OpampB's output-stage current per side at typical, 709.4 uA in both ranges
-# (signoff sim signoff/tia.toml operating_point --corner typical, extracted OpampB,
-# the redrawn OpampB of this bench's first commit)
+# OpampB's output-stage current per side at typical, both ranges, extracted OpampB
+# (signoff sim signoff/tia.toml operating_point --corner typical, commit c21c0ed)
 IQ_TYPICAL_UA = 709.4
 
 # timing of the settled transient
@@ -39,7 +38,8 @@ DRIFT = 0.01
 
 # The gains are differences of a few uV between node voltages. Newton converges
 # far below these tolerances on a settled circuit: reltol 1e-6, vntol 1e-9,
-# abstol 1e-14 and a 0.1 us step limit moved no gain by more than 0.02 dB.
+# abstol 1e-14 and a 0.1 us step limit moved no gain by more than 0.02 dB
+# (typical and slow_hot, both ranges, commit 1138fc4).
 TOLERANCES = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
 
 # op-amp instances in tia_core: inputs (+, -) and outputs (+, -), all nets of tia_core

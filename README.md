@@ -132,7 +132,9 @@ C_IN is a fixed part plus binary-weighted trim units, four bits for each range o
 
 The biquad's damping resistor R1 is 10.7 kOhm in the 4 MHz range and 17.4 kOhm in the 1 MHz range (an NMOS driven by park1m shorts the series part). The notch makes the outer loop conditionally stable, and with 17.4 kOhm in the 4 MHz range an overload pulse left the biquad oscillating, as did the start-up at ss transistors with bcs passives and 85 C with 13 kOhm; the overload bench and signoff/tia_crossing.toml hold that (the design failures document, and the design review, row R13).
 
-OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. In the CI run on commit 6f541d9 the drawn layout measured 219.6 x 227.4 um (49,930 um2, also printed by `signoff run signoff/opampb.toml` as opampb.area_um2), with 2,177 fF of wiring capacitance in Magic's extracted netlist (the sum of its 639 capacitors). Its loop margin in its own bench is in the results table (row opampb_pm).
+OpampB is drawn (layout/opampb.py, `make layout`, the kit's PCells with a common-centroid input pair) and signed off on its own in signoff/opampb.toml: DRC, LVS and its loop margin on Magic's extracted netlist. The script takes every size from circuits/opampb.sp and the switches' from circuits/tia_switch.sp (layout/schematic.py), so a size is changed in the netlist only. `make extract` also merges its parallel fingers (layout/merge_fingers.py) into the netlist that every TIA row simulates. In the run `signoff run signoff/opampb.toml` on commit c21c0ed the drawn layout measured 230.2 x 236.2 um (54,380 um2, printed as opampb.area_um2), with 2,419 fF of wiring capacitance in Magic's extracted netlist (opampb.wiring_fF, 680 capacitors). Its loop margin in its own bench is in the results table (row opampb_pm).
+
+OpampB's class-AB output stage is biased by two replica strings. On the NMOS side a 40 uA source feeds the floating NMOS replica over the output NMOS replica. On the PMOS side the floating PMOS's gate sits only about 40 mV above ground at ss, 1.08 V and -20 C, so no current source fits under that replica: a pass NMOS sits there instead, and a small loop drives its gate so that a quarter copy of the replica carries 10 uA. The operating-point testbench (benches/operating_point.py) settles the whole TIA from a power-up transient and reads each op-amp's DC gain in place and OpampB's quiescent output current per side (rows gain_opampa_dc, gain_opampb_dc, gain_opampc_dc and iq_opampb, and their crossing rows). It finds OpampB's output devices by their nets in the netlist of the run, because the extracted netlist renumbers and merges them.
 
 ![OpampB layout](doc/plots/opampb_layout.png)
 

@@ -73,4 +73,4 @@ OpampB's PMOS-side class-AB replica stacked the output PMOS replica and the floa
 Moving the floating pair to a 60/20 uA split with a 30/0.5 floating NMOS (to lower vgfn) cut OpampB's in-place margin at ff_wcs_cold in the 4 MHz range from 59.3 to 52.0 deg, and output devices at L = 0.2 and 0.5 um (for headroom) cut it to 51.2 deg (stability bench, schematic, uncommitted variants on commit 7afbb67). The split is back to 40/40 uA with a 20/0.5 floating NMOS and an 80/0.5 floating PMOS, and the output devices keep their lengths with 60 units a side. Better tracking also lowers the quiescent current at the fast corners, where the old design ran 1.44 times typical, so 60 units bring the typical current to 0.7 mA to keep the margin there.
 
 ## CMFB balance and margin in the wider CMFB parts
-A 40/0.5 CMFB pair (for its tail's headroom) took 6 deg of OpampB's CMFB margin at ss_bcs_hot in the 1 MHz range (59.8 to 53.7 deg, stability bench, schematic); 30/0.5 is used. A wider CMFB sink (48/0.5 with a 6/0.5 diode, same ratio) put OpampB's output common mode 15 mV low at slow_cold because the diode and the sink no longer matched, so the sink stays 32/0.5. A CMFB tail at half density from its own diode came out 28 % high because the NMOS feeding that diode sits 0.4 V higher than the reference diode.
+A 40/0.5 CMFB pair (for its tail's headroom) took 6 deg of OpampB's CMFB margin at ss_bcs_hot in the 1 MHz range (59.8 to 53.7 deg, stability bench, schematic); 30/0.5 is used. A wider CMFB sink (48/0.5 with a 6/0.5 diode, same ratio) put OpampB's output common mode 15 mV low at slow_cold because the diode and the sink no longer matched, so the sink stays 32/0.5. A CMFB tail at half density from its own diode came out 28 % high because the NMOS feeding that diode sits 0.4 V higher than the reference diode. The CMFB bypass capacitors then went from 0.2 to 0.38 pF, which gave back 1.6 deg at fast_cold and 2.8 deg at ss_bcs_hot in the 1 MHz range (53.4 and 51.7 deg, stability bench, extracted OpampB, commit c21c0ed).
