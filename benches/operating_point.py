@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import netlist  # noqa: E402
-from model.measure import ReadoutError, read_table  # noqa: E402
+from measure import netlist  # noqa: E402
+from measure.signals import ReadoutError, read_table  # noqa: E402
 
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RANGE_MHZ")
 

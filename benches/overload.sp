@@ -64,6 +64,10 @@ ipd pdn pdp dc 0 pwl(0 0 {pulse_1_at} 0 {pulse_1_at + 10n} {pulse_small}
 .csparam pulse_2_at = pulse_2_at
 .csparam pulse_3_at = pulse_3_at
 .csparam pulse_end = {pulse_width + 10n}
+* each pulse's read-out window ends where the next pin change or pulse comes
+.csparam pulse_1_until = pulse_2_at
+.csparam pulse_2_until = {reset_pins > 0 ? reset_at : tstop}
+.csparam pulse_3_until = tstop
 .control
 set wr_singlescale
 set wr_vecnames
@@ -76,11 +80,14 @@ let pulse_3_end = pulse_3_at + pulse_end
 echo "pulses = $&pulses"
 echo "pulse_1_at_s = $&pulse_1_at"
 echo "pulse_1_end_s = $&pulse_1_end"
+echo "pulse_1_until_s = $&pulse_1_until"
 echo "pulse_2_at_s = $&pulse_2_at"
 echo "pulse_2_end_s = $&pulse_2_end"
+echo "pulse_2_until_s = $&pulse_2_until"
 if pulses > 2
   echo "pulse_3_at_s = $&pulse_3_at"
   echo "pulse_3_end_s = $&pulse_3_end"
+  echo "pulse_3_until_s = $&pulse_3_until"
 end
 .endc
 .end

@@ -295,29 +295,30 @@ def run_startup(folder):
 def run_overload(folder):
     """Recovery after each input pulse, and the worst of them.
 
-    Each pulse's window runs from its end to the next pulse (the last one's
-    to the end of the record). A recovery that never comes counts as the
-    whole window.
+    Each pulse's window runs from its end until the time that the deck gives
+    (the next pulse or pin change, or the end of the run). A recovery that
+    never comes counts as the whole window.
     """
     log = os.path.join(folder, "run.log")
     count = read_log_value(log, "pulses")
     if count != int(count) or count < 1:
         raise ReadoutError(f"{log}: pulses = {count}")
-    count = int(count)
-    starts = [read_log_value(log, f"pulse_{k}_at_s") for k in range(1, count + 1)]
-    ends = [read_log_value(log, f"pulse_{k}_end_s") for k in range(1, count + 1)]
+    times = []
+    for k in range(1, int(count) + 1):
+        times += [read_log_value(log, f"pulse_{k}_{name}_s") for name in ("at", "end", "until")]
     table = read_table(os.path.join(folder, "overload.txt"))
     time = table["time"]
-    limits = starts[1:] + [float(time[-1]) + 1.0]
-    times = [t for pair in zip(starts, ends) for t in pair]
-    if any(b <= a for a, b in zip(times, times[1:])) or ends[-1] >= time[-1]:
+    if any(b < a for a, b in zip(times, times[1:])) or times[-1] > time[-1] * (1 + 1e-9):
         raise ReadoutError(f"pulse times out of order or after the record: {times}")
     deviations = _op_amp_deviations(table)
     figures = {}
-    for k, (end, limit) in enumerate(zip(ends, limits), start=1):
-        window = time < limit
+    for k in range(int(count)):
+        _, end, until = times[3 * k:3 * k + 3]
+        if not end < until:
+            raise ReadoutError(f"pulse {k + 1} has no window")
+        window = time <= until
         settle = settle_time(time[window], [d[window] for d in deviations], SETTLE_LIMITS, end)
-        figures[f"settle_pulse_{k}_us"] = settle * 1e6
+        figures[f"settle_pulse_{k + 1}_us"] = settle * 1e6
     figures["settle_us"] = max(figures.values())
     return figures
 

@@ -7,8 +7,10 @@ import sys
 
 import numpy as np
 
-from . import blocks, filter as model, netlist
+from measure import netlist
 from measure.signals import ReadoutError, read_log_value, read_table
+
+from . import blocks, filter as model
 
 ATTENUATION_RATIO = 5.0
 REFERENCE_HZ = 100e3

@@ -8,9 +8,10 @@ import subprocess
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import netlist
-from .filter import Filter, Opamp
+from measure import netlist
 from measure.signals import ReadoutError, gain_bandwidth, read_log_value, read_table
+
+from .filter import Filter, Opamp
 
 TOP = "circuits/tia.sp"
 SOURCE_LOAD = "benches/source_load.inc"

@@ -11,9 +11,10 @@ import math
 
 import numpy as np
 
-from . import netlist
-from .mna import Circuit
+from measure import netlist
 from measure.signals import ReadoutError, phase_margin
+
+from .mna import Circuit
 
 # typical kit densities: cap_cmim per um2 and per um of edge, rppd per square
 CMIM_AREA = 1.5e-15

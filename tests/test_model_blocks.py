@@ -4,7 +4,8 @@ import os
 import numpy as np
 import pytest
 
-from model import blocks, bench, netlist, sweeps
+from measure import netlist
+from model import blocks, bench, sweeps
 from measure.signals import ReadoutError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")

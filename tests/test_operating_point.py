@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import operating_point as op  # noqa: E402
-from model.measure import ReadoutError  # noqa: E402
+from measure.signals import ReadoutError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 ENDS = (7e-6, 16e-6, 25e-6)

@@ -247,10 +247,12 @@ def test_startup_missing_record_fails(tmp_path):
         readout.run_startup(str(tmp_path))
 
 
-def overload_log(starts):
+def overload_log(starts, until=None):
+    until = list(until or list(starts[1:]) + [starts[-1] + 11.31e-6])
     lines = [f"pulses = {len(starts)}"]
-    for k, start in enumerate(starts, start=1):
-        lines += [f"pulse_{k}_at_s = {start}", f"pulse_{k}_end_s = {start + 0.31e-6}"]
+    for k, (start, stop) in enumerate(zip(starts, until), start=1):
+        lines += [f"pulse_{k}_at_s = {start}", f"pulse_{k}_end_s = {start + 0.31e-6}",
+                  f"pulse_{k}_until_s = {stop}"]
     return "\n".join(lines) + "\n"
 
 
@@ -288,6 +290,21 @@ def test_overload_reads_every_pulse_of_the_reset_states(tmp_path, settles, worst
     figures = readout.run_overload(str(tmp_path))
     assert figures["settle_us"] == pytest.approx(worst, abs=0.03)
     assert figures["settle_pulse_3_us"] == pytest.approx((settles[2] - 23.91e-6) * 1e6, abs=0.03)
+
+
+def test_overload_window_ends_at_the_pin_change_before_the_next_pulse(tmp_path):
+    # the second pulse settles at 14.61 us; a pin change kicks the outputs at 23.1 us
+    overload_file(tmp_path, (2.31e-6, 14.61e-6, 25e-6))
+    table = readout.read_table(str(tmp_path / "overload.txt"))
+    kick = (table["time"] > 23.1e-6) & (table["time"] < 23.3e-6)
+    table["v(outp)"] = table["v(outp)"] + np.where(kick, 0.05, 0.0)
+    write_table(tmp_path / "overload.txt", table)
+    until = (12.3e-6, 23.1e-6, 23.6e-6 + 11.31e-6)
+    (tmp_path / "run.log").write_text(overload_log(PULSES, until))
+    figures = readout.run_overload(str(tmp_path))
+    assert figures["settle_pulse_2_us"] == pytest.approx(2.0, abs=0.03)
+    (tmp_path / "run.log").write_text(overload_log(PULSES))
+    assert readout.run_overload(str(tmp_path))["settle_pulse_2_us"] > 10
 
 
 def test_overload_sees_a_common_mode_that_stays_out(tmp_path):
