@@ -1,6 +1,15 @@
 * compression: 20 uA tone beside the blocker against a 2 uA tone alone
 .include circuits/tia.sp
 .include benches/fixture.inc
+
+* Periods, step and method from the convergence check (make convergence, the
+* record Compression convergence), to the 0.01 dB that the row needs. The
+* trapezoidal rule keeps the tone's amplitude at twice gear's step.
+.param settle_periods = 1
+.param window_periods = 1
+.param steps_per_bw = 500
+.param max_step_ratio = 4
+.options method=trap
 .include benches/tone.inc
 
 .control

@@ -32,6 +32,10 @@ vtrim1m1 trim1m1 0 dc {bit(word_1m, 1)}
 vtrim1m2 trim1m2 0 dc {bit(word_1m, 2)}
 vtrim1m3 trim1m3 0 dc {bit(word_1m, 3)}
 
+.param settle_periods = 2
+.param window_periods = 1
+.param steps_per_bw = 1000
+.param max_step_ratio = 4
 .include benches/tone.inc
 
 .csparam range_select = range_select
@@ -49,7 +53,9 @@ alterparam window_at = $&ready_expected
 set xtrtol = 7
 reset
 save v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
-tran $&tstep $&tstop 0 $&tmaxstep
+* uic: the circuit starts discharged, not from an operating point at the
+* sources' steady values
+tran $&tstep $&tstop 0 $&tmaxstep uic
 linearize v(outp) v(outn) v(ready) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -33,7 +33,9 @@ set wr_vecnames
 foreach order 1 0
   alterparam iref_first = $order
   reset
-  tran 20n $&tstop 0 20n
+  * uic: every node starts discharged, because the operating point would be
+  * solved at the sources' steady values and the ramp would start from there
+  tran 20n $&tstop 0 20n uic
   linearize v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm)
   wrdata startup_{$order}.txt v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm)
 end

@@ -9,12 +9,9 @@
 .param tone_period = {1 / ftone}
 * The read-out window starts at window_at or later, and the tone and blocker
 * settle_periods before the window, so a bench may move both past a quiet
-* stretch of its own. Periods and steps are set by the convergence check of
-* make convergence, to the 0.01 dB that the compression row needs.
-.param settle_periods = 2
-.param window_periods = 1
-.param steps_per_bw = 1000
-.param max_step_ratio = 4
+* stretch of its own. The deck sets settle_periods, window_periods, and the
+* print step (1 / (bw steps_per_bw)) with the largest step max_step_ratio
+* times it.
 .param window_at = 0
 .param tone_start = {max(window_at - settle_periods * tone_period, 0)}
 .param tsettle = {tone_start + settle_periods * tone_period}
