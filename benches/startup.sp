@@ -8,7 +8,8 @@ ipd pdn pdp dc 0
 * vdd_first: vdd rises over the first four fifths, iref over the rest
 .param iref_first = 1
 .param ramp_end = 10u
-.param tstop = {3 * ramp_end}
+* a start-up that never settles reads the whole 11 us after the ramp, over the row's 10 us
+.param tstop = {ramp_end + 11u}
 .param ramp_split = {iref_first ? 0.2 * ramp_end : 0.8 * ramp_end}
 .param vdd_start = {iref_first ? ramp_split : 0}
 .param vdd_end = {iref_first ? ramp_end : ramp_split}

@@ -11,6 +11,8 @@
 * k2 are the driven plates of the C_IN banks. tia joins every pair. Each
 * op-amp senses its output common mode on the load side, so a common-mode
 * break at its outputs opens the CMFB loop together with every outer path.
+* tia_network holds every passive, switch and wire load, so that OpampB's own
+* testbench loads it with the same network.
 
 .subckt tia iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd vss
 xcore iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd vss
@@ -19,12 +21,19 @@ xcore iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd vss
 
 .subckt tia_core iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd vss
 + aop aon bop bon b1 b2 cop con c1 c2 k1 k2
-
 * bias and common mode
 xbias iref iba ibb ibc vcm vdd vss tia_bias
-
-* TIA: OpampA with Rf // Cf
+* op-amps: OpampA the TIA, OpampB the lossy integrator (summing nodes y1, y2),
+* OpampC the integrator (summing nodes z1, z2)
 xopa iinp iinn aop aon outp outn vcm iba sel1m park1m vdd vss opampa
+xopb y2 y1 bop bon b1 b2 vcm ibb sel1m park1m vdd vss opampb
+xopc z2 z1 cop con c1 c2 vcm ibc sel1m park1m vdd vss opampc
+
+* passives, switches and wire loads
+xnet iinp iinn outp outn y1 y2 b1 b2 z1 z2 c1 c2 k1 k2 vcm sel1m park1m trim0 trim1 trim2 trim3 vdd vss tia_network
+.ends tia_core
+
+.subckt tia_network iinp iinn outp outn y1 y2 b1 b2 z1 z2 c1 c2 k1 k2 vcm sel1m park1m trim0 trim1 trim2 trim3 vdd vss
 * Rf 10 kOhm sets the 80 dBOhm passband; w = 2 um for matching
 xrf1 iinn outp vss rppd w=2u l=77.12u
 xrf2 iinp outn vss rppd w=2u l=77.12u
@@ -39,8 +48,6 @@ xcfs2 iinp cfa2 cfb2 outn vcm sel1m park1m vdd vss tia_switch wser=90u lser=0.25
 xcfc1 cfa1 cfb1 cap_cmim w=60.66u l=60.66u
 xcfc2 cfa2 cfb2 cap_cmim w=60.66u l=60.66u
 
-* OpampB lossy integrator: summing nodes y1 (inn) and y2 (inp)
-xopb y2 y1 bop bon b1 b2 vcm ibb sel1m park1m vdd vss opampb
 * C1 2.71 pF fixed, 9.0 pF more in the 1 MHz range as two units; with C2, R2 and R3 it
 * places the biquad poles, the notch. Both parts centre the notch in its
 * window (2.25 to 3.75 times the bandwidth) over the corners, the 1 MHz part
@@ -97,8 +104,6 @@ xr4b y2 outn vss rppd w=1u l=77.57u
 xr2a y1 c2 vss rppd w=1u l=16.5u
 xr2b y2 c1 vss rppd w=1u l=16.5u
 
-* OpampC integrator: summing nodes z1 (inn) and z2 (inp)
-xopc z2 z1 cop con c1 c2 vcm ibc sel1m park1m vdd vss opampc
 * C2 2.71 pF, 9.0 pF more in the 1 MHz range as two units, as C1
 xc2a z1 c1 cap_cmim w=42.45u l=42.45u
 xc2b z2 c2 cap_cmim w=42.45u l=42.45u
@@ -115,118 +120,8 @@ xr3b z2 b2 vss rppd w=1u l=16.5u
 xr5a z1 outp vss rppd w=1u l=115.72u
 xr5b z2 outn vss rppd w=1u l=115.72u
 
-* C_IN, fixed part: 20.3 pF per side, 0.568 of the value that centres the first
-* circuit, as three units with the bottom plate on the driven side. It sits one
-* trim step under its first value, so that the slow die picks code 2 or so and
-* keeps a spare step below it.
-xcin1a iinn k1 cap_cmim w=67.16u l=67.16u
-xcin1b iinn k1 cap_cmim w=67.16u l=67.16u
-xcin1c iinn k1 cap_cmim w=67.16u l=67.16u
-xcin2a iinp k2 cap_cmim w=67.16u l=67.16u
-xcin2b iinp k2 cap_cmim w=67.16u l=67.16u
-xcin2c iinp k2 cap_cmim w=67.16u l=67.16u
-
-* C_IN, 1 MHz fixed part: ten 6.91 pF units per side, 89.4 pF with the part above,
-* behind a low-resistance switch; one 1 MHz trim unit under its first value
-xcins1 iinn cina1 cinb1 k1 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
-xcins2 iinp cina2 cinb2 k2 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
-xcs1a cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1b cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1c cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1d cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1e cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1f cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1g cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1h cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1i cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs1j cina1 cinb1 cap_cmim w=67.82u l=67.82u
-xcs2a cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2b cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2c cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2d cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2e cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2f cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2g cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2h cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2i cina2 cinb2 cap_cmim w=67.82u l=67.82u
-xcs2j cina2 cinb2 cap_cmim w=67.82u l=67.82u
-
-* C_IN trim, 4 MHz units: binary weights of 1.865 pF (0.052 of the centred
-* value), in use in both ranges. Code 1 gives 0.62 and code 14 gives 1.30 of
-* the centred value, with a spare code at each end; one step moves the
-* bandwidth by under 6 %. The switches are about 7 um per pF, four times
-* the 1 MHz bank's, because the 4 MHz loop crosses over four times higher.
-xtm0 iinn tm0a1 tm0b1 k1 iinp tm0a2 tm0b2 k2 vcm trim0 vdd vdd vss tia_trim wser=14u wtgn=14u wtgp=4u
-xtm1 iinn tm1a1 tm1b1 k1 iinp tm1a2 tm1b2 k2 vcm trim1 vdd vdd vss tia_trim wser=28u wtgn=28u wtgp=7u
-xtm2 iinn tm2a1 tm2b1 k1 iinp tm2a2 tm2b2 k2 vcm trim2 vdd vdd vss tia_trim wser=56u wtgn=56u wtgp=14u
-xtm3 iinn tm3a1 tm3b1 k1 iinp tm3a2 tm3b2 k2 vcm trim3 vdd vdd vss tia_trim wser=110u wtgn=110u wtgp=28u
-xtm0c1 tm0a1 tm0b1 cap_cmim w=35.21u l=35.21u
-xtm0c2 tm0a2 tm0b2 cap_cmim w=35.21u l=35.21u
-xtm1c1a tm1a1 tm1b1 cap_cmim w=35.21u l=35.21u
-xtm1c1b tm1a1 tm1b1 cap_cmim w=35.21u l=35.21u
-xtm1c2a tm1a2 tm1b2 cap_cmim w=35.21u l=35.21u
-xtm1c2b tm1a2 tm1b2 cap_cmim w=35.21u l=35.21u
-xtm2c1a tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
-xtm2c1b tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
-xtm2c1c tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
-xtm2c1d tm2a1 tm2b1 cap_cmim w=35.21u l=35.21u
-xtm2c2a tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
-xtm2c2b tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
-xtm2c2c tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
-xtm2c2d tm2a2 tm2b2 cap_cmim w=35.21u l=35.21u
-xtm3c1a tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c1b tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c1c tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c1d tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c1e tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c1f tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c1g tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c1h tm3a1 tm3b1 cap_cmim w=35.21u l=35.21u
-xtm3c2a tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-xtm3c2b tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-xtm3c2c tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-xtm3c2d tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-xtm3c2e tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-xtm3c2f tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-xtm3c2g tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-xtm3c2h tm3a2 tm3b2 cap_cmim w=35.21u l=35.21u
-
-* C_IN trim, 1 MHz units: 6.34 pF more for each 4 MHz unit, enabled by sel1m,
-* so that one step is 0.052 of the 1 MHz value as well
-xto0 iinn to0a1 to0b1 k1 iinp to0a2 to0b2 k2 vcm trim0 sel1m vdd vss tia_trim wser=8u wtgn=8u wtgp=2u
-xto1 iinn to1a1 to1b1 k1 iinp to1a2 to1b2 k2 vcm trim1 sel1m vdd vss tia_trim wser=16u wtgn=16u wtgp=4u
-xto2 iinn to2a1 to2b1 k1 iinp to2a2 to2b2 k2 vcm trim2 sel1m vdd vss tia_trim wser=32u wtgn=32u wtgp=8u
-xto3 iinn to3a1 to3b1 k1 iinp to3a2 to3b2 k2 vcm trim3 sel1m vdd vss tia_trim wser=64u wtgn=64u wtgp=16u
-xto0c1 to0a1 to0b1 cap_cmim w=64.96u l=64.96u
-xto0c2 to0a2 to0b2 cap_cmim w=64.96u l=64.96u
-xto1c1a to1a1 to1b1 cap_cmim w=64.96u l=64.96u
-xto1c1b to1a1 to1b1 cap_cmim w=64.96u l=64.96u
-xto1c2a to1a2 to1b2 cap_cmim w=64.96u l=64.96u
-xto1c2b to1a2 to1b2 cap_cmim w=64.96u l=64.96u
-xto2c1a to2a1 to2b1 cap_cmim w=64.96u l=64.96u
-xto2c1b to2a1 to2b1 cap_cmim w=64.96u l=64.96u
-xto2c1c to2a1 to2b1 cap_cmim w=64.96u l=64.96u
-xto2c1d to2a1 to2b1 cap_cmim w=64.96u l=64.96u
-xto2c2a to2a2 to2b2 cap_cmim w=64.96u l=64.96u
-xto2c2b to2a2 to2b2 cap_cmim w=64.96u l=64.96u
-xto2c2c to2a2 to2b2 cap_cmim w=64.96u l=64.96u
-xto2c2d to2a2 to2b2 cap_cmim w=64.96u l=64.96u
-xto3c1a to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c1b to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c1c to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c1d to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c1e to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c1f to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c1g to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c1h to3a1 to3b1 cap_cmim w=64.96u l=64.96u
-xto3c2a to3a2 to3b2 cap_cmim w=64.96u l=64.96u
-xto3c2b to3a2 to3b2 cap_cmim w=64.96u l=64.96u
-xto3c2c to3a2 to3b2 cap_cmim w=64.96u l=64.96u
-xto3c2d to3a2 to3b2 cap_cmim w=64.96u l=64.96u
-xto3c2e to3a2 to3b2 cap_cmim w=64.96u l=64.96u
-xto3c2f to3a2 to3b2 cap_cmim w=64.96u l=64.96u
-xto3c2g to3a2 to3b2 cap_cmim w=64.96u l=64.96u
-xto3c2h to3a2 to3b2 cap_cmim w=64.96u l=64.96u
+* C_IN banks: fixed part, 1 MHz part and trim units, both sides
+xcin iinn iinp k1 k2 vcm sel1m park1m trim0 trim1 trim2 trim3 vdd vss tia_cin
 
 * wire loads
 xw1 iinn vss cparasitic c=40f
@@ -258,25 +153,88 @@ xw_c3_1 c3b1 vss cparasitic c=42f
 xw_c3_2 c3b2 vss cparasitic c=42f
 xw_c2_1 c2b1 vss cparasitic c=45f
 xw_c2_2 c2b2 vss cparasitic c=45f
-* MIM bottom plates of the C_IN banks to substrate, about 0.5 % of each
-xw13 k1 vss cparasitic c=110f
-xw14 k2 vss cparasitic c=110f
-xw15 cinb1 vss cparasitic c=380f
-xw16 cinb2 vss cparasitic c=380f
-xw_tm0_1 tm0b1 vss cparasitic c=9f
-xw_to0_1 to0b1 vss cparasitic c=32f
-xw_tm0_2 tm0b2 vss cparasitic c=9f
-xw_to0_2 to0b2 vss cparasitic c=32f
-xw_tm1_1 tm1b1 vss cparasitic c=19f
-xw_to1_1 to1b1 vss cparasitic c=64f
-xw_tm1_2 tm1b2 vss cparasitic c=19f
-xw_to1_2 to1b2 vss cparasitic c=64f
-xw_tm2_1 tm2b1 vss cparasitic c=37f
-xw_to2_1 to2b1 vss cparasitic c=128f
-xw_tm2_2 tm2b2 vss cparasitic c=37f
-xw_to2_2 to2b2 vss cparasitic c=128f
-xw_tm3_1 tm3b1 vss cparasitic c=74f
-xw_to3_1 to3b1 vss cparasitic c=256f
-xw_tm3_2 tm3b2 vss cparasitic c=74f
-xw_to3_2 to3b2 vss cparasitic c=256f
-.ends tia_core
+.ends tia_network
+
+
+.subckt tia_cin iinn iinp k1 k2 vcm sel1m park1m trim0 trim1 trim2 trim3 vdd vss
+
+* fixed part: 20.3 pF per side, 0.568 of the value that centres the first
+* circuit, with the bottom plate on the driven side. It sits one trim step
+* under its first value, so that the slow die picks code 2 or so and keeps a
+* spare step below it.
+xcin1 iinn k1 vss cmim_x3 size=67.16u
+xcin2 iinp k2 vss cmim_x3 size=67.16u
+
+* 1 MHz fixed part: ten 6.91 pF units per side, 89.4 pF with the part above,
+* behind a low-resistance switch; one 1 MHz trim unit under its first value
+xcins1 iinn cina1 cinb1 k1 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
+xcins2 iinp cina2 cinb2 k2 vcm sel1m park1m vdd vss tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
+xcs1 cina1 cinb1 vss cmim_x10 size=67.82u
+xcs2 cina2 cinb2 vss cmim_x10 size=67.82u
+
+* trim, 4 MHz units: binary weights of 1.865 pF (0.052 of the centred value),
+* in use in both ranges. Code 1 gives 0.62 and code 14 gives 1.30 of the
+* centred value, with a spare code at each end; one step moves the bandwidth
+* by under 6 %. The switches are about 7 um per pF, four times the 1 MHz
+* bank's, because the 4 MHz loop crosses over four times higher.
+xtm0 iinn tm0a1 tm0b1 k1 iinp tm0a2 tm0b2 k2 vcm trim0 vdd vdd vss tia_trim wser=14u wtgn=14u wtgp=4u
+xtm1 iinn tm1a1 tm1b1 k1 iinp tm1a2 tm1b2 k2 vcm trim1 vdd vdd vss tia_trim wser=28u wtgn=28u wtgp=7u
+xtm2 iinn tm2a1 tm2b1 k1 iinp tm2a2 tm2b2 k2 vcm trim2 vdd vdd vss tia_trim wser=56u wtgn=56u wtgp=14u
+xtm3 iinn tm3a1 tm3b1 k1 iinp tm3a2 tm3b2 k2 vcm trim3 vdd vdd vss tia_trim wser=110u wtgn=110u wtgp=28u
+xtm0c1 tm0a1 tm0b1 vss cmim_x1 size=35.21u
+xtm0c2 tm0a2 tm0b2 vss cmim_x1 size=35.21u
+xtm1c1 tm1a1 tm1b1 vss cmim_x2 size=35.21u
+xtm1c2 tm1a2 tm1b2 vss cmim_x2 size=35.21u
+xtm2c1 tm2a1 tm2b1 vss cmim_x4 size=35.21u
+xtm2c2 tm2a2 tm2b2 vss cmim_x4 size=35.21u
+xtm3c1 tm3a1 tm3b1 vss cmim_x8 size=35.21u
+xtm3c2 tm3a2 tm3b2 vss cmim_x8 size=35.21u
+
+* trim, 1 MHz units: 6.34 pF more for each 4 MHz unit, enabled by sel1m, so
+* that one step is 0.052 of the 1 MHz value as well
+xto0 iinn to0a1 to0b1 k1 iinp to0a2 to0b2 k2 vcm trim0 sel1m vdd vss tia_trim wser=8u wtgn=8u wtgp=2u
+xto1 iinn to1a1 to1b1 k1 iinp to1a2 to1b2 k2 vcm trim1 sel1m vdd vss tia_trim wser=16u wtgn=16u wtgp=4u
+xto2 iinn to2a1 to2b1 k1 iinp to2a2 to2b2 k2 vcm trim2 sel1m vdd vss tia_trim wser=32u wtgn=32u wtgp=8u
+xto3 iinn to3a1 to3b1 k1 iinp to3a2 to3b2 k2 vcm trim3 sel1m vdd vss tia_trim wser=64u wtgn=64u wtgp=16u
+xto0c1 to0a1 to0b1 vss cmim_x1 size=64.96u
+xto0c2 to0a2 to0b2 vss cmim_x1 size=64.96u
+xto1c1 to1a1 to1b1 vss cmim_x2 size=64.96u
+xto1c2 to1a2 to1b2 vss cmim_x2 size=64.96u
+xto2c1 to2a1 to2b1 vss cmim_x4 size=64.96u
+xto2c2 to2a2 to2b2 vss cmim_x4 size=64.96u
+xto3c1 to3a1 to3b1 vss cmim_x8 size=64.96u
+xto3c2 to3a2 to3b2 vss cmim_x8 size=64.96u
+.ends tia_cin
+
+* MIM unit arrays: equal units in parallel, the top plate on the first node,
+* each with its bottom plate's capacitance to substrate, 0.5 % of the unit at
+* the kit's 1.5 fF/um2 (the driven side carries it)
+.subckt cmim_x1 top bot vss size=10u
+xc top bot cap_cmim w={size} l={size}
+xw bot vss cparasitic c={0.005 * 1.5e-3 * (size / 1u) ** 2 * 1e-12}
+.ends cmim_x1
+
+.subckt cmim_x2 top bot vss size=10u
+xa top bot vss cmim_x1 size={size}
+xb top bot vss cmim_x1 size={size}
+.ends cmim_x2
+
+.subckt cmim_x3 top bot vss size=10u
+xa top bot vss cmim_x2 size={size}
+xb top bot vss cmim_x1 size={size}
+.ends cmim_x3
+
+.subckt cmim_x4 top bot vss size=10u
+xa top bot vss cmim_x2 size={size}
+xb top bot vss cmim_x2 size={size}
+.ends cmim_x4
+
+.subckt cmim_x8 top bot vss size=10u
+xa top bot vss cmim_x4 size={size}
+xb top bot vss cmim_x4 size={size}
+.ends cmim_x8
+
+.subckt cmim_x10 top bot vss size=10u
+xa top bot vss cmim_x8 size={size}
+xb top bot vss cmim_x2 size={size}
+.ends cmim_x10

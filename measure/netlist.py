@@ -19,12 +19,7 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def instances(path, models=PASSIVE_MODELS):
-    """Every instance of the given models in a netlist, by instance name.
-
-    Each entry holds its nodes, model and parameters; continuation lines are
-    joined, and only the first definition of a name counts.
-    """
+def _logical_lines(path):
     if not os.path.isfile(path):
         raise ReadoutError(f"missing netlist {path}")
     lines = []
@@ -35,23 +30,130 @@ def instances(path, models=PASSIVE_MODELS):
                 lines[-1] += " " + line[1:]
             elif line and not line.startswith("*"):
                 lines.append(line)
-    devices = {}
+    return lines
+
+
+def _split(line):
+    fields = re.findall(r"[^\s{]*\{[^}]*\}\S*|\S+", line)
+    words = [f.lower() for f in fields[1:] if "=" not in f]
+    params = dict(f.lower().split("=", 1) for f in fields[1:] if "=" in f)
+    return fields[0].lower(), words, params
+
+
+def _evaluate(text, values):
+    """A parameter value: a SPICE number, or an expression in braces of numbers and parameters."""
+    text = text.strip()
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    tokens = re.findall(r"\d+\.?\d*(?:[eE][-+]?\d+)?(?:meg|[fpnumkg])?|[a-z_]\w*|\*\*|[-+*/()]|\S",
+                        text[1:-1].lower())
+    python = []
+    for token in tokens:
+        if re.fullmatch(r"\d.*", token):
+            python.append(repr(spice_number(token)))
+        elif re.fullmatch(r"[a-z_]\w*", token):
+            if token not in values:
+                raise ReadoutError(f"unknown parameter {token} in {text}")
+            python.append(repr(values[token]))
+        elif token in ("**", "+", "-", "*", "/", "(", ")"):
+            python.append(token)
+        else:
+            raise ReadoutError(f"cannot read {text}")
+    return float(eval(" ".join(python), {"__builtins__": {}}))
+
+
+def _arrays(lines, models):
+    """Instanced subcircuits made only of the given models and of each other, such as MIM unit arrays."""
+    definitions = {}
+    current = None
     for line in lines:
         fields = line.split()
-        if not fields[0].lower().startswith("x"):
+        if fields[0].lower() == ".subckt":
+            name, words, params = _split(" ".join(fields[1:]))
+            current = definitions[name] = {"ports": words, "defaults": params, "body": []}
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["body"].append(line)
+    instanced = {_split(line)[1][-1] for line in lines
+                 if line.split()[0].lower().startswith("x") and _split(line)[1]}
+    definitions = {name: entry for name, entry in definitions.items() if name in instanced}
+    arrays = {}
+    changed = True
+    while changed:
+        changed = False
+        for name, definition in definitions.items():
+            if name in arrays:
+                continue
+            body = [_split(line) for line in definition["body"]]
+            if body and all(inner.startswith("x") and words and (words[-1] in models or words[-1] in arrays)
+                            for inner, words, _ in body):
+                arrays[name] = definition
+                changed = True
+    return arrays
+
+
+def _expand(name, nodes, params, definition, arrays, models):
+    values = {key: _evaluate(value, {}) for key, value in definition["defaults"].items()}
+    values.update({key: _evaluate(value, values) for key, value in params.items()})
+    if len(nodes) != len(definition["ports"]):
+        raise ReadoutError(f"{name}: {len(nodes)} nodes for {len(definition['ports'])} ports")
+    connect = dict(zip(definition["ports"], nodes))
+    devices = {}
+    for line in definition["body"]:
+        inner, words, inner_params = _split(line)
+        inner_nodes = [connect.get(node, f"{name}.{node}") for node in words[:-1]]
+        evaluated = {key: _evaluate(value, values) for key, value in inner_params.items()}
+        if words[-1] in arrays:
+            devices.update(_expand(f"{name}.{inner}", inner_nodes,
+                                   {key: repr(value) for key, value in evaluated.items()},
+                                   arrays[words[-1]], arrays, models))
+        else:
+            devices[f"{name}.{inner}"] = {"nodes": inner_nodes, "model": words[-1], "params": evaluated}
+    return devices
+
+
+def instances(path, models=PASSIVE_MODELS):
+    """Every instance of the given models in a netlist, by instance name.
+
+    Each entry holds its nodes, model and parameters; continuation lines are
+    joined, and only the first definition of a name counts. An instance of a
+    subcircuit made only of these models (a MIM unit array) is expanded into
+    its units, named NAME.UNIT, and the array's own lines are not listed.
+    """
+    lines = _logical_lines(path)
+    arrays = _arrays(lines, models)
+    devices = {}
+    inside = None
+    for line in lines:
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower()
             continue
-        words = [f for f in fields[1:] if "=" not in f]
-        params = dict(f.lower().split("=", 1) for f in fields[1:] if "=" in f)
-        if not words or words[-1].lower() not in models:
+        if fields[0].lower() == ".ends":
+            inside = None
             continue
-        name = fields[0].lower()
-        if name in devices:
+        if inside in arrays or not fields[0].lower().startswith("x"):
             continue
-        devices[name] = {"nodes": [w.lower() for w in words[:-1]], "model": words[-1].lower(),
+        name, words, params = _split(line)
+        if not words or name in devices:
+            continue
+        if words[-1] in arrays:
+            for unit, entry in _expand(name, words[:-1], params, arrays[words[-1]], arrays, models).items():
+                devices.setdefault(unit, entry)
+            continue
+        if words[-1] not in models:
+            continue
+        devices[name] = {"nodes": words[:-1], "model": words[-1],
                          "params": {k: spice_number(v) for k, v in params.items()}}
     if not devices:
         raise ReadoutError(f"{path}: no instance of {', '.join(models)}")
     return devices
+
+
+def units(array, part="xc"):
+    """Pattern of the units of a MIM unit array instance: the capacitors (xc) or their plate loads (xw)."""
+    return rf"{re.escape(array)}(\.x[ab])*\.{part}"
 
 
 def matching(devices, pattern):

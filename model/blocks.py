@@ -28,13 +28,13 @@ PARTS = {
     "c1": "xc1a", "c1_1m": "xc1c1[a-z]", "r1": "xr1a", "r1_1m": "xr1a1",
     "c3": "xc3a", "c3_1m": "xc3c1[a-z]", "r4": "xr4a", "r2": "xr2a",
     "c2": "xc2a", "c2_1m": "xc2c1[a-z]", "r3": "xr3a", "r5": "xr5a",
-    "cin": "xcin1[a-z]", "cin_1m": "xcs1[a-z]",
+    "cin": netlist.units("xcin1"), "cin_1m": netlist.units("xcs1"),
     "wire_x": "xw1", "wire_o": "xw3(cf|c3)?", "wire_y": "xw5", "wire_b": "xw7(c1)?",
-    "wire_z": "xw9", "wire_c": "xw11(c2)?", "wire_k": "xw13",
+    "wire_z": "xw9", "wire_c": "xw11(c2)?", "wire_k": netlist.units("xcin1", "xw"),
 }
 for _bit in range(TRIM_BITS):
-    PARTS[f"trim{_bit}"] = f"xtm{_bit}c1[a-z]?"
-    PARTS[f"trim{_bit}_1m"] = f"xto{_bit}c1[a-z]?"
+    PARTS[f"trim{_bit}"] = netlist.units(f"xtm{_bit}c1")
+    PARTS[f"trim{_bit}_1m"] = netlist.units(f"xto{_bit}c1")
 
 # the switch in series with each switched part, and R1's shorting NMOS
 SWITCHES = {"cf_1m": "xcfs1", "c1_1m": "xc1s1", "c3_1m": "xc3s1", "c2_1m": "xc2s1",

@@ -118,7 +118,7 @@ def built_values(path=netlist.os.path.join(netlist.ROOT, "circuits/tia.sp")):
     fixed = {"cf": total("xcf1"), "c1": total("xc1a"), "c2": total("xc2a"), "c3": total("xc3a")}
     switched = {"cf": total("xcfc1"), "c1": total("xc1c1[a-z]"), "c2": total("xc2c1[a-z]"),
                 "c3": total("xc3c1[a-z]")}
-    cin_fixed, cin_switched = total("xcin1[a-z]"), total("xcs1[a-z]")
+    cin_fixed, cin_switched = total(netlist.units("xcin1")), total(netlist.units("xcs1"))
     result = {}
     for range_mhz in (4, 1):
         one = range_mhz == 1

@@ -7,10 +7,11 @@ from measure.signals import ReadoutError
 
 
 def test_each_variant_changes_exactly_its_settings():
-    text = convergence.bench_text((3, 2, 500, 1))
-    assert ".include benches/tone.inc" not in text
+    text = convergence.bench_text((3, 2, 250, 1, "gear"))
+    assert ".include benches/tone.inc" in text
     assert ".param settle_periods = 3" in text and ".param window_periods = 2" in text
-    assert ".param steps_per_bw = 500" in text and ".param max_step_ratio = 1" in text
+    assert ".param steps_per_bw = 250" in text and ".param max_step_ratio = 1" in text
+    assert ".options method=gear" in text and "method=trap" not in text
     assert text.count(".param settle_periods") == 1
 
 

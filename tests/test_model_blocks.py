@@ -258,3 +258,25 @@ def test_one_db_level_down_from_nominal_and_none_when_never():
     assert level == pytest.approx(40e-6, rel=0.02)
     never, _ = sweeps.one_db_level(lambda a: 0.0)
     assert never is None
+
+
+def test_unit_arrays_expand_into_their_units():
+    devices = netlist.instances(os.path.join(CASES, "model_array.sp"))
+    caps = netlist.matching(devices, netlist.units("xarr"))
+    loads = netlist.matching(devices, netlist.units("xarr", "xw"))
+    assert caps == ["xarr.xa.xa.xc", "xarr.xa.xb.xc", "xarr.xb.xc"]
+    assert len(loads) == 3
+    for name in caps:
+        assert devices[name]["params"] == {"w": pytest.approx(20e-6), "l": pytest.approx(20e-6)}
+        assert devices[name]["nodes"] == ["a", "b"]
+    assert devices[loads[0]]["params"]["c"] == pytest.approx(4e-15)
+    assert devices[loads[0]]["nodes"] == ["b", "vss"]
+    assert "xplain" in devices and "xr" in devices
+    assert not any(name in devices for name in ("xc", "xw", "xa", "xb"))
+
+
+def test_unit_array_with_an_unknown_parameter_fails(tmp_path):
+    text = open(os.path.join(CASES, "model_array.sp")).read().replace("(size / 1u)", "(side / 1u)")
+    (tmp_path / "bad.sp").write_text(text)
+    with pytest.raises(ReadoutError):
+        netlist.instances(str(tmp_path / "bad.sp"))
