@@ -1,11 +1,18 @@
-* range change: settling after tia_ctrl moves the switches, no input signal
+* range change: settling after tia_ctrl moves the switches, with the tone and blocker present
 .include circuits/tia.sp
 .param range_mhz = 4
 .include benches/source_load.inc
 .include benches/supplies.inc
 .include benches/logic.inc
 xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
-ipd pdn pdp dc 0
+
+* The function bench's tone and blocker of the 4 MHz range, where the run
+* starts, from the first instant and through every change: the tone at a
+* quarter of 4 MHz is at the 1 MHz range's edge, and the blocker lies out of
+* band in both ranges. A neighbour's current can flow while the range changes.
+.include benches/tone_signals.inc
+ipd pdn pdp dc 0 sin(0 {tone_amp} {ftone} 0)
+iblock pdn pdp dc 0 sin(0 {blocker_amp} {fblock} 0)
 
 * The run starts in the 4 MHz range with the searched code in both words,
 * because one search serves a run. Each trim change then moves the active
@@ -40,6 +47,8 @@ vtrim1m3 trim1m3 0 dc {bit(word_start, 3)} pwl(0 {bit(word_start, 3)} {trim_1m_a
 .csparam trim_4m_at = trim_4m_at
 .csparam word_new = word_new
 .csparam logic_delay = logic_delay
+.csparam ftone = ftone
+.csparam fblock = fblock
 
 .control
 alterparam logic_pins = 1
@@ -47,7 +56,9 @@ alterparam logic_pins = 1
 set xtrtol = 7
 reset
 save v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(ready) v(vdd)
-tran 5n $&tstop 0 $&logic_delay
+* The blocker's period is 71 ns, so the step stays at 4 ns, under the
+* controller's output delay as well.
+tran 2n $&tstop 0 4n
 linearize v(outp) v(outn) v(xdut.b1) v(xdut.b2) v(xdut.c1) v(xdut.c2) v(xdut.xcore.vcm) v(sel1m) v(park1m) v(trim0) v(trim1) v(trim2) v(trim3) v(ready) v(vdd)
 set wr_singlescale
 set wr_vecnames
@@ -57,5 +68,7 @@ echo "change_trim_1m_s = $&trim_1m_at"
 echo "change_1m_to_4m_s = $&to_4m_at"
 echo "change_trim_4m_s = $&trim_4m_at"
 echo "word_new = $&word_new"
+echo "tone_hz = $&ftone"
+echo "blocker_hz = $&fblock"
 .endc
 .end

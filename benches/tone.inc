@@ -1,12 +1,5 @@
-* In-band tone at a quarter of the bandwidth and blocker at 3.5 times it
-* Amplitudes are per side, so the differential current is twice each. The
-* small reference tone is the compression bench's gain without compression.
-.param tone_amp = 10u
-.param tone_reference_amp = 1u
-.param blocker_amp = 100u
-.param ftone = {bw_nominal / 4}
-.param fblock = {3.5 * bw_nominal}
-.param tone_period = {1 / ftone}
+* Tone and blocker sources with the read-out window's timing
+.include benches/tone_signals.inc
 * The read-out window starts at window_at or later, and the tone and blocker
 * settle_periods before the window, so a bench may move both past a quiet
 * stretch of its own. The deck sets settle_periods, window_periods, and the

@@ -23,6 +23,9 @@ DIFF_WINDOW_V = 25e-3
 SETTLE_LIMITS = (CM_WINDOW_V,) * 3 + (DIFF_WINDOW_V,)
 SWITCH_PINS = ("sel1m", "park1m", "trim0", "trim1", "trim2", "trim3")
 
+# steady response of the range-change run, fitted over each segment's last 4 us
+FIT_SPAN_S = 4e-6
+
 # Range-change sequence of benches/range_change.sp: name and range after it
 TRANSITIONS = (("4m_to_1m", 1), ("trim_1m", 1), ("1m_to_4m", 4), ("trim_4m", 4))
 
@@ -136,18 +139,47 @@ def switch_edge(table, after):
     return float(time[begin + int(np.argmax(moved))])
 
 
-def settle_after_switching(table, start, end):
+def steady_signal(time, signal, frequencies, span):
+    """Least-squares fit of sinusoids at the given frequencies over the last span.
+
+    No constant is fitted, so a differential output that stays away from
+    zero is still seen by the start-up row's window.
+    """
+    time = np.asarray(time, dtype=float)
+    window = time >= time[-1] - span
+    if np.count_nonzero(window) < 4 * len(frequencies):
+        raise ReadoutError(f"too few samples in the last {span:.3g} s to fit the signal")
+    def basis(at):
+        columns = []
+        for frequency in frequencies:
+            columns += [np.cos(2 * math.pi * frequency * at), np.sin(2 * math.pi * frequency * at)]
+        return np.column_stack(columns)
+    weights, *_ = np.linalg.lstsq(basis(time[window]), np.asarray(signal, dtype=float)[window], rcond=None)
+    return basis(time) @ weights
+
+
+def settle_after_switching(table, start, end, frequencies=(), fit_span=None):
     """Time from start until every op-amp output is back in its start-up window, before end.
 
-    The windows are those of the start-up row. An output still out at end
-    counts as the whole segment.
+    The windows are those of the start-up row. With a signal present the
+    differential output is taken less its steady response, a sinusoid at
+    each of the frequencies fitted over the segment's last
+    fit_span; a settling that reaches into that span counts as the whole
+    segment. An output still out at end counts as the whole segment.
     """
     time = table["time"]
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2:
         raise ReadoutError(f"no samples from {start:.4g} to {end:.4g} s")
     deviations = [d[inside] for d in _op_amp_deviations(table)]
-    return settle_time(time[inside], deviations, SETTLE_LIMITS, start)
+    if frequencies:
+        if not 0 < fit_span < end - start:
+            raise ReadoutError(f"fit span {fit_span} does not fit the segment")
+        deviations[-1] = deviations[-1] - steady_signal(time[inside], deviations[-1], frequencies, fit_span)
+    settle = settle_time(time[inside], deviations, SETTLE_LIMITS, start)
+    if frequencies and settle > end - fit_span - start:
+        return float(end - start)
+    return settle
 
 
 def rise_after(time, signal, after, threshold=0.5):
@@ -172,6 +204,7 @@ def run_range_change(folder):
     requests = [read_log_value(log, f"change_{name}_s") for name, _ in TRANSITIONS]
     if any(b <= a for a, b in zip(requests, requests[1:])) or requests[-1] >= time[-1]:
         raise ReadoutError(f"requests out of order or after the record: {requests}")
+    frequencies = tuple(read_log_value(log, name) for name in ("tone_hz", "blocker_hz"))
     start_code = read_log_value(log, "trim_code")
     new_code = read_log_value(log, "word_new")
     codes = (start_code, new_code, start_code, new_code)
@@ -188,7 +221,7 @@ def run_range_change(folder):
         rise = rise_after(time, ready, edge)
         if rise >= end:
             raise ReadoutError(f"{name}: ready does not rise within the segment")
-        figures[f"settle_{name}_us"] = settle_after_switching(table, edge, end) * 1e6
+        figures[f"settle_{name}_us"] = settle_after_switching(table, edge, end, frequencies, FIT_SPAN_S) * 1e6
         figures[f"ready_{name}_us"] = (rise - edge) * 1e6
     return figures
 

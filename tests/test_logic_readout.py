@@ -130,12 +130,17 @@ BREAK_AFTER = 0.1e-6
 START_CODE, NEW_CODE = 2, 13
 
 
-def range_case(folder, settles, cm_settles=(0, 0, 0, 0), readies=(8e-6, 8e-6, 2e-6, 2e-6), log_extra=""):
+TONE_HZ, BLOCKER_HZ = 1e6, 14e6
+
+
+def range_case(folder, settles, cm_settles=(0, 0, 0, 0), readies=(8e-6, 8e-6, 2e-6, 2e-6), log_extra="",
+               signal=True):
     step = 5e-9
     time = np.arange(0, 45e-6 + step / 2, step)
     names = [name for name, _ in readout.TRANSITIONS]
     lines = [f"change_{name}_s = {at}" for name, at in zip(names, REQUESTS)]
     lines += [f"trim_code = {START_CODE}", f"word_new = {NEW_CODE}"]
+    lines += [f"tone_hz = {TONE_HZ}", f"blocker_hz = {BLOCKER_HZ}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n" + log_extra)
 
     states = [(0.6e-6, 0, START_CODE)]
@@ -151,6 +156,13 @@ def range_case(folder, settles, cm_settles=(0, 0, 0, 0), readies=(8e-6, 8e-6, 2e
         ready = ready - edge(time, broken) + edge(time, broken + ready_after)
         vd[(time >= broken) & (time < broken + settle)] = 0.1
         cm_c[(time >= broken) & (time < broken + cm_settle)] = 0.05
+        if signal:
+            # the steady response of each state: another gain and phase after every change
+            after = time >= broken
+            gain = 0.2 if range_mhz == 4 else 0.14
+            vd[after] = np.where(time[after] < broken + settle, 0.1, 0.0) + 0.001 * code
+            vd[after] += gain * np.sin(2 * math.pi * TONE_HZ * time[after] + range_mhz)
+            vd[after] += 0.03 * np.cos(2 * math.pi * BLOCKER_HZ * time[after] + code)
     columns = {"time": time, "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
                "v(xdut.b1)": np.full(len(time), VCM + 0.01), "v(xdut.b2)": np.full(len(time), VCM + 0.01),
                "v(xdut.c1)": VCM + cm_c, "v(xdut.c2)": VCM + cm_c,
@@ -213,3 +225,24 @@ def test_switch_edge_finds_the_break():
     assert readout.switch_edge(table, 1e-6) == pytest.approx(1.2e-6, abs=5e-9)
     with pytest.raises(ReadoutError):
         readout.switch_edge(table, 1.5e-6)
+
+
+def test_range_change_with_a_flat_output_reads_the_same(tmp_path):
+    range_case(tmp_path, settles=(3e-6, 1e-6, 0.5e-6, 0.25e-6), signal=False)
+    figures = readout.run_range_change(str(tmp_path))
+    assert figures["settle_4m_to_1m_us"] == pytest.approx(3.0, abs=0.011)
+
+
+def test_range_change_settling_into_the_fit_is_the_whole_segment(tmp_path):
+    # 7 us of a 10 us segment reaches into the last 4 us, where the steady response is fitted
+    range_case(tmp_path, settles=(7e-6, 0, 0, 0))
+    assert readout.run_range_change(str(tmp_path))["settle_4m_to_1m_us"] == pytest.approx(
+        10.0 - BREAK_AFTER * 1e6, abs=0.011)
+
+
+def test_range_change_needs_its_signal_frequencies(tmp_path):
+    range_case(tmp_path, settles=(1e-6, 1e-6, 1e-6, 1e-6))
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("blocker_hz", "blocker"))
+    with pytest.raises(ReadoutError):
+        readout.run_range_change(str(tmp_path))
