@@ -70,10 +70,10 @@ pending:
 
 test: build pytest check-model signoff pending
 
-# loops in place from the last signoff run (doc/loops.md, committed); RUN names that run
-RUN ?= the last signoff run of signoff/tia.toml
+# loops in place from the last signoff run (doc/loops.md, committed), named
+# by its record, which make datasheet writes
 loops:
-	$(PYTHON) -m measure.loops build/signoff/tia "$(RUN)"
+	run=$$($(PYTHON) -m measure.records source tia) && $(PYTHON) -m measure.loops build/signoff/tia "$$run"
 
 # ac, stability, start-up and overload at the crossings of the ranges, outside CI
 CROSSINGS := ss_bcs_hot ff_wcs_cold ff_hot_low ss_cold_high
@@ -86,13 +86,13 @@ crossings: build
 	done; done
 	$(PYTHON) -m measure.crossings build/crossings doc/crossings.md
 
-# doc/datasheet.md, its plots and the README's results table, from the last
-# `make signoff` (RUN names it) and the trim steps at three corners
-DATASHEET_CORNERS := typical,slow_hot,fast_cold
+# doc/datasheet.md, its plots, the README's results table and the records in
+# doc/records/, from the last `make signoff` and the trim steps at three corners
+TRIM_STEPS := signoff sim offline/datasheet.toml trim_steps --corner typical,slow_hot,fast_cold \
+  --samples 0 --at range_mhz=1,4
 datasheet: build
-	signoff sim offline/datasheet.toml trim_steps --corner $(DATASHEET_CORNERS) \
-	  --samples 0 --at range_mhz=1,4 > /dev/null
-	$(PYTHON) -m measure.datasheet "$(RUN)"
+	$(TRIM_STEPS) > /dev/null
+	$(PYTHON) -m measure.datasheet "$(TRIM_STEPS)"
 
 # interferer sweeps with the model, from the model bench's block runs at 1.08 V (doc/sweeps.md, committed)
 SWEEP_CORNER ?= slow_cold

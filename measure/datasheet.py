@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Write doc/datasheet.md, its plots and the README's results table from the runs.
+"""Write doc/datasheet.md, its plots, the README's results table and the records they come from.
 
-Usage: python3 -m measure.datasheet RUN_NAME
-RUN_NAME names the `signoff run`s whose folders are read (build/signoff/tia,
-tia_crossing and opampb) and the commit they ran on.
+Usage: python3 -m measure.datasheet TRIM_COMMAND
+It reads the last `signoff run` of each configuration (build/signoff/tia,
+tia_crossing and opampb) and the trim-step runs of make datasheet, writes a
+record of each into doc/records/, and takes every figure of the text from
+those records and the other committed records.
 """
 
 import csv
+import datetime
 import glob
 import math
 import os
@@ -20,7 +23,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from measure import readout  # noqa: E402
+from measure import netlist, readout, records  # noqa: E402
 from measure.signals import ReadoutError, read_table  # noqa: E402
 
 RUNS = "build/signoff"
@@ -47,38 +50,52 @@ def _need(path):
     return path
 
 
-def read_rows(config, files):
-    """Rows of one configuration in signoff's table order, with their figures."""
-    specs = []
-    for name in files:
-        with open(name, "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
-    about = {spec["about"]: spec for spec in specs}
-    table = _need(os.path.join(RUNS, config, "spec", "table.md"))
+def write_records():
+    """A committed record of each sign-off run that the datasheet reads."""
+    for config, files in CONFIGS:
+        folder = _need(os.path.join(RUNS, config))
+        records.write(files, folder, f"signoff run signoff/{config}.toml")
+
+
+def read_rows(config):
+    """Rows of one configuration's record in signoff's table order, with their typical figures."""
+    header, lines = records.read(os.path.join(records.RECORDS, f"{config}.csv"))
     rows = []
-    with open(table) as handle:
-        for line in handle:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-            if len(cells) != 8 or cells[0] in ("Row", "---"):
-                continue
-            spec = about.get(cells[0])
-            if spec is None:
-                raise DatasheetError(f"{table}: row '{cells[0]}' is in no configuration")
-            rows.append(dict(config=config, spec=spec, limit=cells[1], worst=cells[2],
-                             unit=cells[3], where=cells[4], status=cells[7]))
-    if len(rows) != len(specs):
-        raise DatasheetError(f"{table}: {len(rows)} rows, the configuration has {len(specs)}")
-    values = _need(os.path.join(RUNS, config, "spec", "values.csv"))
-    with open(values) as handle:
-        typical = {}
-        for record in csv.DictReader(handle):
-            match = re.fullmatch(r"typical range_mhz=([14])(?: vdd=[\d.]+)?", record["where"])
+    typical = {}
+    for line in lines:
+        if line["section"] == "row":
+            rows.append(dict(config=config, spec={"name": line["name"], "about": line["about"]},
+                             limit=line["limit"], worst=line["value"], unit=line["unit"],
+                             where=line["where"], status=line["status"], record=header))
+        elif line["section"] == "value":
+            match = re.fullmatch(r"typical range_mhz=([14])(?:\.0)?(?: vdd=[\d.]+)?", line["where"])
             if match:
-                typical[(record["row"], match.group(1))] = float(record["value"])
+                typical[(line["name"], match.group(1))] = float(line["value"])
+    if not rows:
+        raise DatasheetError(f"the record of {config} holds no row")
     for row in rows:
         for mhz in ("1", "4"):
             row[f"typical_{mhz}"] = typical.get((row["spec"]["name"], mhz))
     return rows
+
+
+def values(config, name):
+    """Every value of one row in a configuration's record, by where."""
+    _, lines = records.read(os.path.join(records.RECORDS, f"{config}.csv"))
+    found = {line["where"]: float(line["value"]) for line in lines
+             if line["section"] == "value" and line["name"] == name}
+    if not found:
+        raise DatasheetError(f"the record of {config} has no value of {name}")
+    return found
+
+
+def figure(config, name):
+    """One figure of a configuration's record, such as opampb.area_um2."""
+    _, lines = records.read(os.path.join(records.RECORDS, f"{config}.csv"))
+    for line in lines:
+        if line["section"] == "figure" and line["name"] == name:
+            return float(line["value"])
+    raise DatasheetError(f"the record of {config} has no figure {name}")
 
 
 def margin(row):
@@ -182,14 +199,12 @@ def read_trim_steps(corner, mhz):
     return data[:, 1]
 
 
-def plot_trim_steps(corners):
+def plot_trim_steps(steps):
     figure, path = _figure("trim_steps.png", 7.2, 3.2)
-    steps = {}
     for index, mhz in enumerate((4, 1)):
         axis = figure.add_subplot(1, 2, index + 1)
-        for corner in corners:
-            bandwidth = read_trim_steps(corner, mhz)
-            steps[(corner, mhz)] = bandwidth
+        for corner in ("typical", "slow_hot", "fast_cold"):
+            bandwidth = steps[(corner, mhz)]
             axis.plot(range(16), bandwidth / 1e6, marker=".", label=corner, linewidth=1)
         axis.axhline(mhz, color="grey", linestyle=":", linewidth=1)
         axis.set_title(f"{mhz} MHz range")
@@ -201,7 +216,6 @@ def plot_trim_steps(corners):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-    return steps
 
 
 def plot_noise():
@@ -255,7 +269,7 @@ def plot_loops():
     plt.close(figure)
 
 
-def plot_startup():
+def plot_startup(ramp_us):
     figure, path = _figure("startup.png", 7.2, 3.4)
     for index, mhz in enumerate((4, 1)):
         axis = figure.add_subplot(1, 2, index + 1)
@@ -264,7 +278,7 @@ def plot_startup():
         labels = ("OpampA CM", "OpampB CM", "OpampC CM", "differential out")
         for label, deviation in zip(labels, readout._op_amp_deviations(table)):
             axis.plot(table["time"] * 1e6, deviation * 1e3, label=label, linewidth=1)
-        axis.axvline(10, color="grey", linestyle=":", linewidth=1)
+        axis.axvline(ramp_us, color="grey", linestyle=":", linewidth=1)
         axis.set_ylim(-500, 500)
         axis.set_title(f"{mhz} MHz range, iref first")
         axis.set_xlabel("time (us)")
@@ -277,70 +291,184 @@ def plot_startup():
     plt.close(figure)
 
 
-def _includes(path):
+def write_trim_record(command, path=os.path.join("doc", "records", "trim_steps.csv")):
+    """A committed record of the trim-step runs that the datasheet reads."""
+    rows = []
+    for corner in ("typical", "slow_hot", "fast_cold"):
+        for mhz in (4, 1):
+            for code, bandwidth in enumerate(read_trim_steps(corner, mhz)):
+                rows.append((corner, mhz, code, bandwidth))
+    header = trim_header(command)
+    with open(path, "w") as handle:
+        handle.write(f"# generated by measure/datasheet.py from {TRIM_STEPS}\n")
+        for key in records.HEADER:
+            handle.write(f"# {key}: {header[key]}\n")
+        handle.write("corner,range_mhz,code,bw_hz\n")
+        for corner, mhz, code, bandwidth in rows:
+            handle.write(f"{corner},{mhz},{code},{bandwidth:.6g}\n")
+
+
+def trim_header(command):
+    commit = records._run_commit({})
+    folder = _need(TRIM_STEPS)
+    date = datetime.datetime.fromtimestamp(os.path.getmtime(folder), datetime.timezone.utc)
+    return {"command": command, "date": date.strftime("%Y-%m-%d %H:%M UTC"), "commit": commit,
+            "verdict": "not a sign-off (signoff sim)"}
+
+
+def read_trim_record(path=os.path.join("doc", "records", "trim_steps.csv")):
     with open(_need(path)) as handle:
-        return handle.read()
+        text = handle.read()
+    header = dict(re.findall(r"^# (\w+): (.+)$", text, re.M))
+    steps = {}
+    for record in csv.DictReader(line for line in text.splitlines() if not line.startswith("#")):
+        steps.setdefault((record["corner"], int(record["range_mhz"])), []).append(float(record["bw_hz"]))
+    for key, bandwidth in steps.items():
+        if len(bandwidth) != 16:
+            raise DatasheetError(f"{path}: {key} has {len(bandwidth)} codes")
+    return header, {key: np.array(value) for key, value in steps.items()}
+
+
+def read_sweeps(path="doc/sweeps.md"):
+    """Level for 1 dB of compression (uA per side) against interferer over bandwidth, each range, and the run."""
+    with open(_need(path)) as handle:
+        text = handle.read()
+    run = re.search(r"made by `([^`]+)` on commit (\w+)", text)
+    if run is None:
+        raise DatasheetError(f"{path}: no run named")
+    levels = {}
+    for mhz, section in re.findall(r"## (\d) MHz range\n(.*?)(?=\n## |\Z)", text, re.S):
+        for ratio, level in re.findall(r"^\| ([\d.]+) \| [\d.]+ \| (over 20 mA|\d+) \|", section, re.M):
+            levels[(int(mhz), float(ratio))] = math.inf if level.startswith("over") else float(level)
+    for key in ((1, 2.0), (4, 2.0), (1, 3.5), (4, 3.5), (1, 14.0), (4, 14.0)):
+        if key not in levels:
+            raise DatasheetError(f"{path}: no level at {key[1]} times the bandwidth, {key[0]} MHz range")
+    return f"`{run.group(1)}` on commit {run.group(2)}", levels
+
+
+def read_ramp(path="benches/startup.sp"):
+    with open(_need(path)) as handle:
+        match = re.search(r"^\.param ramp_end = ([\d.]+)u$", handle.read(), re.M)
+    if match is None:
+        raise DatasheetError(f"{path}: no ramp_end parameter")
+    return float(match.group(1))
+
+
+def _worst_row(config, names):
+    """Largest value over the rows named, and where."""
+    found = []
+    for name in names:
+        for where, value in values(config, name).items():
+            found.append((value, where))
+    return max(found)
+
+
+def _where(text):
+    match = re.fullmatch(r"(\w+) range_mhz=([14])(?:\.0)?.*", text)
+    if match is None:
+        raise DatasheetError(f"cannot read where '{text}'")
+    return match.group(1), int(match.group(2))
+
+
+def facts():
+    """Every figure that the datasheet's text gives, from the records."""
+    peaking, where = _worst_row("tia", ["peaking"])
+    peak_corner, peak_mhz = _where(where)
+    typical_atten = [v for w, v in values("tia", "atten_4m").items() if w.startswith("typical")]
+    typical_atten += [v for w, v in values("tia", "atten_1m").items() if w.startswith("typical")]
+    compression = max(abs(v) for name in ("compression_1m", "compression_4m", "compression_mismatch_1m",
+                                          "compression_mismatch_4m")
+                      for v in values("tia", name).values())
+    sweeps_run, levels = read_sweeps()
+    header = records.read(os.path.join(records.RECORDS, "opampb.csv"))[0]
+    return {
+        "peaking": peaking, "peak_corner": peak_corner, "peak_mhz": peak_mhz,
+        "atten_low": min(typical_atten), "atten_high": max(typical_atten),
+        "compression": compression,
+        "sweeps_run": sweeps_run,
+        "level_2": min(levels[(1, 2.0)], levels[(4, 2.0)]) / 1e3,
+        "level_35_4": levels[(4, 3.5)] / 1e3, "level_35_1": levels[(1, 3.5)] / 1e3,
+        "level_14": min(levels[(1, 14.0)], levels[(4, 14.0)]) / 1e3,
+        "ramp_us": read_ramp(),
+        "cm_mv": readout.CM_WINDOW_V * 1e3, "diff_mv": readout.DIFF_WINDOW_V * 1e3,
+        "opampb_area": figure("opampb", "opampb.area_um2"),
+        "opampb_wiring": figure("opampb", "opampb.wiring_fF"),
+        "opampb_run": records.source(header),
+    }
 
 
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    run_name = argv[1]
     try:
+        write_records()
+        write_trim_record(" ".join(argv[1].split()))
         pending = read_pending()
         rows = []
-        for config, files in CONFIGS:
-            rows += read_rows(config, files)
-        table = row_table(rows, pending)
+        for config, _ in CONFIGS:
+            rows += read_rows(config)
+        sources = {config: records.source(records.read(os.path.join(records.RECORDS, f"{config}.csv"))[0])
+                   for config, _ in CONFIGS}
+        trim_source, steps = read_trim_record()
         os.makedirs(PLOTS, exist_ok=True)
         plot_response()
-        steps = plot_trim_steps(("typical", "slow_hot", "fast_cold"))
+        plot_trim_steps(steps)
         plot_noise()
         plot_loops()
-        plot_startup()
+        plot_startup(read_ramp())
         for name in ("sweeps.png", "range_change.png", "opampb_layout.png", "model_response.png"):
             _need(os.path.join(PLOTS, name))
-        text = render(run_name, table, steps)
+        text = render(row_table(rows, pending), sources, trim_source, steps, facts())
+        readme = readme_block(rows, pending, sources)
     except (DatasheetError, ReadoutError, OSError, ValueError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     with open("doc/datasheet.md", "w") as handle:
         handle.write(text)
-    update_readme(run_name, table)
+    update_readme(readme)
     print("doc/datasheet.md")
     return 0
 
 
-def update_readme(run_name, table):
+def readme_block(rows, pending, sources):
+    """The README's short table: the specification's rows of the main run."""
+    with open("signoff/tia.limits.toml", "rb") as handle:
+        locked = {spec["name"] for spec in tomllib.load(handle).get("spec", [])}
+    lines = ["| Row | Limit | Worst | Where | Margin | Source |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        if row["config"] != "tia" or row["spec"]["name"] not in locked:
+            continue
+        limit = row["limit"] + (f" {row['unit']}" if row["unit"] else "")
+        worst = _number(float(row["worst"])) if row["worst"] else ""
+        lines.append(f"| {row['spec']['name']} | {limit} | {worst} | {row['where']} |"
+                     f" {_number(margin(row))} | {source(row)} |")
+    return f"From {sources['tia']}. Status and every row of the project's own are in the datasheet.\n\n" \
+           + "\n".join(lines)
+
+
+def update_readme(block):
     with open("README.md") as handle:
         text = handle.read()
     if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
         raise DatasheetError("README.md has no results table markers")
     head, rest = text.split(README_BEGIN)
     _, tail = rest.split(README_END)
-    block = (f"{README_BEGIN}\nFrom {run_name}.\n\n{table}\n{README_END}")
     with open("README.md", "w") as handle:
-        handle.write(head + block + tail)
+        handle.write(head + f"{README_BEGIN}\n{block}\n{README_END}" + tail)
 
 
 def mim_area_um2():
-    """cap_cmim area of the IP: every block's capacitors, each block instanced once."""
-    area = {}
+    """cap_cmim area of the IP: the top netlist's banks and each block's own capacitors, each block once."""
+    area = 0.0
     for path in sorted(glob.glob("circuits/*.sp")):
-        block = os.path.basename(path)[:-3]
-        area[block] = 0.0
         with open(path) as handle:
-            for line in handle:
-                if re.match(r"^x\S+ .* cap_cmim ", line):
-                    size = dict(re.findall(r"\b([wl])=([\d.]+)u", line))
-                    area[block] += float(size["w"]) * float(size["l"])
-    with open("circuits/tia.sp") as handle:
-        core = handle.read().split(".subckt tia_core")[1].split(".ends")[0]
-    blocks = re.findall(r"^x\S+ .* (opampa|opampb|opampc|tia_bias)\s*$", core, re.M)
-    if sorted(blocks) != ["opampa", "opampb", "opampc", "tia_bias"]:
-        raise DatasheetError(f"tia_core instances {blocks}, expected each op-amp and tia_bias once")
-    return area["tia"] + sum(area[block] for block in blocks)
+            if "cap_cmim" not in handle.read():
+                continue
+        devices = netlist.instances(path)
+        area += sum(d["params"]["w"] * d["params"]["l"] for d in devices.values()
+                    if d["model"] == "cap_cmim") * 1e12
+    return area
 
 
 def _step_range(steps):
@@ -357,8 +485,8 @@ def read_range_change(path="doc/range_change.csv"):
     run = re.match(r"# generated by \S+ from the run (.+)$", lines[0]) if lines else None
     if run is None:
         raise DatasheetError(f"{path}: no generator line naming its run")
-    records = list(csv.DictReader(line for line in lines[1:] if not line.startswith("#")))
-    settle = {record["transition"]: float(record["settle_us"]) for record in records}
+    records_ = list(csv.DictReader(line for line in lines[1:] if not line.startswith("#")))
+    settle = {record["transition"]: float(record["settle_us"]) for record in records_}
     for transition in ("4m_to_1m", "1m_to_4m", "trim_1m", "trim_4m"):
         if transition not in settle:
             raise DatasheetError(f"{path}: no row {transition}")
@@ -377,16 +505,17 @@ def read_counts(path="rtl/tia_ctrl.sv"):
     return counts
 
 
-def render(run_name, table, steps):
+def render(table, sources, trim_source, steps, figures):
     low, high = _step_range(steps)
     change_run, settle = read_range_change()
     counts = read_counts()
-    mim = mim_area_um2() / 1e6
     typical_4 = steps[("typical", 4)]
     typical_1 = steps[("typical", 1)]
     with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "datasheet.template.md")) as handle:
         template = handle.read()
-    return template.format(run=run_name, table=table, step_low=low, step_high=high,
+    return template.format(run=sources["tia"], crossing_run=sources["tia_crossing"],
+                           opampb_run=sources["opampb"], trim_run=records.source(trim_source),
+                           table=table, step_low=low, step_high=high,
                            change_run=change_run, settle=settle,
                            reset_clocks=counts["RESET_CLOCKS"],
                            reset_us=counts["RESET_CLOCKS"] * 0.05,
@@ -394,8 +523,10 @@ def render(run_name, table, steps):
                            settle_1m_us=counts["SETTLE_1M_CLOCKS"] * 0.05,
                            settle_4m=counts["SETTLE_4M_CLOCKS"],
                            settle_4m_us=counts["SETTLE_4M_CLOCKS"] * 0.05,
-                           mim=mim, span_4=f"{typical_4[-1] / 1e6:.2f} to {typical_4[0] / 1e6:.2f}",
-                           span_1=f"{typical_1[-1] / 1e6:.3f} to {typical_1[0] / 1e6:.3f}")
+                           mim=mim_area_um2() / 1e6,
+                           span_4=f"{typical_4[-1] / 1e6:.2f} to {typical_4[0] / 1e6:.2f}",
+                           span_1=f"{typical_1[-1] / 1e6:.3f} to {typical_1[0] / 1e6:.3f}",
+                           **figures)
 
 
 if __name__ == "__main__":

@@ -126,3 +126,17 @@ def read(path):
 def source(header):
     """How a figure names its record in the documents."""
     return f"`{header['command']}` of {header['date'][:10]} on commit {header['commit']} ({header['verdict']})"
+
+
+if __name__ == "__main__":
+    import sys
+
+    # python3 -m measure.records source CONFIG: the run that a committed record names
+    if len(sys.argv) != 3 or sys.argv[1] != "source":
+        print("usage: python3 -m measure.records source CONFIG", file=sys.stderr)
+        sys.exit(2)
+    try:
+        print(source(read(os.path.join(RECORDS, f"{sys.argv[2]}.csv"))[0]))
+    except ReadoutError as error:
+        print(f"records: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,7 +4,8 @@ import sys
 import numpy as np
 import pytest
 
-from measure import datasheet
+from measure import datasheet, records
+from measure.signals import ReadoutError
 
 
 def row(limit, worst, name="gain_1m", status="met on the schematic", config="tia"):
@@ -70,7 +71,8 @@ def test_step_range_in_percent():
     assert high == pytest.approx(10.0)
 
 
-def _config(tmp_path, table_rows, values):
+def _record(tmp_path, monkeypatch, table_rows, values):
+    """A record of a made-up run of two rows, written as make datasheet writes it."""
     (tmp_path / "limits.toml").write_text(
         '[[spec]]\nname = "gain_1m"\nabout = "Passband gain"\nfigure = "ac.gain_dbohm"\n'
         '[[spec]]\nname = "pm_outer"\nabout = "Outer loop margin"\nfigure = "stability.pm_outer_deg"\n')
@@ -80,35 +82,83 @@ def _config(tmp_path, table_rows, values):
              "|---|---|---|---|---|---|---|---|"] + table_rows
     (spec / "table.md").write_text("\n".join(lines) + "\n")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
-    return [str(tmp_path / "limits.toml")]
+    (tmp_path / "runs" / "tia" / "report.json").write_text(
+        '{"name": "tia", "verdict": "PASS", "not_run": [], "inputs": {}, "figures": {}, "checks": {}}')
+    monkeypatch.setattr(records, "_run_commit", lambda inputs: "abc1234")
+    monkeypatch.setattr(records, "RECORDS", str(tmp_path / "records"))
+    records.write([str(tmp_path / "limits.toml")], str(tmp_path / "runs" / "tia"), "signoff run signoff/tia.toml")
 
 
-def test_rows_read_with_their_typical_values(tmp_path, monkeypatch):
-    files = _config(tmp_path, [
+def test_rows_read_from_the_record_with_their_typical_values(tmp_path, monkeypatch):
+    _record(tmp_path, monkeypatch, [
         "| Passband gain | at least 78.5, at most 81.5 | 78.98 | dBOhm | fast_cold range_mhz=1 | 78.98 | 80.9 | met |",
         "| Outer loop margin | at least 45 | 56.6 | deg | fast_cold range_mhz=1 | 56.6 | 88 | met |"],
         "gain_1m,typical range_mhz=1,79.98,dBOhm,schematic\n"
         "gain_1m,slow_hot range_mhz=1,80.9,dBOhm,schematic\n"
         "pm_outer,typical range_mhz=4,79.7,deg,schematic\n")
-    monkeypatch.setattr(datasheet, "RUNS", str(tmp_path / "runs"))
-    rows = datasheet.read_rows("tia", files)
+    rows = datasheet.read_rows("tia")
     assert [r["spec"]["name"] for r in rows] == ["gain_1m", "pm_outer"]
     assert rows[0]["typical_1"] == pytest.approx(79.98)
     assert rows[0]["typical_4"] is None
     assert rows[1]["typical_4"] == pytest.approx(79.7)
     assert datasheet.margin(rows[0]) == pytest.approx(0.48)
+    assert datasheet.values("tia", "gain_1m") == {"typical range_mhz=1": 79.98, "slow_hot range_mhz=1": 80.9}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values("tia", "gain_4m")
 
 
-def test_rows_missing_or_unknown_fail(tmp_path, monkeypatch):
-    files = _config(tmp_path, [
-        "| Passband gain | at least 78.5, at most 81.5 | 78.98 | dBOhm | fast_cold range_mhz=1 | 78.98 | 80.9 | met |",
-        "| Some other row | at least 45 | 56.6 | deg | fast_cold range_mhz=1 | 56.6 | 88 | met |"], "")
-    monkeypatch.setattr(datasheet, "RUNS", str(tmp_path / "runs"))
+def test_rows_of_no_configuration_or_a_missing_record_fail(tmp_path, monkeypatch):
+    with pytest.raises(ReadoutError):
+        _record(tmp_path, monkeypatch, [
+            "| Some other row | at least 45 | 56.6 | deg | fast_cold range_mhz=1 | 56.6 | 88 | met |"], "")
+    monkeypatch.setattr(records, "RECORDS", str(tmp_path / "nowhere"))
+    with pytest.raises(ReadoutError):
+        datasheet.read_rows("tia")
+
+
+SWEEPS = """Every figure here is from the model, made by `make sweeps, SWEEP_CORNER=slow_cold` on commit abc1234.
+
+## 1 MHz range
+
+| Interferer / BW | Compression at 100 uA (dB) | Level for 1 dB (uA per side) | Peak | Result |
+|---|---|---|---|---|
+| 2 | 0.000 | 1049 | 1, 2, 3 | within 1 dB |
+| 3.5 | 0.000 | 2009 | 1, 2, 3 | within 1 dB |
+| 14 | 0.000 | 10648 | 1, 2, 3 | within 1 dB |
+
+## 4 MHz range
+
+| Interferer / BW | Compression at 100 uA (dB) | Level for 1 dB (uA per side) | Peak | Result |
+|---|---|---|---|---|
+| 2 | 0.000 | 983 | 1, 2, 3 | within 1 dB |
+| 3.5 | 0.000 | 1726 | 1, 2, 3 | within 1 dB |
+| 14 | 0.000 | over 20 mA | 1, 2, 3 | within 1 dB |
+"""
+
+
+def test_sweep_levels_from_their_record(tmp_path):
+    path = tmp_path / "sweeps.md"
+    path.write_text(SWEEPS)
+    run, levels = datasheet.read_sweeps(str(path))
+    assert run == "`make sweeps, SWEEP_CORNER=slow_cold` on commit abc1234"
+    assert levels[(1, 3.5)] == 2009 and levels[(4, 3.5)] == 1726 and levels[(4, 2.0)] == 983
+    assert levels[(4, 14.0)] == float("inf")
+    path.write_text(SWEEPS.replace("| 3.5 | 0.000 | 1726", "| 4 | 0.000 | 1726"))
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_rows("tia", files)
-    monkeypatch.setattr(datasheet, "RUNS", str(tmp_path / "nowhere"))
+        datasheet.read_sweeps(str(path))
+
+
+def test_ramp_from_the_startup_deck(tmp_path):
+    assert datasheet.read_ramp() == pytest.approx(10.0)
+    path = tmp_path / "startup.sp"
+    path.write_text(".param ramp = 10u\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_rows("tia", files)
+        datasheet.read_ramp(str(path))
+
+
+def test_mim_area_of_the_netlists_is_that_of_the_banks():
+    # C_IN alone is about 0.26 mm2 a side pair at the top code; the whole IP lies between
+    assert 0.3 < datasheet.mim_area_um2() / 1e6 < 0.6
 
 
 def test_range_change_record(tmp_path):
