@@ -58,10 +58,19 @@ check-model:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, the short ones on two cores each: the
+# TIA's long runs and planted faults leave cores free that they use. Each one's output is
+# printed whole, in turn, with its own verdict as its last line.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cores=""; \
+	  [ $$name = tia ] || cores="-j 2"; \
+	  signoff run $$config $$cores > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # what is not met or not built yet

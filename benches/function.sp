@@ -34,8 +34,10 @@ vtrim1m3 trim1m3 0 dc {bit(word_1m, 3)}
 
 .param settle_periods = 2
 .param window_periods = 1
-.param steps_per_bw = 1000
+.param steps_per_bw = 500
 .param max_step_ratio = 4
+* the compression bench's method and step, which its convergence check sets
+.options method=trap
 .include benches/tone.inc
 
 .csparam range_select = range_select

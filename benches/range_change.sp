@@ -49,6 +49,8 @@ vtrim1m3 trim1m3 0 dc {bit(word_start, 3)} pwl(0 {bit(word_start, 3)} {trim_1m_a
 .csparam logic_delay = logic_delay
 .csparam ftone = ftone
 .csparam fblock = fblock
+.csparam tone_amp = tone_amp
+.csparam blocker_amp = blocker_amp
 
 .control
 alterparam logic_pins = 1
@@ -70,5 +72,7 @@ echo "change_trim_4m_s = $&trim_4m_at"
 echo "word_new = $&word_new"
 echo "tone_hz = $&ftone"
 echo "blocker_hz = $&fblock"
+echo "tone_amp_a = $&tone_amp"
+echo "blocker_amp_a = $&blocker_amp"
 .endc
 .end

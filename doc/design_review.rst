@@ -8,8 +8,8 @@ first written, the fix that the design now carries, and the run that covers it.
 Rows C1 and C2 come from a second reading of the revised plan, rows R8 to
 R12 from the review of the bandwidth trim that the first transistor runs made
 necessary, and row R13 from the review of the damping change that a start-up
-run on the extracted OpampB made necessary. Rows R14, R17 and R26 come from the
-review of the signed-off circuit.
+run on the extracted OpampB made necessary. Rows R14 to R20 and R26 come from
+the review of the signed-off circuit.
 
 .. list-table::
    :header-rows: 1
@@ -209,11 +209,37 @@ review of the signed-off circuit.
        every state with the 1 MHz capacitors disconnected has the 4 MHz
        damping. tia_ctrl resets to the parked 4 MHz state (sel1m low, park1m
        high, trim 0).
-     - row overload_recovery_reset (overload bench with every pin low and in
-       the reset state, each entered from the range's state, every corner,
-       both ranges) and its planted fault r1_short_on_park.patch; the function
-       bench, which powers up with tia_ctrl in reset; logic_bench and
-       logic_reset.
+     - row overload_recovery_reset (overload bench with reset_pins = 1: every
+       pin low, entered from the range's own state, then tia_ctrl's reset
+       state, a 300 pC pulse in each, every corner, both ranges) and its planted fault r1_short_on_park.patch; the function
+       bench, which powers up from a discharged circuit with tia_ctrl in
+       reset; logic_bench and logic_reset.
+   * - R15
+     - OpampB's class-AB replica string left its sink 56 mV of Vds against a
+       Vdsat of 130 mV at ss, 1.08 V, -20 C; its CMFB tail was in triode
+       there and at slow_hot, its input tail had 21 mV to spare and its pair
+       wells sat on vdd. The quiescent current per side spread from 256 uA
+       (slow_cold) to 888 uA (fast_cold) against 616 uA at typical, and
+       nothing guarded the bias.
+     - medium
+     - The PMOS replica is a regulated string (a pass NMOS under it, set by
+       a small loop so that a quarter copy carries 10 uA), the NMOS replica
+       and the mirrors run at lower density, and the input and CMFB pairs'
+       wells sit on their tails. OpampB is redrawn from the sizes of its
+       netlist, DRC and LVS clean.
+     - operating-point bench (settled by a transient) and its rows
+       gain_opampa_dc, gain_opampb_dc, gain_opampc_dc (60 dB) and iq_opampb
+       (0.6 to 1.6 of typical) at every corner and at the two crossings;
+       signoff/opampb.toml.
+   * - R16
+     - At slow_hot, 4 MHz, code 1 the response read 80.92 dBOhm at 100 kHz
+       and 82.07 dBOhm at 2.04 MHz, 1.15 dB of peaking over the gain window's
+       edge, which the 100 kHz row never sees.
+     - medium
+     - Cf carries 0.63 of the A(s) pole (2.27 pF, 7.8 pF in the 1 MHz range)
+       and OpampA's 4 MHz Miller capacitor goes from 9.1 to 7.9 pF, so its
+       GBW keeps its share of the pole at the slow corners.
+     - row peaking (ac bench, 0.5 dB or less, every corner, both ranges).
    * - R17
      - The slow die's search picked code 1 and the fast die's 12, and the
        headroom row read the four corners only.
@@ -222,6 +248,26 @@ review of the signed-off circuit.
        6.34 pF a side), so the codes come out near 2, 7 and 13.
      - rows trim_headroom and trim_headroom_mismatch (the 20 samples of the
        offset bench at slow_cold, both ranges).
+   * - R18
+     - OpampA's Miller units (9.13 pF), C1 and C2's 1 MHz parts (8.96 pF) and
+       C3's (8.39 pF) exceeded the kit's 8 pF cap_cmim cell, and only the
+       C_IN banks had bottom-plate loads.
+     - low
+     - Every cap_cmim instance is 8 pF or less (split into equal units), and
+       every driven plate carries its capacitance to substrate, about 0.5 %.
+       The C_IN banks are built from MIM unit arrays that repeat their units,
+       each with its own plate load.
+     - the netlists (circuits/); the MIM sum in the datasheet reads them
+       through the unit arrays; the whole channel's LVS when it is drawn.
+   * - R19
+     - The NMOS in OpampA's 1 MHz Miller branch had 66 mV of overdrive at
+       slow_cold (581 Ohm against the 1.69 kOhm nulling resistor), so the
+       zero moved over the corners.
+     - low
+     - A PMOS beside that NMOS, from its own inverter, gives the branch full
+       gate drive (45 to 233 Ohm over the corners), and the 1.64 kOhm nulling
+       resistor counts it.
+     - pm_opampa rows at every corner and at both end codes.
    * - R26
      - With reset raising park1m, an asynchronous reset in the 1 MHz range
        closed the park switches 1.0 to 1.8 ns before their series switches

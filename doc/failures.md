@@ -88,3 +88,12 @@ Moving the floating pair to a 60/20 uA split with a 30/0.5 floating NMOS (to low
 
 ## CMFB balance and margin in the wider CMFB parts
 A 40/0.5 CMFB pair (for its tail's headroom) took 6 deg of OpampB's CMFB margin at ss_bcs_hot in the 1 MHz range (59.8 to 53.7 deg, stability bench, schematic); 30/0.5 is used. A wider CMFB sink (48/0.5 with a 6/0.5 diode, same ratio) put OpampB's output common mode 15 mV low at slow_cold because the diode and the sink no longer matched, so the sink stays 32/0.5. A CMFB tail at half density from its own diode came out 28 % high because the NMOS feeding that diode sits 0.4 V higher than the reference diode. The CMFB bypass capacitors then went from 0.2 to 0.38 pF, which gave back 1.6 deg at fast_cold and 2.8 deg at ss_bcs_hot in the 1 MHz range (53.4 and 51.7 deg, stability bench, extracted OpampB, commit c21c0ed).
+
+## Start-up and power-up benches that began charged
+The start-up bench gave each ramped source its steady DC value as well, for the trim search, and ngspice solves the transient's operating point at those DC values. Its ramp therefore began from a fully powered circuit whose supply dropped to 0 V at the first step, not from a discharged one, and the function bench's power-up did the same. Both transients now start with `uic`, so every node starts at 0 V and the supply and reference ramp from there. Start-up still settled before the end of the ramp at typical, slow_cold and fast_cold in both ranges (`signoff sim signoff/tia.toml startup`, tree of commit 3daf366), and the function bench read 81.11 dBOhm at slow_hot in the 4 MHz range as before.
+
+## Reset-state overload window closed by the next pulse
+The first reset-state sequence ended each pulse's read-out window at the next pulse. The pin change into tia_ctrl's reset state, half a microsecond before that pulse, kicked the outputs out of their windows for a moment, so a recovery of 1.4 us read 10.5 us at slow_hot in the 4 MHz range. Each window now ends at the time the deck gives, the pin change where there is one.
+
+## Reset-state overload runs that cost more than the whole row
+With R1's short on park1m (the planted fault), each reset-state run at typical holds a 6.5 MHz rail-to-rail limit cycle until the reset state shorts R1 again, and the first sequence, with a 30 pC and a 300 pC pulse with every pin low, took 450 to 930 s a run on two cores, against about 80 s without the fault. The sequence now has one 300 pC pulse in each state, with steps of up to 25 ns, which the limit cycle's 150 ns period allows. The fault is still caught at typical in both ranges (10.49 us, the whole window, tree of commit c4040a8 with the patch). An earlier order, the reset state first and every pin low last, did not catch it at slow_hot (8.07 us).
