@@ -65,8 +65,8 @@ ipd pdn pdp dc 0 pwl(0 0 {pulse_1_at} 0 {pulse_1_at + 10n} {pulse_1}
 .csparam pulse_1_until = {reset_pins > 0 ? reset_at : pulse_2_at}
 .csparam pulse_2_until = tstop
 * A looser truncation error (trtol 30 against 7) keeps a limit cycle's run to
-* a few minutes; it moved the recovery times by under 0.1 us at slow_hot and
-* fast_cold.
+* a few minutes. It moved the reset-state recovery at typical by 0.01 us, and
+* even trtol 100 moved the recoveries at slow_hot and fast_cold by under 0.1 us.
 .options trtol=30
 .control
 set wr_singlescale
