@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot cosim build main sim logic flow check-model pytest signoff pending test loops crossings datasheet sweeps model-plot range-change convergence clean
+.PHONY: setup layout extract layout-plot cosim build main sim logic flow check-model pytest signoff pending test loops crossings datasheet sweeps model-plot range-change convergence ci-record clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -135,3 +135,7 @@ convergence: build
 
 clean:
 	rm -rf build
+
+# the record of a CI run (doc/records/ci.csv, committed) from the output of .ci/run: make ci-record LOG=FILE
+ci-record:
+	$(PYTHON) -m measure.records ci "$(LOG)"

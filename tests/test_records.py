@@ -87,3 +87,21 @@ def test_garbled_record_fails(tmp_path, text):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(ReadoutError):
         records.read(str(tmp_path / "none.csv"))
+
+
+CI_LOG = "ci commit: abc1234\nci date: 2026-12-24\nci cores: 8\n... make test ...\nci time: 1187 s\n"
+
+
+def test_ci_record_from_the_output_of_ci(tmp_path):
+    (tmp_path / "ci.log").write_text(CI_LOG)
+    path = records.write_ci(str(tmp_path / "ci.log"), str(tmp_path / "ci.csv"))
+    assert records.read_ci(path) == {"commit": "abc1234", "date": "2026-12-24", "cores": 8, "seconds": 1187}
+
+
+@pytest.mark.parametrize("text", [CI_LOG.replace("ci time: 1187 s\n", ""),
+                                  CI_LOG + "ci time: 12 s\n",
+                                  CI_LOG.replace("1187 s", "soon")])
+def test_ci_record_of_a_log_without_one_time_fails(tmp_path, text):
+    (tmp_path / "ci.log").write_text(text)
+    with pytest.raises(ReadoutError):
+        records.write_ci(str(tmp_path / "ci.log"), str(tmp_path / "ci.csv"))
