@@ -128,7 +128,7 @@ the review of the signed-off circuit.
        (fast_cold, code 15) and pm_*_bottom_code (slow_hot, code 0); the
        macro-model loop gate at both end codes with the GBW spread
        (``make check-model``). The GBW and crossovers measured in place
-       (doc/loops.md) show that the GBW_B / (1 + k) rule is not met in the
+       (the document Loops in place) show that the GBW_B / (1 + k) rule is not met in the
        4 MHz range: OpampB's GBW over 2.35 is 1.32 to 1.44 times OpampA's
        crossover there (2.75 to 3.28 in the 1 MHz range), and OpampB's GBW is
        2.7 to 2.9 times OpampA's there, not six (8.1 to 8.9 in the 1 MHz

@@ -453,7 +453,7 @@ def readme_block(rows, pending, sources):
 def ci_block(run):
     return (f"A whole CI run on a clean clone with an empty HOME took {run['seconds']} s"
             f" ({run['seconds'] / 60:.1f} min) on {run['cores']} cores (`.ci/run` of {run['date']} on commit"
-            f" {run['commit']}, the record doc/records/ci.csv).")
+            f" {run['commit']}, recorded by make ci-record).")
 
 
 def _replace_block(text, begin, end, block):

@@ -93,7 +93,7 @@ the time from the same edge until ready rises again with the counts of this comm
 |---|---|---|---|---|
 {chr(10).join(rows)}
 
-The same settling figures are in doc/range_change.csv, which the logic bench reads. Only slow_hot was
+The same settling figures are in the record's CSV file beside it, which the logic bench reads. Only slow_hot was
 run, and only with the 4 MHz range's signals; a change during an overload is not covered.
 
 ![Outputs and switch controls across the four changes](plots/range_change.png)
