@@ -48,7 +48,7 @@ The source in every bench is a photodiode of 10 pF per side behind 100 Ohm demod
 
 ## Performance
 
-Each row holds at every corner above and in both ranges, unless its requirement names one range or one corner. The logic and flow rows run once, with no process corner, and are listed at typical. The worst figure is over the corners (and the mismatch samples where a row has them), the margin is its distance to the nearer limit, and "where" names the corner and range. The last rows (tia_crossing and opampb) are the project's own runs at two crossings of the specification's ranges and OpampB's sign-off on its own.
+Each row holds at every corner above and in both ranges, unless its requirement names one range or one corner. The logic and flow rows run once, with no process corner, and are listed at typical. The worst figure is over the corners (and the mismatch samples where a row has them), the margin is its distance to the nearer limit, and "where" names the corner and range. The rows after the specification's are the project's own: the notch, overload recovery in the range's pins and in the pin states around a reset, the trim's headroom, the loops at both end codes, passband peaking, the operating point (each op-amp's DC gain in place and OpampB's quiescent current over its typical value) and break before make at a reset. The last rows (tia_crossing and opampb) are the project's own runs at two crossings of the specification's ranges and OpampB's sign-off on its own.
 
 {table}
 
