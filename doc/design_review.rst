@@ -211,9 +211,11 @@ the review of the signed-off circuit.
        high, trim 0).
      - row overload_recovery_reset (overload bench with reset_pins = 1: every
        pin low, entered from the range's own state, then tia_ctrl's reset
-       state, a 300 pC pulse in each, every corner, both ranges) and its planted fault r1_short_on_park.patch; the function
-       bench, which powers up from a discharged circuit with tia_ctrl in
-       reset; logic_bench and logic_reset.
+       state, a 300 pC pulse in each, every corner, both ranges); the same
+       row at the crossings (crossing_overload_recovery_reset), with the
+       planted fault r1_short_on_park.patch; the function bench, which powers
+       up from a discharged circuit with tia_ctrl in reset; logic_bench and
+       logic_reset.
    * - R15
      - OpampB's class-AB replica string left its sink 56 mV of Vds against a
        Vdsat of 130 mV at ss, 1.08 V, -20 C; its CMFB tail was in triode

@@ -96,4 +96,4 @@ The start-up bench gave each ramped source its steady DC value as well, for the 
 The first reset-state sequence ended each pulse's read-out window at the next pulse. The pin change into tia_ctrl's reset state, half a microsecond before that pulse, kicked the outputs out of their windows for a moment, so a recovery of 1.4 us read 10.5 us at slow_hot in the 4 MHz range. Each window now ends at the time the deck gives, the pin change where there is one.
 
 ## Reset-state overload runs that cost more than the whole row
-With R1's short on park1m (the planted fault), each reset-state run at typical holds a 6.5 MHz rail-to-rail limit cycle until the reset state shorts R1 again, and the first sequence, with a 30 pC and a 300 pC pulse with every pin low, took 450 to 930 s a run on two cores, against about 80 s without the fault. The sequence now has one 300 pC pulse in each state, with steps of up to 25 ns, which the limit cycle's 150 ns period allows. The fault is still caught at typical in both ranges (10.49 us, the whole window, tree of commit c4040a8 with the patch). An earlier order, the reset state first and every pin low last, did not catch it at slow_hot (8.07 us).
+With R1's short on park1m (the planted fault), each reset-state run at typical holds a 6.5 MHz rail-to-rail limit cycle until the reset state shorts R1 again, and the first sequence, with a 30 pC and a 300 pC pulse with every pin low, took 450 to 930 s a run on two cores, against about 80 s without the fault. The sequence now has one 300 pC pulse in each state, with steps of up to 25 ns, which the limit cycle's 150 ns period allows. The fault is still caught at typical in both ranges (10.49 us, the whole window, tree of commit c4040a8 with the patch). An earlier order, the reset state first and every pin low last, did not catch it at slow_hot (8.07 us). Even so, a fault reruns its row at every corner of its configuration, on the few cores that signoff gives each fault, and the fault's runs in signoff/tia.toml took about 300 s each at typical and slow_cold, longer than the rest of the faults together. The fault is therefore planted on the same row at the crossings (crossing_overload_recovery_reset in signoff/tia_crossing.toml), where it is caught at ss transistors, bcs passives and 85 C (10.49 us, 4 MHz range; ff_wcs_cold recovered in 1.35 us) and where its runs overlap the main configuration's.
