@@ -73,14 +73,17 @@ the review of the signed-off circuit.
      - medium
      - Reset holds ready low for at least 200 clocks; a range-change run at
        slow_hot sets the settle counts.
-     - The range-change run at slow_hot with tia_ctrl in the loop (make
-       range-change on commit afdabff, the record Settling after a range
-       change) measured at most 0.195 us into the 1 MHz range and 0.055 us
+     - The range-change run at slow_hot with tia_ctrl in the loop and the
+       function bench's tone and blocker of the 4 MHz range flowing (make
+       range-change on commit 5180edc, the record Settling after a range
+       change) measured at most 1.002 us into the 1 MHz range and 0.236 us
        into the 4 MHz range, against settle counts of 8 us and 2 us. The
        logic bench (row logic_bench, in CI) reads that record and fails when
        a count does not exceed it or when reset holds ready low for less than
        200 clocks or 10 us; tia_ctrl holds it for 256 clocks (12.8 us). The
-       function bench runs tia_ctrl through reset at every corner.
+       function bench powers up through reset at every corner. Not covered:
+       the other corners, the 1 MHz range's tone, and a change during an
+       overload.
    * - R7
      - Compression was measured against the 20 uA tone without the blocker,
        so compression that the tone causes on its own went unseen.
@@ -270,6 +273,17 @@ the review of the signed-off circuit.
        gate drive (45 to 233 Ohm over the corners), and the 1.64 kOhm nulling
        resistor counts it.
      - pm_opampa rows at every corner and at both end codes.
+   * - R20
+     - The range-change record ran with no input signal and showed 0 to
+       0.195 us of settling, so any count of four clocks would have passed,
+       and R6 called the counts covered.
+     - medium
+     - The range-change run carries the function bench's tone (20 uA at
+       1 MHz) and blocker (100 uA per side at 14 MHz); its read-out takes the
+       differential output less its steady response, fitted at both
+       frequencies over each segment's last 4 us.
+     - make range-change (the record Settling after a range change), read by
+       the logic bench; see R6 for what the run covers.
    * - R26
      - With reset raising park1m, an asynchronous reset in the 1 MHz range
        closed the park switches 1.0 to 1.8 ns before their series switches
