@@ -75,11 +75,11 @@ def run(env):
     # op-amps in the loads of this range and code
     banks = blocks.range_values(values, range_mhz, code)
     loads = blocks.opamp_loads(values, banks)
-    blocks.run_deck(blocks.opamp_deck(env, "a", loads), folder, "opamp_a")
+    blocks.run_opamp(env, folder, "a", loads)
     loads = blocks.opamp_loads(values, banks, blocks.read_input_cap(folder, "a"))
     for tag in ("b", "c"):
-        blocks.run_deck(blocks.opamp_deck(env, tag, loads), folder, f"opamp_{tag}")
-    blocks.run_deck(blocks.swing_deck(env, loads), folder, "swing")
+        blocks.run_opamp(env, folder, tag, loads)
+    blocks.run_swing(env, folder, loads)
     opamps = blocks.read_opamps(folder)
     tia = blocks.build_filter(values, banks, opamps, temp_c)
     # what the sweeps need to rebuild this model without simulating again

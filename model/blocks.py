@@ -19,8 +19,20 @@ PROBE_HZ = 100e3
 INPUT_CAP_HZ = 1e6
 TRIM_BITS = 4
 SWING_ERROR = 0.1
+SWING_DRIVE_V = 0.2
+SWING_STEP_V = 0.002
 # rms error of the op-amp fit, in neper and radian
 FIT_TOLERANCE = 0.3
+
+# Known point of a block deck: its circuit settled from zero by a transient,
+# which must have stopped moving over its last microsecond
+SETTLE_S = 20e-6
+SETTLE_STEP_S = 20e-9
+SETTLE_WINDOW_S = 1e-6
+SETTLE_DRIFT_V = 1e-4
+
+# what ngspice prints when plain Newton fails from the starting point
+STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
 
 # side-1 instances of the top netlist, by their part of the filter
 PARTS = {
@@ -50,8 +62,13 @@ class SimulationError(ReadoutError):
     pass
 
 
-def run_deck(text, folder, name):
-    """Run one deck in batch mode; any ngspice error fails the block run."""
+def run_deck(text, folder, name, known_point=False):
+    """Run one deck in batch mode; any ngspice error fails the block run.
+
+    A deck that starts from a known point must find every operating point
+    by plain Newton from its node sets: stepping would mean the node sets
+    were not the circuit's solution, and its result could be a false one.
+    """
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
@@ -60,11 +77,75 @@ def run_deck(text, folder, name):
         code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT).returncode
     with open(log) as handle:
-        errors = [line.strip() for line in handle
-                  if re.match(r"\s*(error|.*fatal)", line, re.IGNORECASE)]
+        lines = handle.readlines()
+    errors = [line.strip() for line in lines if re.match(r"\s*(error|.*fatal)", line, re.IGNORECASE)]
     if code != 0 or errors:
         raise SimulationError(f"{name}: ngspice exit {code}; {'; '.join(errors[:3])}")
+    stepping = [line.strip() for line in lines if STEPPING.search(line)]
+    if known_point and stepping:
+        raise SimulationError(f"{name}: operating point not found from the known point; {stepping[0]}")
     return log
+
+
+def read_raw(path):
+    """Names and values (points by variables) of a binary ngspice raw file of real data."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ReadoutError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("latin-1").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    count = int(fields["No. Variables"])
+    points = int(fields["No. Points"])
+    if "complex" in fields.get("Flags", ""):
+        raise ReadoutError(f"{path}: complex data")
+    start = header.index("Variables:") + 1
+    names = [line.split()[1].lower() for line in header[start:start + count]]
+    kinds = [line.split()[2].lower() for line in header[start:start + count]]
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    if values.size != count * points:
+        raise ReadoutError(f"{path}: {values.size} values for {points} points of {count} variables")
+    return names, kinds, values.reshape(points, count)
+
+
+def settled_voltages(path, window=SETTLE_WINDOW_S, drift=SETTLE_DRIFT_V):
+    """Node voltages at the end of a settling transient, of the nodes that have stopped moving.
+
+    A node between two devices that are both off (a stack inside a gate)
+    drifts with leakage for far longer than the run, so it gets no node set
+    and Newton finds it from the others.
+    """
+    names, kinds, values = read_raw(path)
+    if "time" not in names:
+        raise ReadoutError(f"{path}: no time axis")
+    time = values[:, names.index("time")]
+    if time[-1] < window:
+        raise ReadoutError(f"{path}: transient shorter than its settling window")
+    earlier = values[int(np.searchsorted(time, time[-1] - window))]
+    voltages = {}
+    for index, (name, kind) in enumerate(zip(names, kinds)):
+        # device-internal nodes carry a '#', and node sets cannot reach them
+        if kind != "voltage" or "#" in name:
+            continue
+        if abs(values[-1, index] - earlier[index]) <= drift:
+            voltages[name[2:-1] if name.startswith("v(") else name] = float(values[-1, index])
+    if not voltages:
+        raise ReadoutError(f"{path}: no node has settled")
+    return voltages
+
+
+def known_point(circuit, env, folder, name):
+    """Node sets for a block deck: its DC circuit settled by a transient from zero."""
+    lines = [f"* model bench: {name} settling from zero at {env.get('SIGNOFF_CORNER', 'the corner')}"]
+    lines += circuit
+    lines += [".control", f"tran {SETTLE_STEP_S:g} {SETTLE_S:g} 0 {SETTLE_STEP_S:g} uic",
+              f"write {name}_settle.raw", ".endc", ".end", ""]
+    run_deck("\n".join(lines), folder, f"{name}_settle")
+    raw = os.path.join(folder, f"{name}_settle.raw")
+    voltages = settled_voltages(raw)
+    os.remove(raw)
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
 
 
 def header(env):
@@ -82,10 +163,9 @@ def _key(entry):
 
 # passives and switches
 
-def probe_deck(env, devices, switches):
+def probe_circuit(env, devices, switches):
     """Each distinct device once, driven at vcm with 1 V ac, its other end held at vcm."""
-    lines = [f"* model bench: passives and switches at {env.get('SIGNOFF_CORNER', 'the corner')}",
-             header(env), "vl vl 0 dc {0.4 * vdd}", "von on 0 dc {vdd}"]
+    lines = [header(env), "vl vl 0 dc {0.4 * vdd}", "von on 0 dc {vdd}"]
     names = []
     for index, (label, entry) in enumerate(sorted({**devices, **switches}.items())):
         drive, hold = f"d{index}", f"h{index}"
@@ -106,6 +186,13 @@ def probe_deck(env, devices, switches):
         else:
             raise ReadoutError(f"{label}: no probe for model {model}")
         names.append(label)
+    return lines, names
+
+
+def probe_deck(env, devices, switches, nodesets=()):
+    lines, names = probe_circuit(env, devices, switches)
+    lines = [f"* model bench: passives and switches at {env.get('SIGNOFF_CORNER', 'the corner')}"] + lines
+    lines += list(nodesets)
     lines.append(".control")
     lines.append(f"ac dec 1 {PROBE_HZ:g} {10 * PROBE_HZ:g}")
     columns = []
@@ -152,8 +239,10 @@ def measure_passives(env, folder, top=TOP, source_load=SOURCE_LOAD):
     labels = {key: f"p{index}" for index, key in enumerate(unique)}
     probe_devices = {labels[key]: entry for key, entry in unique.items() if entry["model"] not in SWITCH_MODELS}
     probe_switches = {labels[key]: entry for key, entry in unique.items() if entry["model"] in SWITCH_MODELS}
-    text, _ = probe_deck(env, probe_devices, probe_switches)
-    run_deck(text, folder, "probes")
+    circuit, _ = probe_circuit(env, probe_devices, probe_switches)
+    nodesets = known_point(circuit, env, folder, "probes")
+    text, _ = probe_deck(env, probe_devices, probe_switches, nodesets)
+    run_deck(text, folder, "probes", known_point=True)
     table = read_table(os.path.join(folder, "probes.txt"))
 
     def value(entry):
@@ -278,24 +367,35 @@ def _bias_lines():
             "vl vl 0 dc {0.4 * vdd}"]
 
 
-def opamp_deck(env, tag, loads):
-    """Open-loop gain, input capacitance, noise and offset of one op-amp in its load.
+def opamp_circuit(env, tag, loads, dc=False):
+    """One op-amp in its load, its loop closed for DC only.
 
-    The loop is closed for DC only, by 1 MH and 10 kOhm from each output to
-    the opposite input, and the ac drive comes through 1 F. With 1 TOhm
-    alone the operating point failed at typical, and without the 10 kOhm or
-    with the three op-amps in one deck it failed at slow_cold in the 1 MHz
-    range (.nodeset made ngspice crash).
+    The loop is closed by 1 MH and 10 kOhm from each output to the opposite
+    input, and the ac drive comes through 1 F. With 1 TOhm alone the
+    operating point failed at typical, and without the 10 kOhm or with the
+    three op-amps in one deck it failed at slow_cold in the 1 MHz range.
+    The DC circuit, which finds the known point, has 0 V in place of each
+    1 MH and no 1 F, and the same nodes.
     """
-    lines = [f"* model bench: {OPAMPS[tag][0]} in its load at {env.get('SIGNOFF_CORNER', 'the corner')}",
-             header(env)] + _bias_lines()
+    if dc:
+        drive = [f"vld{tag}p {tag}_outp m{tag}p dc 0", f"vld{tag}n {tag}_outn m{tag}n dc 0"]
+    else:
+        drive = [f"cs{tag}p s{tag}p {tag}_inp 1", f"cs{tag}n s{tag}n {tag}_inn 1",
+                 f"ld{tag}p {tag}_outp m{tag}p 1e6", f"ld{tag}n {tag}_outn m{tag}n 1e6"]
+    lines = [header(env)] + _bias_lines()
     lines += _opamp_lines(tag, loads[tag], [
         f"vs{tag} s{tag}p s{tag}n dc 0 ac 1",
         f"rs{tag} s{tag}n vl 1e9 noisy=0",
-        f"cs{tag}p s{tag}p {tag}_inp 1",
-        f"cs{tag}n s{tag}n {tag}_inn 1",
-        f"ld{tag}p {tag}_outp m{tag}p 1e6", f"rd{tag}p m{tag}p {tag}_inn 10k noisy=0",
-        f"ld{tag}n {tag}_outn m{tag}n 1e6", f"rd{tag}n m{tag}n {tag}_inp 10k noisy=0"])
+        *drive,
+        f"rd{tag}p m{tag}p {tag}_inn 10k noisy=0",
+        f"rd{tag}n m{tag}n {tag}_inp 10k noisy=0"])
+    return lines
+
+
+def opamp_deck(env, tag, loads, nodesets=()):
+    """Open-loop gain, input capacitance, noise and offset of one op-amp in its load."""
+    lines = [f"* model bench: {OPAMPS[tag][0]} in its load at {env.get('SIGNOFF_CORNER', 'the corner')}"]
+    lines += opamp_circuit(env, tag, loads) + list(nodesets)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
               f"let offset = v({tag}_outp) - v({tag}_outn)",
               'echo "offset_v = $&offset"',
@@ -312,20 +412,54 @@ def opamp_deck(env, tag, loads):
     return "\n".join(lines)
 
 
-def swing_deck(env, loads):
-    """Each op-amp as an inverting amplifier of gain 4 with its DC load, swept past its rails."""
-    lines = [f"* model bench: op-amp output swing at {env.get('SIGNOFF_CORNER', 'the corner')}",
-             header(env)] + _bias_lines()
+def swing_circuit(env, loads):
+    """Each op-amp as an inverting amplifier of gain 4 with its DC load."""
+    lines = [header(env)] + _bias_lines()
     lines += ["vip dp vl dc 0", "ein dn vl dp vl -1"]
     for tag in OPAMPS:
         resistors = loads[tag][0]
         lines += _opamp_lines(tag, (resistors, 1e-15, None), [
             f"ri{tag}n dp {tag}_inn 10k noisy=0", f"rf{tag}n {tag}_outp {tag}_inn 40k noisy=0",
             f"ri{tag}p dn {tag}_inp 10k noisy=0", f"rf{tag}p {tag}_outn {tag}_inp 40k noisy=0"])
+    return lines
+
+
+def swing_deck(env, loads, nodesets=()):
+    """The amplifiers swept past their rails, from zero drive up and from zero drive down.
+
+    Each sweep starts at zero drive, where the node sets hold, and follows
+    its own previous point from there.
+    """
+    lines = [f"* model bench: op-amp output swing at {env.get('SIGNOFF_CORNER', 'the corner')}"]
+    lines += swing_circuit(env, loads) + list(nodesets)
     columns = " ".join(f"v({tag}_outp) v({tag}_outn)" for tag in OPAMPS)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "dc vip -0.2 0.2 0.002",
-              f"wrdata swing.txt {columns}", ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vip 0 {SWING_DRIVE_V:g} {SWING_STEP_V:g}", f"wrdata swing_up.txt {columns}",
+              f"dc vip 0 {-SWING_DRIVE_V:g} {-SWING_STEP_V:g}", f"wrdata swing_down.txt {columns}",
+              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run_opamp(env, folder, tag, loads):
+    name = f"opamp_{tag}"
+    nodesets = known_point(opamp_circuit(env, tag, loads, dc=True), env, folder, name)
+    return run_deck(opamp_deck(env, tag, loads, nodesets), folder, name, known_point=True)
+
+
+def run_swing(env, folder, loads):
+    nodesets = known_point(swing_circuit(env, loads), env, folder, "swing")
+    return run_deck(swing_deck(env, loads, nodesets), folder, "swing", known_point=True)
+
+
+def read_swing(folder):
+    """The two swing sweeps as one table rising through zero drive."""
+    up = read_table(os.path.join(folder, "swing_up.txt"))
+    down = read_table(os.path.join(folder, "swing_down.txt"))
+    if set(up) != set(down) or "v-sweep" not in up:
+        raise ReadoutError("swing sweeps differ in their columns")
+    if not (up["v-sweep"][0] == 0 and down["v-sweep"][0] == 0):
+        raise ReadoutError("swing sweeps do not start at zero drive")
+    return {name: np.concatenate([down[name][:0:-1], up[name]]) for name in up}
 
 
 def fit_opamp(freqs, gain, top_gain=0.2):
@@ -417,7 +551,7 @@ def read_input_cap(folder, tag):
 
 def read_opamps(folder):
     """Macro-model of each op-amp from the block runs in folder."""
-    swing = read_table(os.path.join(folder, "swing.txt"))
+    swing = read_swing(folder)
     result = {}
     for tag in OPAMPS:
         table = read_table(os.path.join(folder, f"opamp_{tag}.txt"))

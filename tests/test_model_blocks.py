@@ -280,3 +280,62 @@ def test_unit_array_with_an_unknown_parameter_fails(tmp_path):
     (tmp_path / "bad.sp").write_text(text)
     with pytest.raises(ReadoutError):
         netlist.instances(str(tmp_path / "bad.sp"))
+
+
+# known point of the block decks
+
+RC_DECK = """* rc
+v1 a 0 dc 1
+r1 a b 1k
+c1 b 0 1n
+r2 a c 1k
+c2 c 0 100n
+"""
+
+
+def test_settled_voltages_keep_the_nodes_that_stopped_moving(tmp_path):
+    text = RC_DECK + ".control\ntran 0.1u 20u 0 0.1u uic\nwrite rc.raw\n.endc\n.end\n"
+    blocks.run_deck(text, str(tmp_path), "rc")
+    voltages = blocks.settled_voltages(str(tmp_path / "rc.raw"), window=1e-6, drift=1e-4)
+    assert voltages["a"] == pytest.approx(1.0)
+    assert voltages["b"] == pytest.approx(1.0, abs=1e-6)
+    # 100 us time constant: still rising at 20 us
+    assert "c" not in voltages
+
+
+def test_known_point_gives_node_sets_that_plain_newton_keeps(tmp_path):
+    nodesets = blocks.known_point(RC_DECK.splitlines()[1:], {}, str(tmp_path), "rc")
+    values = dict(line.removeprefix(".nodeset ").split("=") for line in nodesets)
+    assert float(values["v(b)"]) == pytest.approx(1.0, abs=1e-6)
+    assert "v(c)" not in values
+    text = RC_DECK + "\n".join(nodesets) + "\n.control\nop\n.endc\n.end\n"
+    blocks.run_deck(text, str(tmp_path), "rc_op", known_point=True)
+
+
+def test_run_deck_fails_on_stepping_from_a_known_point(tmp_path):
+    text = RC_DECK + '.control\nop\necho "Note: Starting dynamic gmin stepping"\n.endc\n.end\n'
+    blocks.run_deck(text, str(tmp_path), "stepped")
+    with pytest.raises(blocks.SimulationError):
+        blocks.run_deck(text, str(tmp_path), "stepped", known_point=True)
+
+
+def test_read_raw_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n"
+                     b"\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(ReadoutError):
+        blocks.read_raw(str(path))
+    path.write_text("Title: x\nValues:\n")
+    with pytest.raises(ReadoutError):
+        blocks.read_raw(str(path))
+
+
+def test_swing_sweeps_join_into_one_rising_sweep(tmp_path):
+    (tmp_path / "swing_up.txt").write_text("v-sweep v(a)\n0 0.5\n0.1 0.6\n0.2 0.65\n")
+    (tmp_path / "swing_down.txt").write_text("v-sweep v(a)\n0 0.5\n-0.1 0.3\n-0.2 0.2\n")
+    table = blocks.read_swing(str(tmp_path))
+    assert list(table["v-sweep"]) == pytest.approx([-0.2, -0.1, 0, 0.1, 0.2])
+    assert list(table["v(a)"]) == pytest.approx([0.2, 0.3, 0.5, 0.6, 0.65])
+    (tmp_path / "swing_down.txt").write_text("v-sweep v(a)\n-0.2 0.2\n-0.1 0.3\n0 0.5\n")
+    with pytest.raises(ReadoutError):
+        blocks.read_swing(str(tmp_path))

@@ -29,6 +29,8 @@ The model bench (`[[bench]] name = "model"` in signoff/tia.toml, `python3 -m mod
 | opamp_a, opamp_b, opamp_c | each op-amp with tia_bias, its DC loop closed through 1 MH and 10 kOhm, its load per side of the range and code (resistors and capacitors of its output node to vcm, and for OpampB C_IN through the input node), ac from 1 kHz to 2 GHz, .noise, operating point | A0, GBW, second pole, zero and third pole (fitted), input capacitance at 1 MHz, input noise density, offset |
 | swing | the three op-amps as inverting amplifiers of gain 4 with their DC loads, swept in DC past the rails | each op-amp's swing per side, the output where its gain error reaches 10 % |
 
+Every block deck starts from a known point. Its circuit is first run as a 20 us transient from zero (`uic`), with the op-amp's DC loop closed through 0 V in place of the 1 MH and without the 1 F coupling, so that it has the same nodes and the same DC solution. Each node that has moved by less than 0.1 mV over the last microsecond then gets a `.nodeset` at its final value in the deck proper. Nodes inside the off stack of a gate drift with leakage for far longer than the run, so they get none, and Newton finds them from the others. The deck proper must find every operating point by plain Newton from those node sets. A log that shows gmin or source stepping, or a transient operating point, fails the bench, because such a point can be a false one (the document Design failures, section False operating point in the model bench). The whole TIA's deck, with its trim search, is not a block deck and still starts from gmin stepping, as every TIA testbench does.
+
 The op-amp loads are ideal resistors and capacitors with the values that the probe run measured for the kit's parts at the same corner. OpampB drives C_IN into the TIA input, which near OpampB's crossover is no virtual ground, so its load is C_IN in series with the photodiode (behind the demodulator resistor) and OpampA's input capacitance, which is why OpampA runs first. The GBW is |a| f in the -20 dB/decade region. The zero and the two upper poles are fitted to the measured response in log magnitude and phase, from a twentieth of the GBW down to where the gain falls to 0.2, and the fit fails when its rms error exceeds 0.3. The printed second pole is therefore the effective one of that fit. In the 1 MHz range, where each op-amp's 1 MHz Miller part sits in its own branch with its own nulling resistor, the fit places a pole and a zero close together near a few MHz.
 
 The bench prints att5_error_db, the absolute difference between model and transistors in the attenuation (passband at 100 kHz over the response at five times the nominal bandwidth), which the specification's row model_agreement holds to 2 dB. It also prints both attenuations, both passbands, the model's noise and offset, and every block figure it used.
@@ -71,4 +73,4 @@ tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp inste
 
 A two-pole op-amp model (GBW and a second pole taken from the phase at unity gain) left 2.5 dB of error at typical and 2.1 dB at slow_hot in the 4 MHz range, because OpampA's response flattens above 5 MHz in its load (a zero, most likely its nulling resistor's) and then falls faster near 100 MHz. With the measured open-loop responses in place of any fit the error was still 0.9 dB at typical and 1.25 dB at slow_hot, which is what the representative loads leave out. The zero and the third pole bring the fit close to the measured responses. With C_IN taken to vcm as OpampB's load, the model's response from eight to fourteen times the bandwidth in the 4 MHz range was 2.4 to 7.6 dB above the circuit's at typical, because OpampB's second pole came out too low. C_IN through the input node brought that to 2.3 dB at most, for a shallower notch in the model.
 
-The op-amp runs first closed the DC loop through 1 TOhm, whose operating point failed at typical after four minutes of stepping, and then through 1 MH alone, which failed at slow_cold in the 1 MHz range for OpampA and OpampC. All three op-amps in one deck failed there too with the 10 kOhm added, and `.nodeset` made ngspice crash. One deck for each op-amp with 1 MH and 10 kOhm converges at every corner run.
+The op-amp runs first closed the DC loop through 1 TOhm, whose operating point failed at typical after four minutes of stepping, and then through 1 MH alone, which failed at slow_cold in the 1 MHz range for OpampA and OpampC. All three op-amps in one deck failed there too with the 10 kOhm added, and `.nodeset` made ngspice crash. One deck for each op-amp with 1 MH and 10 kOhm converged at every corner run, but only after gmin stepping. Node sets taken from a settling transient of the same circuit do not crash it, and every block deck now converges from them by plain Newton.
