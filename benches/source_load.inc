@@ -12,10 +12,14 @@ xrdn pdn iinn 0 rppd w=2u l=0.5u
 xadcp outp 0 cap_cmim w=36.46u l=36.46u
 xadcn outn 0 cap_cmim w=36.46u l=36.46u
 
-* KLU ran the ac, compression, offset, overload, function, start-up and
-* stability decks 8 to 32 % faster than Sparse, with their figures equal to
-* the last printed digit (one run of each at a slow or fast corner, tree 3b408b8).
-* A plain Newton pass from zero never converges on the whole TIA, so noopiter
-* goes straight to gmin stepping. KLU breaks .noise, so the noise deck sets
+* The whole TIA's operating point never converges by plain Newton from zero,
+* so noopiter goes straight to dynamic gmin stepping. With at most 15
+* iterations a gmin step (itl2, 50 by default) a stalled step is retried
+* smaller at once: about 340 iterations an operating point instead of 900.
+* KLU then factors the matrix a fifth faster than Sparse. KLU with 50
+* iterations a step failed gmin and source stepping in two slow_cold samples
+* and at typical, where this setting converges, and every figure of those
+* runs matched the Sparse runs to the last printed digit (CI clones of trees
+* 3b408b8 and 48670f2). KLU gives no .noise result, so the noise deck sets
 * sparse again.
-.options method=gear reltol=1e-4 klu noopiter
+.options method=gear reltol=1e-4 klu noopiter itl2=15

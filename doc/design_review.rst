@@ -9,7 +9,8 @@ Rows C1 and C2 come from a second reading of the revised plan, rows R8 to
 R12 from the review of the bandwidth trim that the first transistor runs made
 necessary, and row R13 from the review of the damping change that a start-up
 run on the extracted OpampB made necessary. Rows R14 to R20 and R26 come from
-the review of the signed-off circuit.
+the review of the signed-off circuit, and row R29 from the review of the
+repaired one.
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +214,8 @@ the review of the signed-off circuit.
        damping. tia_ctrl resets to the parked 4 MHz state (sel1m low, park1m
        high, trim 0).
      - row overload_recovery_reset (overload bench with reset_pins = 1: every
-       pin low, entered from the range's own state, then tia_ctrl's reset
-       state, a 300 pC pulse in each, every corner, both ranges); the same
+       pin low, entered from the 1 MHz range's state, then tia_ctrl's reset
+       state, a 300 pC pulse in each, every corner); the same
        row at the crossings (crossing_overload_recovery_reset), with the
        planted fault r1_short_on_park.patch; the function bench, which powers
        up from a discharged circuit with tia_ctrl in reset; logic_bench and
@@ -292,3 +293,19 @@ the review of the signed-off circuit.
      - tia_switch makes its park gates from park1m and its own series gate
        line (nor, then two inverters), as tia_trim does.
      - row reset_break_before_make (benches/reset_switch.sp, every corner).
+   * - R29
+     - The model bench's block decks solved every operating point from
+       nothing. At slow_cold in the 4 MHz range OpampC's deck spent 483 s in
+       gmin and source stepping, both failed twice, and ngspice fell back to
+       a transient operating point. The noise analysis ran at a false point:
+       OpampC's input noise read 196 nV/rtHz and the model's noise 264.5 nA,
+       against 7.8 nV/rtHz and 22.4 nA from a true one.
+     - medium
+     - Each block deck (probes, the three op-amps, the swing sweeps) first
+       settles its own DC circuit by a transient from zero and takes node
+       sets from its end. The deck proper must then find every operating
+       point by plain Newton, and any stepping or transient operating point
+       in its log fails the bench. The swing sweeps start at zero drive.
+     - model_agreement at every corner (no block deck steps there); unit
+       tests of the settled read-out, the node sets, the stepping check and
+       the joined swing sweeps.

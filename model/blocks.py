@@ -27,6 +27,7 @@ FIT_TOLERANCE = 0.3
 # Known point of a block deck: its circuit settled from zero by a transient,
 # which must have stopped moving over its last microsecond
 SETTLE_S = 20e-6
+SETTLE_RAMP_S = 1e-6
 SETTLE_STEP_S = 20e-9
 SETTLE_WINDOW_S = 1e-6
 SETTLE_DRIFT_V = 1e-4
@@ -349,11 +350,18 @@ def _opamp_lines(tag, loads, feedback):
     return lines
 
 
-def _bias_lines():
+def _bias_lines(ramp=False):
     # Only the range pins: the op-amp decks have no trim units, and the trim
     # pins' extra nodes sent OpampA's operating point at slow_cold in the
     # 1 MHz range to a railed state after source stepping.
-    return [".include " + os.path.join(netlist.ROOT, "benches/supplies.inc"),
+    if ramp:
+        # A supply that steps at zero left the bias diode's node with no
+        # timestep at ff_wcs_cold, so the settling run ramps it.
+        supplies = [f"vdd vdd 0 dc {{vdd}} pwl(0 0 {SETTLE_RAMP_S:g} {{vdd}})", "vrefsup refsup 0 dc {vdd}",
+                    f"iref refsup iref dc {{iref}} pwl(0 0 {SETTLE_RAMP_S:g} {{iref}})"]
+    else:
+        supplies = [".include " + os.path.join(netlist.ROOT, "benches/supplies.inc")]
+    return supplies + [
             ".param range_bit = {range_mhz < 2 ? 1 : 0}",
             "vselbit selbit 0 dc {range_bit}",
             "vparkbit parkbit 0 dc {1 - range_bit}",
@@ -375,14 +383,14 @@ def opamp_circuit(env, tag, loads, dc=False):
     operating point failed at typical, and without the 10 kOhm or with the
     three op-amps in one deck it failed at slow_cold in the 1 MHz range.
     The DC circuit, which finds the known point, has 0 V in place of each
-    1 MH and no 1 F, and the same nodes.
+    1 MH, no 1 F and a ramped supply, and the same nodes.
     """
     if dc:
         drive = [f"vld{tag}p {tag}_outp m{tag}p dc 0", f"vld{tag}n {tag}_outn m{tag}n dc 0"]
     else:
         drive = [f"cs{tag}p s{tag}p {tag}_inp 1", f"cs{tag}n s{tag}n {tag}_inn 1",
                  f"ld{tag}p {tag}_outp m{tag}p 1e6", f"ld{tag}n {tag}_outn m{tag}n 1e6"]
-    lines = [header(env)] + _bias_lines()
+    lines = [header(env)] + _bias_lines(ramp=dc)
     lines += _opamp_lines(tag, loads[tag], [
         f"vs{tag} s{tag}p s{tag}n dc 0 ac 1",
         f"rs{tag} s{tag}n vl 1e9 noisy=0",
@@ -412,9 +420,9 @@ def opamp_deck(env, tag, loads, nodesets=()):
     return "\n".join(lines)
 
 
-def swing_circuit(env, loads):
+def swing_circuit(env, loads, ramp=False):
     """Each op-amp as an inverting amplifier of gain 4 with its DC load."""
-    lines = [header(env)] + _bias_lines()
+    lines = [header(env)] + _bias_lines(ramp)
     lines += ["vip dp vl dc 0", "ein dn vl dp vl -1"]
     for tag in OPAMPS:
         resistors = loads[tag][0]
@@ -447,7 +455,7 @@ def run_opamp(env, folder, tag, loads):
 
 
 def run_swing(env, folder, loads):
-    nodesets = known_point(swing_circuit(env, loads), env, folder, "swing")
+    nodesets = known_point(swing_circuit(env, loads, ramp=True), env, folder, "swing")
     return run_deck(swing_deck(env, loads, nodesets), folder, "swing", known_point=True)
 
 

@@ -29,7 +29,7 @@ The model bench (`[[bench]] name = "model"` in signoff/tia.toml, `python3 -m mod
 | opamp_a, opamp_b, opamp_c | each op-amp with tia_bias, its DC loop closed through 1 MH and 10 kOhm, its load per side of the range and code (resistors and capacitors of its output node to vcm, and for OpampB C_IN through the input node), ac from 1 kHz to 2 GHz, .noise, operating point | A0, GBW, second pole, zero and third pole (fitted), input capacitance at 1 MHz, input noise density, offset |
 | swing | the three op-amps as inverting amplifiers of gain 4 with their DC loads, swept in DC past the rails | each op-amp's swing per side, the output where its gain error reaches 10 % |
 
-Every block deck starts from a known point. Its circuit is first run as a 20 us transient from zero (`uic`), with the op-amp's DC loop closed through 0 V in place of the 1 MH and without the 1 F coupling, so that it has the same nodes and the same DC solution. Each node that has moved by less than 0.1 mV over the last microsecond then gets a `.nodeset` at its final value in the deck proper. Nodes inside the off stack of a gate drift with leakage for far longer than the run, so they get none, and Newton finds them from the others. The deck proper must find every operating point by plain Newton from those node sets. A log that shows gmin or source stepping, or a transient operating point, fails the bench, because such a point can be a false one (the document Design failures, section False operating point in the model bench). The whole TIA's deck, with its trim search, is not a block deck and still starts from gmin stepping, as every TIA testbench does.
+Every block deck starts from a known point. Its circuit is first run as a 20 us transient from zero (`uic`), with the supply and the reference current ramped over the first microsecond and the op-amp's DC loop closed through 0 V in place of the 1 MH and without the 1 F coupling, so that it has the same nodes and the same DC solution. Each node that has moved by less than 0.1 mV over the last microsecond then gets a `.nodeset` at its final value in the deck proper. Nodes inside the off stack of a gate drift with leakage for far longer than the run, so they get none, and Newton finds them from the others. The deck proper must find every operating point by plain Newton from those node sets. A log that shows gmin or source stepping, or a transient operating point, fails the bench, because such a point can be a false one (the document Design failures, section False operating point in the model bench). The whole TIA's deck, with its trim search, is not a block deck and still starts from gmin stepping, as every TIA testbench does.
 
 The op-amp loads are ideal resistors and capacitors with the values that the probe run measured for the kit's parts at the same corner. OpampB drives C_IN into the TIA input, which near OpampB's crossover is no virtual ground, so its load is C_IN in series with the photodiode (behind the demodulator resistor) and OpampA's input capacitance, which is why OpampA runs first. The GBW is |a| f in the -20 dB/decade region. The zero and the two upper poles are fitted to the measured response in log magnitude and phase, from a twentieth of the GBW down to where the gain falls to 0.2, and the fit fails when its rms error exceeds 0.3. The printed second pole is therefore the effective one of that fit. In the 1 MHz range, where each op-amp's 1 MHz Miller part sits in its own branch with its own nulling resistor, the fit places a pole and a zero close together near a few MHz.
 
@@ -60,7 +60,7 @@ Compression needs the op-amps' swing limits, which a frequency response cannot h
 
 ## Planted fault
 
-tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp instead of outn. For differential signals the two fixed C3 parts then cancel. The model reads C3 from side 1 and takes the circuit as symmetric, so model_agreement fails. Figures from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` on a copy of commit 9353d76 with the patch applied. The row fails in the 4 MHz range at every corner. The patched search also ends on code 0 in the 4 MHz range at all corners but fast_cold.
+tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp instead of outn. For differential signals the two fixed C3 parts then cancel. The model reads C3 from side 1 and takes the circuit as symmetric, so model_agreement fails. Figures from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` on a copy of commit 9353d76 with the patch applied. The row fails in the 4 MHz range at every corner. The patched search also ends on code 0 in the 4 MHz range at all corners but fast_cold. The fault is planted on the same row at the crossings (crossing_model_agreement in signoff/tia_crossing.toml), where the patched model is off by 2.70 and 9.52 dB in the 4 MHz range (1.90 and 1.94 dB in the 1 MHz range) and the clean one agrees within 0.31 to 0.71 dB (`signoff sim signoff/tia_crossing.toml model --corner ss_bcs_hot,ff_wcs_cold --samples 0`, tree of commit 48670f2 with the model bench's ramped settling runs), so that its reruns overlap the main configuration's runs.
 
 | Corner | att5_error_db, 1 MHz, clean / patched | 4 MHz, clean / patched |
 |---|---|---|
