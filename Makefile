@@ -58,14 +58,16 @@ check-model:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, the short ones on two cores each: the
-# TIA's long runs and planted faults leave cores free that they use. Each one's output is
-# printed whole, in turn, with its own verdict as its last line.
+# Every configuration runs at once, OpampB's on two cores and the crossings'
+# on three, so that the crossings' planted limit cycle, which runs after their
+# rows for five minutes or more, ends before the TIA's runs do. Each one's
+# output is printed whole, in turn, with its own verdict as its last line.
 signoff:
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cores=""; \
-	  [ $$name = tia ] || cores="-j 2"; \
+	  [ $$name = opampb ] && cores="-j 2"; \
+	  [ $$name = tia_crossing ] && cores="-j 3"; \
 	  signoff run $$config $$cores > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -4,9 +4,6 @@
 xdut iinp iinn outp outn sel1m park1m trim0 trim1 trim2 trim3 iref vdd 0 tia
 ipd pdn pdp dc 0 ac 0
 
-* Sparse, not the fixture's KLU, which gives no .noise result
-.options sparse
-
 .control
 alter @ipd[acmag] = 0.5
 ac lin 1 100e3 100e3

@@ -15,11 +15,9 @@ xadcn outn 0 cap_cmim w=36.46u l=36.46u
 * The whole TIA's operating point never converges by plain Newton from zero,
 * so noopiter goes straight to dynamic gmin stepping. With at most 15
 * iterations a gmin step (itl2, 50 by default) a stalled step is retried
-* smaller at once: about 340 iterations an operating point instead of 900.
-* KLU then factors the matrix a fifth faster than Sparse. KLU with 50
-* iterations a step failed gmin and source stepping in two slow_cold samples
-* and at typical, where this setting converges, and every figure of those
-* runs matched the Sparse runs to the last printed digit (CI clones of trees
-* 3b408b8 and 48670f2). KLU gives no .noise result, so the noise deck sets
-* sparse again.
-.options method=gear reltol=1e-4 klu noopiter itl2=15
+* smaller at once: about 340 iterations an operating point instead of 900,
+* with the same figures (CI clones of trees 3b408b8 and 9d7ca92). KLU
+* factored a fifth faster, but with it gmin and source stepping failed at
+* slow_cold in the stability bench and in two mismatch samples, where Sparse
+* converges.
+.options method=gear reltol=1e-4 noopiter itl2=15

@@ -31,6 +31,8 @@ The model bench (`[[bench]] name = "model"` in signoff/tia.toml, `python3 -m mod
 
 Every block deck starts from a known point. Its circuit is first run as a 20 us transient from zero (`uic`), with the supply and the reference current ramped over the first microsecond and the op-amp's DC loop closed through 0 V in place of the 1 MH and without the 1 F coupling, so that it has the same nodes and the same DC solution. Each node that has moved by less than 0.1 mV over the last microsecond then gets a `.nodeset` at its final value in the deck proper. Nodes inside the off stack of a gate drift with leakage for far longer than the run, so they get none, and Newton finds them from the others. The deck proper must find every operating point by plain Newton from those node sets. A log that shows gmin or source stepping, or a transient operating point, fails the bench, because such a point can be a false one (the document Design failures, section False operating point in the model bench). The whole TIA's deck, with its trim search, is not a block deck and still starts from gmin stepping, as every TIA testbench does.
 
+Against the block decks that solved their operating points from nothing (the CI run of tree 3b408b8), the decks from the known point (`signoff sim signoff/tia.toml model --corner typical,slow_cold,slow_hot,fast_cold --samples 0`, tree of commit 9d7ca92) moved every figure in dB by 0.00015 dB at most and every other figure by less than 0.04 %, and kept every trim code. The model's offset is below 1e-7 mV in both, a numerical zero of the symmetric circuit. The one exception is the model's noise at slow_cold in the 4 MHz range, 264.5 nA from the false operating point and 22.4 nA now.
+
 The op-amp loads are ideal resistors and capacitors with the values that the probe run measured for the kit's parts at the same corner. OpampB drives C_IN into the TIA input, which near OpampB's crossover is no virtual ground, so its load is C_IN in series with the photodiode (behind the demodulator resistor) and OpampA's input capacitance, which is why OpampA runs first. The GBW is |a| f in the -20 dB/decade region. The zero and the two upper poles are fitted to the measured response in log magnitude and phase, from a twentieth of the GBW down to where the gain falls to 0.2, and the fit fails when its rms error exceeds 0.3. The printed second pole is therefore the effective one of that fit. In the 1 MHz range, where each op-amp's 1 MHz Miller part sits in its own branch with its own nulling resistor, the fit places a pole and a zero close together near a few MHz.
 
 The bench prints att5_error_db, the absolute difference between model and transistors in the attenuation (passband at 100 kHz over the response at five times the nominal bandwidth), which the specification's row model_agreement holds to 2 dB. It also prints both attenuations, both passbands, the model's noise and offset, and every block figure it used.
