@@ -382,7 +382,6 @@ def facts():
                                           "compression_mismatch_4m")
                       for v in values("tia", name).values())
     sweeps_run, levels = read_sweeps()
-    header = records.read(os.path.join(records.RECORDS, "opampb.csv"))[0]
     return {
         "peaking": peaking, "peak_corner": peak_corner, "peak_mhz": peak_mhz,
         "atten_low": min(typical_atten), "atten_high": max(typical_atten),
@@ -395,7 +394,6 @@ def facts():
         "cm_mv": readout.CM_WINDOW_V * 1e3, "diff_mv": readout.DIFF_WINDOW_V * 1e3,
         "opampb_area": figure("opampb", "opampb.area_um2"),
         "opampb_wiring": figure("opampb", "opampb.wiring_fF"),
-        "opampb_run": records.source(header),
     }
 
 

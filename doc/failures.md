@@ -100,3 +100,6 @@ With R1's short on park1m (the planted fault), each reset-state run at typical h
 
 ## False operating point in the model bench
 Every block deck of the model bench solved its operating point from nothing, once for each of its op, ac and noise analyses. In the CI run of tree 3b408b8 (a clean clone, `.ci/run`), OpampC's deck at slow_cold in the 4 MHz range spent 483 s there: for the op and the noise analysis, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point, while the ac analysis found its point by dynamic gmin stepping. The point of the noise analysis was false. OpampC's input noise density read 196 nV/rtHz against 7.8 nV/rtHz at the other corners, and the model's noise came out 264.5 nA against 22.4 nA. No row reads the model's noise, so nothing failed, and the planted fault on model_agreement ran the same deck again for another 8 minutes at the end of CI. Each block deck now starts from node sets taken from a settling transient of its own circuit (the document Model of the TIA, section Where the figures come from), and a log that shows any stepping or a transient operating point fails the bench. The same corner then gave 22.4 nA, OpampC at 7.8 nV/rtHz, and every other figure of the bench within 0.0002 dB or 0.001 of its old value at all eight corners and ranges, in 38 to 62 s a run.
+
+## KLU and the TIA's operating point
+KLU runs the TIA's decks about a fifth faster than Sparse, and single runs at slow_cold, slow_hot and fast_cold gave the same figures to the last printed digit. In the whole CI run of commit 48670f2, which used KLU with noopiter, dynamic and true gmin stepping and source stepping failed in eight runs (slow_cold samples 10 and 14 in the 4 MHz range, and typical in the 1 MHz range), and ngspice fell back to a transient operating point. In four runs that failed too. In the function bench at typical it gave a point at which the trim search found no valid -3 dB point, a false one, and in three runs it gave the right one (the ac bench there read the figures of the Sparse run). Four rows had no value. With at most 15 iterations a gmin step as well, the CI run of commit 9d7ca92 failed once more, in the stability bench at slow_cold in the 1 MHz range, whose transient operating point ran for 16 minutes until it was stopped. Sparse converged in every one of those cases, so the decks stay on Sparse with noopiter and 15 iterations a gmin step, which keeps most of the gain.
