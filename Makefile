@@ -79,7 +79,14 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: build pytest check-model signoff pending
+# The unit tests run beside the sign-off runs, which they do not touch, and
+# print after them.
+test: build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; status=0; \
+	$(MAKE) --no-print-directory check-model signoff || status=1; \
+	wait $$tests || status=1; \
+	echo "== python3 -m pytest -q tests"; cat build/pytest.log; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # loops in place from the last signoff run (doc/loops.md, committed), named
 # by its record, which make datasheet writes

@@ -86,7 +86,7 @@ Planted faults, each a patch that signoff applies to a copy and that must turn a
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/trim_bit3_enable.patch | the top 4 MHz trim unit enabled by sel1m | trim_headroom (fast_cold) |
+| tests/faults/trim_bit3_enable.patch | the top 4 MHz trim unit enabled by sel1m | crossing_trim_headroom (signoff/tia_crossing.toml, code 15 at ss_bcs_hot in the 4 MHz range) |
 | tests/faults/c3_side2_on_outp.patch | side 2 of C3 on outp, which the model, built from the drawn parts and the block runs, does not follow | crossing_model_agreement (signoff/tia_crossing.toml, 4 MHz range) |
 | tests/faults/r1_short_on_park.patch | R1's short driven by park1m again, so every pin low gives the 4 MHz capacitors the 1 MHz damping | crossing_overload_recovery_reset (signoff/tia_crossing.toml) |
 | tests/faults/tia_ctrl_no_break.patch | tia_ctrl closes the new switches in the clock that opens the old ones | logic_bench |

@@ -96,7 +96,7 @@ The start-up bench gave each ramped source its steady DC value as well, for the 
 The first reset-state sequence ended each pulse's read-out window at the next pulse. The pin change into tia_ctrl's reset state, half a microsecond before that pulse, kicked the outputs out of their windows for a moment, so a recovery of 1.4 us read 10.5 us at slow_hot in the 4 MHz range. Each window now ends at the time the deck gives, the pin change where there is one.
 
 ## Reset-state overload runs that cost more than the whole row
-With R1's short on park1m (the planted fault), each reset-state run at typical holds a 6.5 MHz rail-to-rail limit cycle until the reset state shorts R1 again, and the first sequence, with a 30 pC and a 300 pC pulse with every pin low, took 450 to 930 s a run on two cores, against about 80 s without the fault. The sequence now has one 300 pC pulse in each state, with steps of up to 25 ns, which the limit cycle's 150 ns period allows. The fault is still caught at typical in both ranges (10.49 us, the whole window, tree of commit c4040a8 with the patch). An earlier order, the reset state first and every pin low last, did not catch it at slow_hot (8.07 us). Even so, a fault reruns its row at every corner of its configuration, on the few cores that signoff gives each fault, and the fault's runs in signoff/tia.toml took about 300 s each at typical and slow_cold, longer than the rest of the faults together. The fault is therefore planted on the same row at the crossings (crossing_overload_recovery_reset in signoff/tia_crossing.toml), where it is caught at ss transistors, bcs passives and 85 C (10.49 us, 4 MHz range; ff_wcs_cold recovered in 1.35 us) and where its runs overlap the main configuration's.
+With R1's short on park1m (the planted fault), each reset-state run at typical holds a 6.5 MHz rail-to-rail limit cycle until the reset state shorts R1 again, and the first sequence, with a 30 pC and a 300 pC pulse with every pin low, took 450 to 930 s a run on two cores, against about 80 s without the fault. The sequence now has one 300 pC pulse in each state, with steps of up to 25 ns, which the limit cycle's 150 ns period allows. The fault is still caught at typical in both ranges (10.49 us, the whole window, tree of commit c4040a8 with the patch). An earlier order, the reset state first and every pin low last, did not catch it at slow_hot (8.07 us). Even so, a fault reruns its row at every corner of its configuration, on the few cores that signoff gives each fault, and the fault's runs in signoff/tia.toml took about 300 s each at typical and slow_cold, longer than the rest of the faults together. The fault is therefore planted on the same row at the crossings (crossing_overload_recovery_reset in signoff/tia_crossing.toml), where it is caught at ss transistors, bcs passives and 85 C (10.49 us, 4 MHz range; ff_wcs_cold recovered in 1.35 us) and where its runs overlap the main configuration's. Since the reset-state rows enter their states once a corner, from the 1 MHz range, the fault is caught there (10.49 us at ss_bcs_hot, `signoff sim signoff/tia_crossing.toml overload` on a patched copy of the tree of commit 48670f2).
 
 ## False operating point in the model bench
 Every block deck of the model bench solved its operating point from nothing, once for each of its op, ac and noise analyses. In the CI run of tree 3b408b8 (a clean clone, `.ci/run`), OpampC's deck at slow_cold in the 4 MHz range spent 483 s there: for the op and the noise analysis, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point, while the ac analysis found its point by dynamic gmin stepping. The point of the noise analysis was false. OpampC's input noise density read 196 nV/rtHz against 7.8 nV/rtHz at the other corners, and the model's noise came out 264.5 nA against 22.4 nA. No row reads the model's noise, so nothing failed, and the planted fault on model_agreement ran the same deck again for another 8 minutes at the end of CI. Each block deck now starts from node sets taken from a settling transient of its own circuit (the document Model of the TIA, section Where the figures come from), and a log that shows any stepping or a transient operating point fails the bench. The same corner then gave 22.4 nA, OpampC at 7.8 nV/rtHz, and every other figure of the bench within 0.0002 dB or 0.001 of its old value at all eight corners and ranges, in 38 to 62 s a run.
