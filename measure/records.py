@@ -37,7 +37,9 @@ def _run_commit(inputs):
         committed = hashlib.sha256(_git("show", f"HEAD:{path}")).hexdigest()
         if committed != digest:
             raise ReadoutError(f"the run read a {path} that differs from commit HEAD's")
-    if _git("status", "--porcelain", "--untracked-files=no").strip():
+    # the records themselves are rewritten by the run of the generator that
+    # checks this, so their folder is left out
+    if _git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records").strip():
         raise ReadoutError("the work tree has uncommitted changes")
     return _git("rev-parse", "--short", "HEAD").decode().strip()
 
