@@ -92,7 +92,7 @@ Planted faults, each a patch that signoff applies to a copy and that must turn a
 | tests/faults/tia_ctrl_no_break.patch | tia_ctrl closes the new switches in the clock that opens the old ones | logic_bench |
 | tests/faults/opampb_layout_resistor_jumpers.patch | OpampB's nulling resistors wired wrong in the layout | LVS (signoff/opampb.toml) |
 
-`signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells, testbenches and the project's own rows) is signoff/tia.toml. signoff/tia_crossing.toml holds the project's own rows at the two crossings of the ranges where the biquad's damping is tightest, and signoff/opampb.toml signs off OpampB's layout.
+`signoff` is the project's sign-off tool and is needed for both commands. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. The specification's rows and corners live in signoff/tia.limits.toml, which must stay equal to the locked copy. The rest of the configuration (cells, testbenches and the project's own rows) is signoff/tia.toml. signoff/tia_crossing.toml holds the project's own rows at the two crossings of the ranges where the biquad's damping is tightest, the model's agreement and the trim's headroom there among them, and three of the planted faults, whose reruns overlap the main configuration's runs, and signoff/opampb.toml signs off OpampB's layout.
 
 Tools:
 - ngspice 45 with the kit's OSDI models and its d_cosim code model;
