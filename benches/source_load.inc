@@ -16,7 +16,9 @@ xadcn outn 0 cap_cmim w=36.46u l=36.46u
 * so noopiter goes straight to dynamic gmin stepping. With at most 15
 * iterations a gmin step (itl2, 50 by default) a stalled step is retried
 * smaller at once: about 340 iterations an operating point instead of 900,
-* with the same figures (CI clones of trees 3b408b8 and 9d7ca92). KLU
+* and every row's values stayed the same to the last printed digit but for
+* offsets (1e-6 mV) and compression (1e-7 dB) (CI runs of trees 3b408b8 and
+* 6bbd344). KLU
 * factored a fifth faster, but with it gmin and source stepping failed at
 * slow_cold in the stability bench and in two mismatch samples, where Sparse
 * converges.

@@ -62,7 +62,7 @@ Compression needs the op-amps' swing limits, which a frequency response cannot h
 
 ## Planted fault
 
-tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp instead of outn. For differential signals the two fixed C3 parts then cancel. The model reads C3 from side 1 and takes the circuit as symmetric, so model_agreement fails. Figures from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` on a copy of commit 9353d76 with the patch applied. The row fails in the 4 MHz range at every corner. The patched search also ends on code 0 in the 4 MHz range at all corners but fast_cold. The fault is planted on the same row at the crossings (crossing_model_agreement in signoff/tia_crossing.toml), where the patched model is off by 2.70 and 9.52 dB in the 4 MHz range (1.90 and 1.94 dB in the 1 MHz range) and the clean one agrees within 0.31 to 0.71 dB (`signoff sim signoff/tia_crossing.toml model --corner ss_bcs_hot,ff_wcs_cold --samples 0`, tree of commit 48670f2 with the model bench's ramped settling runs), so that its reruns overlap the main configuration's runs.
+tests/faults/c3_side2_on_outp.patch hangs the fixed C3 of side 2 from outp instead of outn. For differential signals the two fixed C3 parts then cancel. The model reads C3 from side 1 and takes the circuit as symmetric, so model_agreement fails. Figures from `signoff sim signoff/tia.toml model --corner CORNER --samples 0` on a copy of commit 9353d76 with the patch applied. The row fails in the 4 MHz range at every corner. The patched search also ends on code 0 in the 4 MHz range at all corners but fast_cold. The fault is planted on the same row at the crossings (crossing_model_agreement in signoff/tia_crossing.toml), where the patched model is off by 2.70 and 9.52 dB in the 4 MHz range (1.90 and 1.94 dB in the 1 MHz range) and the clean one agrees within 0.31 to 0.71 dB (`signoff sim signoff/tia_crossing.toml model --corner ss_bcs_hot,ff_wcs_cold --samples 0`, tree of commit 9d7ca92), so that its reruns overlap the main configuration's runs.
 
 | Corner | att5_error_db, 1 MHz, clean / patched | 4 MHz, clean / patched |
 |---|---|---|
