@@ -6,7 +6,7 @@ handrange-tia is a fully differential transimpedance amplifier for the receive c
 
 The filter is embedded in the TIA's feedback. OpampA with Rf // Cf is the TIA, A(s). A Tow-Thomas biquad (OpampB, lossy integrator, and OpampC, integrator) takes the TIA's output and drives the shunt capacitors C_IN back into the TIA's inputs, so that H(s) = s C_IN H2(s) and the response is T(s) = A(s) / (1 + A(s) H(s)). Out-of-band current returns to the input through C_IN, so OpampA never swings with an interferer. The op-amps' gain-bandwidth sets about half of the bandwidth, so C_IN carries a 4-bit trim for each range, set at production test at 27 C and 1.20 V. The range controller tia_ctrl applies the selected range's trim word and sequences every range or trim change.
 
-Every figure below comes from `signoff run signoff/tia.toml` of 2026-12-24 on commit 867a8bc (SIGNOFF PASS), unless its text or caption names another run. The rows of tia_crossing come from `signoff run signoff/tia_crossing.toml` of 2026-12-24 on commit 867a8bc (SIGNOFF PASS) and OpampB's own row from `signoff run signoff/opampb.toml` of 2026-12-24 on commit 867a8bc (SIGNOFF PASS). The records of these runs, with every value of every row, are in doc/records/. OpampB is drawn, and every TIA figure marked extracted ran on its extracted netlist (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Each bench first runs the 27 C, 1.20 V trim search of its corner's process, passives and reference current, and then runs at the corner's supply and temperature.
+Every figure below comes from `signoff run signoff/tia.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS), unless its text or caption names another run. The rows of tia_crossing come from `signoff run signoff/tia_crossing.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS) and OpampB's own row from `signoff run signoff/opampb.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS). The records of these runs, with every value of every row, are in doc/records/. OpampB is drawn, and every TIA figure marked extracted ran on its extracted netlist (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Each bench first runs the 27 C, 1.20 V trim search of its corner's process, passives and reference current, and then runs at the corner's supply and temperature.
 
 ## Ports
 
@@ -130,7 +130,7 @@ The passband is flat up to the -3 dB point: the most peaking above the 100 kHz t
 
 ![Transimpedance at every corner, after the trim. Extracted OpampB.](plots/response_corners.png)
 
-The trim moves the bandwidth in steps of 3.4 to 5.4 % (typical, slow_hot and fast_cold). At typical, codes 0 to 15 span 2.88 to 5.20 MHz in the 4 MHz range and 0.729 to 1.373 MHz in the 1 MHz range, at the corner's supply and temperature. The curves come from `signoff sim offline/datasheet.toml trim_steps --corner typical,slow_hot,fast_cold --samples 0 --at range_mhz=1,4` of 2026-12-24 on commit 867a8bc (not a sign-off (signoff sim)).
+The trim moves the bandwidth in steps of 3.4 to 5.4 % (typical, slow_hot and fast_cold). At typical, codes 0 to 15 span 2.88 to 5.20 MHz in the 4 MHz range and 0.729 to 1.373 MHz in the 1 MHz range, at the corner's supply and temperature. The curves come from `signoff sim offline/datasheet.toml trim_steps --corner typical,slow_hot,fast_cold --samples 0 --at range_mhz=1,4` of 2026-12-24 on commit 95de511 (not a sign-off (signoff sim)).
 
 ![-3 dB bandwidth against trim code. Extracted OpampB.](plots/trim_steps.png)
 
@@ -172,6 +172,6 @@ The counts are set against a transistor run at slow_hot with tia_ctrl in the loo
 
 ## Layout and area
 
-OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies and its pairs' wells on their tails, and signed off on its own (DRC, LVS and its loop margin in the TIA's own network, on the extracted netlist, row opampb_pm). Its area is 59,289 um2 with 2,903 fF of wiring capacitance in Magic's extracted netlist (`signoff run signoff/opampb.toml` of 2026-12-24 on commit 867a8bc (SIGNOFF PASS)). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to 0.407 mm2. The other blocks are not drawn yet.
+OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies and its pairs' wells on their tails, and signed off on its own (DRC, LVS and its loop margin in the TIA's own network, on the extracted netlist, row opampb_pm). Its area is 59,289 um2 with 2,903 fF of wiring capacitance in Magic's extracted netlist (`signoff run signoff/opampb.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS)). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to 0.407 mm2. The other blocks are not drawn yet.
 
 ![OpampB layout.](plots/opampb_layout.png)
