@@ -28,19 +28,27 @@ else
   alter vrefsup dc = 1.2
   alter @isearch[acmag] = 0.5
 
-  * Successive approximation for the largest code whose bandwidth is still at
-  * or above the nominal (more C_IN, less bandwidth). The last rejected try is
-  * always that code plus one, so both neighbours of the nominal are measured.
-  set search_code = 0
-  set search_next_error = -1
-  foreach search_step 8 4 2 1 0
-    let search_try = $search_code + $search_step
-    if $search_step = 0
-      if $search_code > 0
-        break
-      end
+  * Bracket the largest code whose bandwidth is still at or above the nominal
+  * (more C_IN, less bandwidth) between two measured neighbours. Each try
+  * is the code that the last reading points at, at about 4 % of bandwidth a
+  * step, kept strictly inside the bracket. The slope only sets how many tries
+  * it takes, so the code is the one that successive approximation would pick.
+  * The state lives in variables, because every ac analysis opens a new plot.
+  set search_lo = -1
+  set search_hi = 16
+  set search_lo_error = -1
+  set search_hi_error = -1
+  set search_try_code = 8
+  set search_count = 0
+  let search_open = 1
+  while search_open
+    let search_count = $search_count + 1
+    set search_count = "$&search_count"
+    if $search_count > 16
+      echo "trim search failed: no bracket after 16 tries"
+      quit 1
     end
-    set search_try_code = "$&search_try"
+    let search_try = $search_try_code
     let search_b3 = floor(search_try / 8)
     let search_b2 = floor(search_try / 4) - 2 * floor(search_try / 8)
     let search_b1 = floor(search_try / 2) - 2 * floor(search_try / 4)
@@ -66,25 +74,36 @@ else
     end
     echo "trim search: code $search_try_code, bandwidth $&search_f3db Hz"
     let search_error = abs(ln(search_f3db / search_nominal))
-    if $search_step = 0
-      * code 0, measured only when every try was below the nominal
-      set search_code_error = "$&search_error"
+    if search_f3db >= search_nominal
+      set search_lo = $search_try_code
+      set search_lo_error = "$&search_error"
     else
-      if search_f3db >= search_nominal
-        set search_code = $search_try_code
-        set search_code_error = "$&search_error"
-      else
-        set search_next_error = "$&search_error"
-      end
+      set search_hi = $search_try_code
+      set search_hi_error = "$&search_error"
     end
+
+    * next try, about 4 % of bandwidth a step
+    let search_next = floor($search_try_code + ln(search_f3db / search_nominal) / 0.04)
+    if search_next < $search_lo + 1
+      let search_next = $search_lo + 1
+    end
+    if search_next > $search_hi - 1
+      let search_next = $search_hi - 1
+    end
+    set search_try_code = "$&search_next"
+    let search_open = $search_hi - $search_lo gt 1
   end
 
-  * the code found or the next one up, whichever is nearer in ratio
-  set trim_code = $search_code
-  if $search_next_error >= 0
-    if $search_next_error < $search_code_error
-      let search_next = $search_code + 1
-      set trim_code = "$&search_next"
+  * the bracket's lower code or the upper one, whichever is nearer in ratio;
+  * code 0 when every code reads below the nominal, 15 when every code above
+  set trim_code = $search_lo
+  if $search_lo < 0
+    set trim_code = $search_hi
+  else
+    if $search_hi < 16
+      if $search_hi_error < $search_lo_error
+        set trim_code = $search_hi
+      end
     end
   end
 
