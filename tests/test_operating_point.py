@@ -148,3 +148,46 @@ def test_short_or_garbled_record_fails(tmp_path):
 def test_bench_without_its_environment_fails():
     with pytest.raises(ReadoutError, match="not set"):
         op.run({"SIGNOFF_DIR": "/tmp"})
+
+
+# signal-path devices for the saturation margins
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "opampb_merged.spice")
+
+
+def classed_keys(path, cell):
+    """{(model, gate, channel nets): class} of the devices that the margins read."""
+    nets = {name: (model, gate, frozenset((drain, source)))
+            for name, drain, gate, source, model in op.mos_devices(path, cell)}
+    return {nets[name]: kind for kind, found in op.margin_devices(path, cell).items() for name, _ in found}
+
+
+@pytest.mark.parametrize("cell", sorted(op.OPAMP_PATHS))
+def test_schematic_counts_and_classes(cell):
+    found = op.margin_devices(os.path.join(ROOT, "circuits", f"{cell}.sp"), cell)
+    keys = classed_keys(os.path.join(ROOT, "circuits", f"{cell}.sp"), cell)
+    assert len(keys) == op.EXPECTED_DEVICES[cell]
+    assert found["head"] and found["saturated"]
+    for (_, gate, channel), kind in keys.items():
+        if gate in op.INPUT_NETS or channel & op.OUTPUT_NETS:
+            assert kind == "head"
+
+
+def test_extracted_opampb_reads_as_its_schematic():
+    # the build's extraction, which make test builds before the tests run
+    assert os.path.isfile(EXTRACTED), "no extracted OpampB: run make extract"
+    assert classed_keys(EXTRACTED, "opampb") == classed_keys(os.path.join(ROOT, "circuits", "opampb.sp"), "opampb")
+
+
+def test_finder_rules_on_an_extracted_case():
+    path = os.path.join(CASES, "opampb_margins_extracted.sp")
+    found = op.margin_devices(path, "opampb", expected=6)
+    assert sorted(name for name, _ in found["head"]) == ["x0", "x1", "x2", "x3", "x4"]
+    assert sorted(name for name, _ in found["saturated"]) == ["x5"]
+    with pytest.raises(ReadoutError, match="7 expected"):
+        op.margin_devices(path, "opampb", expected=7)
+
+
+def test_margin_vector_names_the_instance_in_place():
+    assert op.margin_vector("opampc", "x5", "sg13_lv_nmos") == "@n.xdut.xcore.xopc.x5.nsg13_lv_nmos[vsat]"
