@@ -20,7 +20,9 @@ extract: layout
 	$(PYTHON) layout/merge_fingers.py build/extracted/opampb.spice build/extracted/opampb_merged.spice
 
 # layout picture, committed
-layout-plot: layout
+layout-plot:
+	$(PYTHON) -m measure.records stamp build/layout
+	$(PYTHON_EXE) layout/opampb.py
 	$(PYTHON_EXE) -m measure.layout_plot
 
 # tia_ctrl for the benches that run it in ngspice (d_cosim with Icarus)
@@ -97,6 +99,7 @@ loops:
 CROSSINGS := ss_bcs_hot ff_wcs_cold ff_hot_low ss_cold_high
 crossings: build
 	@rm -rf build/crossings; mkdir -p build/crossings; touch build/crossings/nonzero.txt
+	$(PYTHON) -m measure.records stamp build/crossings
 	@for corner in $(CROSSINGS); do for bench in ac stability startup overload; do \
 	  signoff sim offline/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner/$$bench > /dev/null \
@@ -115,21 +118,24 @@ datasheet: build
 # interferer sweeps with the model, from the model bench's block runs at 1.08 V (doc/sweeps.md, committed)
 SWEEP_CORNER ?= slow_cold
 sweeps: build
+	$(PYTHON) -m measure.records stamp build/sweeps/spec/model
 	signoff sim signoff/tia.toml model --corner $(SWEEP_CORNER) --samples 0 --out build/sweeps
 	$(PYTHON) -m model.sweeps build/sweeps/spec/model $(SWEEP_CORNER) doc/sweeps.md doc/plots/sweeps.png \
 	  --command "make sweeps, SWEEP_CORNER=$(SWEEP_CORNER)"
 
 # model against transistors at typical (doc/plots/model_response.png, committed)
 model-plot: build
+	$(PYTHON) -m measure.records stamp build/model_plot/spec/model
 	signoff sim signoff/tia.toml model --corner typical --samples 0 --out build/model_plot
 	$(PYTHON) -m model.plot build/model_plot/spec/model typical doc/plots/model_response.png \
-	  "signoff sim signoff/tia.toml model --corner typical, commit $$(git rev-parse --short HEAD)"
+	  "signoff sim signoff/tia.toml model --corner typical"
 
 # settling after a range or trim change at slow_hot with tia_ctrl in the loop,
 # outside CI: doc/range_change.md, doc/range_change.csv and doc/plots/range_change.png
 RANGE_CHANGE := signoff sim offline/range_change.toml range_change --corner slow_hot --samples 0
 range-change: build
 	@rm -rf build/range_change
+	$(PYTHON) -m measure.records stamp build/range_change
 	$(RANGE_CHANGE) --out build/range_change
 	$(PYTHON) -m measure.range_change build/range_change "$(RANGE_CHANGE)"
 
@@ -138,6 +144,7 @@ range-change: build
 CONVERGENCE := signoff sim build/convergence/convergence.toml --corner slow_cold --at range_mhz=1,4 --samples 0
 convergence: build
 	@rm -rf build/convergence; mkdir -p build/convergence
+	$(PYTHON) -m measure.records stamp build/convergence/run
 	$(PYTHON) -m measure.convergence decks build/convergence > build/convergence/benches.txt
 	$(CONVERGENCE) $$(cat build/convergence/benches.txt) --out build/convergence/run
 	$(PYTHON) -m measure.convergence report build/convergence/run "make convergence" doc/compression_convergence.md

@@ -16,13 +16,11 @@ vtrimbit2 trimbit2 0 dc 0
 vtrimbit3 trimbit3 0 dc 0
 .include benches/drivers.inc
 
-* the two switch sizes of the TIA that load sel1m most: C_IN's 1 MHz part
-* (widest series NMOS) and Cf's (widest transmission gate PMOS), each with its
-* capacitor and both ends held at vcm
-xcin vcm cina cinb vcm vcm sel1m park1m vdd 0 tia_switch wser=110u lser=0.25u wtgn=120u wtgp=30u ltg=0.3u wpark=4u lpark=0.5u
-xcinc cina cinb cap_cmim w=67.82u l=67.82u
-xcf vcm cfa cfb vcm vcm sel1m park1m vdd 0 tia_switch wser=90u lser=0.25u wtgn=80u wtgp=180u ltg=0.3u wpark=2u lpark=0.5u
-xcfc cfa cfb cap_cmim w=64.5u l=64.5u
+* the TIA's own passive network with every signal net held at vcm, so that
+* each range switch carries its real capacitor and sel1m and park1m their
+* real load
+.include circuits/tia.sp
+xnet vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm sel1m park1m trim0 trim1 trim2 trim3 vdd 0 tia_network
 
 .csparam reset_at = reset_at
 .csparam tstop = tstop
@@ -30,20 +28,32 @@ xcfc cfa cfb cap_cmim w=64.5u l=64.5u
 tran 2p $&tstop 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata reset_switch.txt v(sel1m) v(park1m) v(xcin.selp) v(xcin.parkp) v(xcf.selp) v(xcf.parkp) v(vcm)
+wrdata reset_switch.txt v(sel1m) v(park1m) v(xnet.xcin.xcins1.selp) v(xnet.xcin.xcins1.parkp) v(xnet.xcfs1.selp) v(xnet.xcfs1.parkp) v(xnet.xc1s1.selp) v(xnet.xc1s1.parkp) v(xnet.xc3s1.selp) v(xnet.xc3s1.parkp) v(xnet.xc2s1.selp) v(xnet.xc2s1.parkp) v(vcm)
 
 * The series NMOS is off once its gate line is under vcm, and the park NMOS
 * is still off while its gate line is under vcm, since both have their
-* channel at vcm.
+* channel at vcm. The lag is the least over one switch of each bank.
 let level = v(vcm)[0]
-meas tran cin_series_off when v(xcin.selp)=level fall=1
-meas tran cin_park_on when v(xcin.parkp)=level rise=1
-meas tran cf_series_off when v(xcf.selp)=level fall=1
-meas tran cf_park_on when v(xcf.parkp)=level rise=1
-let cin_lag = cin_park_on - cin_series_off
-let cf_lag = cf_park_on - cf_series_off
-let cin_first = cin_lag le cf_lag
-let park_lag_ns = (cin_first * cin_lag + (1 - cin_first) * cf_lag) * 1e9
+meas tran cin_series_off when v(xnet.xcin.xcins1.selp)=level fall=1
+meas tran cin_park_on when v(xnet.xcin.xcins1.parkp)=level rise=1
+meas tran cf_series_off when v(xnet.xcfs1.selp)=level fall=1
+meas tran cf_park_on when v(xnet.xcfs1.parkp)=level rise=1
+meas tran c1_series_off when v(xnet.xc1s1.selp)=level fall=1
+meas tran c1_park_on when v(xnet.xc1s1.parkp)=level rise=1
+meas tran c3_series_off when v(xnet.xc3s1.selp)=level fall=1
+meas tran c3_park_on when v(xnet.xc3s1.parkp)=level rise=1
+meas tran c2_series_off when v(xnet.xc2s1.selp)=level fall=1
+meas tran c2_park_on when v(xnet.xc2s1.parkp)=level rise=1
+let lag = cin_park_on - cin_series_off
+let next = cf_park_on - cf_series_off
+let lag = lag * (lag le next) + next * (next lt lag)
+let next = c1_park_on - c1_series_off
+let lag = lag * (lag le next) + next * (next lt lag)
+let next = c3_park_on - c3_series_off
+let lag = lag * (lag le next) + next * (next lt lag)
+let next = c2_park_on - c2_series_off
+let lag = lag * (lag le next) + next * (next lt lag)
+let park_lag_ns = lag * 1e9
 let cin_series_ns = (cin_series_off - reset_at) * 1e9
 let cf_series_ns = (cf_series_off - reset_at) * 1e9
 echo "cin_series_off_ns = $&cin_series_ns"

@@ -12,9 +12,9 @@ Usage:
 
 import os
 import re
-import subprocess
 import sys
 
+from measure import records
 from measure.signals import ReadoutError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -91,9 +91,7 @@ def read_runs(folder):
     return runs
 
 
-def write_record(runs, command, output):
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
+def write_record(runs, command, output, revision):
     rows = ["| Setting | Settle periods | Window periods | Largest step (1/bw) | Method | 1 MHz (dB) |"
             " 4 MHz (dB) | From the finest, worse range (dB) | Wall time a run, both ranges (s) |",
             "|---|---|---|---|---|---|---|---|---|"]
@@ -144,7 +142,7 @@ def main(argv):
                 raise ReadoutError(f"{DECK} holds {current_settings()}, not the chosen {VARIANTS['chosen']}")
             write_decks(argv[2])
         elif argv[1:2] == ["report"] and len(argv) == 5:
-            write_record(read_runs(argv[2]), argv[3], argv[4])
+            write_record(read_runs(argv[2]), argv[3], argv[4], records.stamped(argv[2]))
         else:
             print(__doc__, file=sys.stderr)
             return 2

@@ -5,9 +5,16 @@ import sys
 
 import klayout.lay as lay
 
+from measure import records
+
 GDS = "build/layout/opampb.gds"
 PNG = "doc/plots/opampb_layout.png"
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+try:
+    records.stamped(os.path.dirname(GDS))
+except records.ReadoutError as error:
+    sys.exit(f"layout plot: {error}")
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)

@@ -9,6 +9,8 @@ import os
 import re
 import sys
 
+from measure import records
+
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 
@@ -93,8 +95,9 @@ def main(argv):
     folder, run_name = argv[1], argv[2]
     output = argv[3] if len(argv) == 4 else "doc/loops.md"
     try:
+        records.check_run(folder, "tia")
         text = table(runs(folder), run_name)
-    except (TableError, OSError, ValueError) as error:
+    except (TableError, records.ReadoutError, OSError, ValueError) as error:
         print(f"loop table: {error}", file=sys.stderr)
         return 1
     with open(output, "w") as handle:

@@ -8,7 +8,6 @@ Writes doc/range_change.csv, doc/range_change.md and doc/plots/range_change.png.
 import glob
 import math
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -16,7 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from measure import readout  # noqa: E402
+from measure import readout, records  # noqa: E402
 from measure.signals import ReadoutError, read_log_value, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,12 +30,6 @@ def run_folder(out):
     if len(found) != 1:
         raise ReadoutError(f"{out}: expected one range_change.txt, found {len(found)}")
     return os.path.dirname(found[0])
-
-
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                            capture_output=True, text=True, check=True)
-    return result.stdout.strip()
 
 
 def write_csv(path, figures, source):
@@ -146,7 +139,7 @@ def main(argv):
         return 2
     folder = run_folder(argv[1])
     command = argv[2]
-    revision = commit()
+    revision = records.stamped(argv[1])
     figures = readout.run_range_change(folder)
     write_csv(os.path.join(ROOT, "doc/range_change.csv"), figures, f"the run `{command}` on commit {revision}")
     write_markdown(os.path.join(ROOT, "doc/range_change.md"), figures, folder, command, revision)

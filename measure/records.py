@@ -37,11 +37,63 @@ def _run_commit(inputs):
         committed = hashlib.sha256(_git("show", f"HEAD:{path}")).hexdigest()
         if committed != digest:
             raise ReadoutError(f"the run read a {path} that differs from commit HEAD's")
-    # the records themselves are rewritten by the run of the generator that
-    # checks this, so their folder is left out
-    if _git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records").strip():
-        raise ReadoutError("the work tree has uncommitted changes")
+    return clean_head()
+
+
+def clean_head():
+    """HEAD, for a generator of doc/: uncommitted changes to any file outside
+    the documents, which a run could have read, fail. The documents are left
+    out because the generators rewrite them."""
+    if _git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc", ":!README.md").strip():
+        raise ReadoutError("the work tree has uncommitted changes outside doc/")
     return _git("rev-parse", "--short", "HEAD").decode().strip()
+
+
+def _stamp_path(folder):
+    """Stamps sit apart from the run folders, which a run may empty first."""
+    name = os.path.relpath(os.path.abspath(folder), ROOT).replace(os.sep, "_")
+    return os.path.join(ROOT, "build", "stamps", name)
+
+
+def stamp(folder):
+    """Before a run that a document is made from: the commit it runs on."""
+    commit = clean_head()
+    path = _stamp_path(folder)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"commit: {commit}\n")
+    return commit
+
+
+def stamped(folder):
+    """After the run in folder: its commit, which must still be the clean HEAD."""
+    path = _stamp_path(folder)
+    if not os.path.isfile(path):
+        raise ReadoutError(f"{folder}: no stamp, so the run names no commit")
+    with open(path) as handle:
+        match = re.fullmatch(r"commit: (\w+)\n", handle.read())
+    if not match:
+        raise ReadoutError(f"{path}: garbled")
+    head = clean_head()
+    if match.group(1) != head:
+        raise ReadoutError(f"the run in {folder} was made on commit {match.group(1)}, the tree is at {head}")
+    return head
+
+
+def check_run(folder, config):
+    """A sign-off run in folder against the committed record of config: its
+    inputs are HEAD's, the tree is clean and the record was written from it."""
+    report_path = os.path.join(folder, "report.json")
+    if not os.path.isfile(report_path):
+        raise ReadoutError(f"missing {report_path}")
+    with open(report_path) as handle:
+        report = json.load(handle)
+    commit = _run_commit(report["inputs"])
+    header, _ = read(os.path.join(RECORDS, f"{config}.csv"))
+    date = datetime.datetime.fromtimestamp(os.path.getmtime(report_path), datetime.timezone.utc)
+    if header["date"] != date.strftime("%Y-%m-%d %H:%M UTC"):
+        raise ReadoutError(f"the record of {config} is not of the run in {folder}")
+    return commit
 
 
 def _table_rows(path):
@@ -168,14 +220,17 @@ if __name__ == "__main__":
     import sys
 
     # python3 -m measure.records source CONFIG: the run that a committed record names
+    # python3 -m measure.records stamp FOLDER: the commit of a run about to start there
     # python3 -m measure.records ci LOG: the record of a CI run from its output
     try:
         if len(sys.argv) == 3 and sys.argv[1] == "source":
             print(source(read(os.path.join(RECORDS, f"{sys.argv[2]}.csv"))[0]))
+        elif len(sys.argv) == 3 and sys.argv[1] == "stamp":
+            print(stamp(sys.argv[2]))
         elif len(sys.argv) == 3 and sys.argv[1] == "ci":
             print(write_ci(sys.argv[2]))
         else:
-            print("usage: python3 -m measure.records source CONFIG | ci LOG", file=sys.stderr)
+            print("usage: python3 -m measure.records source CONFIG | stamp FOLDER | ci LOG", file=sys.stderr)
             sys.exit(2)
     except ReadoutError as error:
         print(f"records: {error}", file=sys.stderr)

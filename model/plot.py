@@ -7,6 +7,7 @@ import sys
 import matplotlib
 import numpy as np
 
+from measure import records
 from measure.signals import read_table
 from model import blocks, filter as model
 
@@ -25,7 +26,8 @@ def curves(folder):
     return run["range_mhz"], freqs, transistors, np.abs(model.transimpedance(tia, freqs))
 
 
-def main(runs, corner, path, run_name):
+def main(runs, corner, path, command):
+    run_name = f"{command}, commit {records.stamped(runs)}"
     figure, axis = plt.subplots(figsize=(8, 4.5))
     for range_mhz in (1, 4):
         _, freqs, transistors, predicted = curves(os.path.join(runs, f"{corner}_range_mhz_{range_mhz}"))
@@ -45,4 +47,8 @@ def main(runs, corner, path, run_name):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:5])
+    try:
+        main(*sys.argv[1:5])
+    except records.ReadoutError as error:
+        print(f"model plot: {error}", file=sys.stderr)
+        sys.exit(1)

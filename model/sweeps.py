@@ -4,10 +4,10 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 
 from . import blocks, transient
+from measure import records
 from measure.signals import ReadoutError
 
 RATIOS = (2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 14, 20)
@@ -90,14 +90,8 @@ def sweep(model, range_mhz):
     return rows
 
 
-def run_name(command):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
-    name = commit.stdout.strip() or "an unknown commit"
-    if dirty.stdout.strip():
-        name += " with uncommitted changes"
-    return f"`{command}` on commit {name}"
+def run_name(command, runs):
+    return f"`{command}` on commit {records.stamped(runs)}"
 
 
 def _level(row):
@@ -199,7 +193,7 @@ def main(argv=None):
         failed |= any("error" in row for row in rows)
         results[range_mhz] = (run, rows)
     with open(args.markdown, "w") as handle:
-        handle.write(record(results, args.corner, run_name(args.command)))
+        handle.write(record(results, args.corner, run_name(args.command, args.runs)))
     plot(results, args.plot)
     return 1 if failed else 0
 

@@ -35,7 +35,7 @@ def test_record_reads_every_run_and_refuses_a_chosen_setting_off_the_finest(tmp_
     assert runs[("chosen", 4)][0] == pytest.approx(-0.07)
     assert runs[("finest", 1)][0] == pytest.approx(-0.05)
     with pytest.raises(ReadoutError):
-        convergence.write_record(runs, "make convergence", str(tmp_path / "record.md"))
+        convergence.write_record(runs, "make convergence", str(tmp_path / "record.md"), "abc1234")
     assert not os.path.exists(tmp_path / "record.md")
 
 

@@ -105,3 +105,73 @@ def test_ci_record_of_a_log_without_one_time_fails(tmp_path, text):
     (tmp_path / "ci.log").write_text(text)
     with pytest.raises(ReadoutError):
         records.write_ci(str(tmp_path / "ci.log"), str(tmp_path / "ci.csv"))
+
+
+# stamps of the runs that documents are made from
+
+def git_tree(tmp_path):
+    import subprocess
+    root = tmp_path / "tree"
+    (root / "doc").mkdir(parents=True)
+    (root / "circuit.sp").write_text("* one\n")
+    (root / "doc" / "note.md").write_text("note\n")
+    for command in (["init", "-q"], ["add", "."],
+                    ["-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qm", "one"]):
+        subprocess.run(["git", *command], cwd=root, check=True)
+    return root
+
+
+def test_stamp_names_the_clean_head_and_ignores_the_documents(tmp_path, monkeypatch):
+    root = git_tree(tmp_path)
+    monkeypatch.setattr(records, "ROOT", str(root))
+    (root / "doc" / "note.md").write_text("rewritten by a generator\n")
+    commit = records.stamp(str(root / "build" / "run"))
+    assert records.stamped(str(root / "build" / "run")) == commit
+
+
+def test_a_dirty_tree_is_refused_before_and_after_the_run(tmp_path, monkeypatch):
+    root = git_tree(tmp_path)
+    monkeypatch.setattr(records, "ROOT", str(root))
+    records.stamp(str(root / "build" / "run"))
+    (root / "circuit.sp").write_text("* two\n")
+    with pytest.raises(ReadoutError, match="uncommitted"):
+        records.stamped(str(root / "build" / "run"))
+    with pytest.raises(ReadoutError, match="uncommitted"):
+        records.stamp(str(root / "build" / "run"))
+
+
+def test_a_run_of_an_earlier_commit_is_refused(tmp_path, monkeypatch):
+    import subprocess
+    root = git_tree(tmp_path)
+    monkeypatch.setattr(records, "ROOT", str(root))
+    records.stamp(str(root / "build" / "run"))
+    (root / "circuit.sp").write_text("* two\n")
+    subprocess.run(["git", "-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qam", "two"],
+                   cwd=root, check=True)
+    with pytest.raises(ReadoutError, match="made on commit"):
+        records.stamped(str(root / "build" / "run"))
+
+
+def test_a_run_without_a_stamp_or_with_a_garbled_one_fails(tmp_path, monkeypatch):
+    root = git_tree(tmp_path)
+    monkeypatch.setattr(records, "ROOT", str(root))
+    with pytest.raises(ReadoutError, match="no stamp"):
+        records.stamped(str(root / "build" / "run"))
+    records.stamp(str(root / "build" / "run"))
+    path = root / "build" / "stamps" / "build_run"
+    path.write_text("commit:\n")
+    with pytest.raises(ReadoutError, match="garbled"):
+        records.stamped(str(root / "build" / "run"))
+
+
+def test_a_sign_off_run_is_checked_against_its_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "_run_commit", lambda inputs: "abc1234")
+    monkeypatch.setattr(records, "RECORDS", str(tmp_path))
+    folder, config = run_folder(tmp_path)
+    records.write([str(config)], str(folder), "signoff run signoff/tia.toml", str(tmp_path / "tia.csv"))
+    assert records.check_run(str(folder), "tia") == "abc1234"
+    later = (folder / "report.json").stat().st_mtime + 120
+    import os
+    os.utime(folder / "report.json", (later, later))
+    with pytest.raises(ReadoutError, match="not of the run"):
+        records.check_run(str(folder), "tia")

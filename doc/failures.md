@@ -103,3 +103,12 @@ Every block deck of the model bench solved its operating point from nothing, onc
 
 ## KLU and the TIA's operating point
 KLU runs the TIA's decks about a fifth faster than Sparse, and single runs at slow_cold, slow_hot and fast_cold gave the same figures to the last printed digit. In the whole CI run of commit 48670f2, which used KLU with noopiter, dynamic and true gmin stepping and source stepping failed in eight runs (slow_cold samples 10 and 14 in the 4 MHz range, and typical in the 1 MHz range), and ngspice fell back to a transient operating point. In four runs that failed too. In the function bench at typical it gave a point at which the trim search found no valid -3 dB point, a false one, and in three runs it gave the right one (the ac bench there read the figures of the Sparse run). Four rows had no value. With at most 15 iterations a gmin step as well, the CI run of commit 9d7ca92 failed once more, in the stability bench at slow_cold in the 1 MHz range, whose transient operating point ran for 16 minutes until it was stopped. Sparse converged in every one of those cases, so the decks stay on Sparse with noopiter and 15 iterations a gmin step, which keeps most of the gain.
+
+## MIM capacitors larger than the kit's cell
+OpampA's Miller units (9.13 pF), the 1 MHz parts of C1 and C2 (8.96 pF) and C3's 1 MHz part (8.39 pF) were netlisted as single cap_cmim devices, while the kit's cap_cmim cell draws 8 pF at most, so the netlist could not be laid out as written. Only the C_IN banks carried their bottom-plate load, so about 53 pF of plates on the outputs had none. Each of these parts is now split into equal units of 8 pF or less (OpampA's 1 MHz Miller branch into four 6.43 pF units, C1, C2 and C3's 1 MHz parts into two units each), and every driven plate has its bottom-plate wire load of about 0.5 %.
+
+## Miller switch with too little gate drive
+The NMOS in OpampA's 1 MHz Miller branch sat at the output common mode with the supply on its gate, which left 66 mV of overdrive at slow_cold and 581 Ohm in series with the 1.69 kOhm nulling resistor, so the zero moved over the corners. A PMOS in parallel, driven by a local inverter of sel1m, now carries the branch where the NMOS is weak.
+
+## Range change recorded without signal
+The first range-change record ran with no input current and showed 0 to 0.195 us of settling, so every settle count of four clocks or more passed and the record said nothing about the counts. The run now carries the function bench's tone and blocker, and its read-out takes each output less its steady response at both frequencies.
