@@ -93,7 +93,8 @@ test: build
 # loops in place from the last signoff run (doc/loops.md, committed), named
 # by its record, which make datasheet writes
 loops:
-	run=$$($(PYTHON) -m measure.records source tia) && $(PYTHON) -m measure.loops build/signoff/tia "$$run"
+	run=$$($(PYTHON) -m measure.records source tia) && $(PYTHON) -m measure.loops build/signoff/tia "$$run" \
+	  && $(PYTHON) -m measure.agreement build/signoff/tia "$$run"
 
 # ac, stability, start-up and overload at the crossings of the ranges, outside CI
 CROSSINGS := ss_bcs_hot ff_wcs_cold ff_hot_low ss_cold_high
