@@ -89,21 +89,8 @@ def table(found, run_name):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder, run_name = argv[1], argv[2]
-    output = argv[3] if len(argv) == 4 else "doc/loops.md"
-    try:
-        records.check_run(folder, "tia")
-        text = table(runs(folder), run_name)
-    except (TableError, records.ReadoutError, OSError, ValueError) as error:
-        print(f"loop table: {error}", file=sys.stderr)
-        return 1
-    with open(output, "w") as handle:
-        handle.write(text)
-    print(output)
-    return 0
+    return records.document_from_run(argv, __doc__, "doc/loops.md",
+                                     lambda folder, run_name: table(runs(folder), run_name), (TableError,))
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ import json
 import os
 import re
 import subprocess
+import sys
 import tomllib
 
 from measure.signals import ReadoutError
@@ -94,6 +95,26 @@ def check_run(folder, config):
     if header["date"] != date.strftime("%Y-%m-%d %H:%M UTC"):
         raise ReadoutError(f"the record of {config} is not of the run in {folder}")
     return commit
+
+
+def document_from_run(argv, usage, default_output, make_text, errors=()):
+    """Command line of a generator that writes one document from the sign-off
+    run of signoff/tia.toml: RUN_FOLDER RUN_NAME [OUTPUT]."""
+    if len(argv) not in (3, 4):
+        print(usage, file=sys.stderr)
+        return 2
+    folder, run_name = argv[1], argv[2]
+    output = argv[3] if len(argv) == 4 else default_output
+    try:
+        check_run(folder, "tia")
+        text = make_text(folder, run_name)
+    except (ReadoutError, OSError, ValueError, *errors) as error:
+        print(f"{os.path.basename(output)}: {error}", file=sys.stderr)
+        return 1
+    with open(output, "w") as handle:
+        handle.write(text)
+    print(output)
+    return 0
 
 
 def _table_rows(path):
@@ -217,8 +238,6 @@ def read_ci(path=None):
 
 
 if __name__ == "__main__":
-    import sys
-
     # python3 -m measure.records source CONFIG: the run that a committed record names
     # python3 -m measure.records stamp FOLDER: the commit of a run about to start there
     # python3 -m measure.records ci LOG: the record of a CI run from its output
