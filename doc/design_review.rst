@@ -309,3 +309,48 @@ repaired one.
      - model_agreement at every corner (no block deck steps there); unit
        tests of the settled read-out, the node sets, the stepping check and
        the joined swing sweeps.
+   * - R28
+     - The crossings run outside CI (fast and hot at 1.08 V among them) ran
+       ac, stability, start-up and overload but not the operating point, so
+       R27 went unseen although the plan names that crossing.
+     - medium
+     - The operating-point bench settles each corner's process and passives
+       at 1.08 V at both temperature ends (R27).
+     - as R27.
+   * - R31
+     - benches/reset_switch.sp copied Cf's 1 MHz part (64.5 um, where the top
+       netlist had 60.66 um) and loaded the pins with one C_IN unit instead of
+       the bank; the crossings and compression convergence records named
+       commits whose trees were dirty, and the README and datasheet showed a
+       run from before the repairs.
+     - low
+     - The reset testbench instantiates the TIA's own passive network
+       (tia_network of circuits/tia.sp) with every signal net at vcm and
+       reads one switch of each bank. Every generator of doc/ refuses
+       uncommitted changes outside the documents, and checks its run: a
+       sim run against the commit stamped when it started, a sign-off run
+       against its inputs and its committed record.
+     - row reset_break_before_make; tests of the records' stamps and run
+       check; the documents regenerated from the final tree.
+   * - R33
+     - The extracted OpampB renames every device, swaps drain and source,
+       adds dummies and flattens tia_switch, so a list of instance names or
+       a device-by-device margin reads dummies and open switches as faults.
+     - medium
+     - The bench finds signal-path devices by model, gate net and channel
+       nets; dummies (drain on source), range switches (gates on sel1m,
+       park1m or selm, or nets of a flattened switch) and the listed triode
+       bias devices are left out, and the count of distinct devices is
+       checked for each op-amp.
+     - tests of the finder on the three schematics, on the extracted OpampB
+       against its schematic, and on a small extracted-style case.
+   * - R34
+     - Three points at every corner and range would add 24 runs, ten of them
+       points that the configurations already run, while the bias does not
+       depend on the range.
+     - medium
+     - Only the 4 MHz run adds points, and only the temperature ends at
+       1.08 V that are not corners of the configuration already (typical
+       and fast_cold two each, slow_cold and slow_hot none, ss_bcs_hot one,
+       ff_wcs_cold two).
+     - CI time in the README.
