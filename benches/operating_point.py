@@ -83,10 +83,18 @@ TRIODE = {
         ("sg13_lv_nmos", "vbcn", {"xcn", "vss"}),   # long device under the NMOS cascode bias
         ("sg13_lv_pmos", "vbcp", {"xcp", "vdd"}),   # long device over the PMOS cascode bias
     ),
+    "opampa": (
+        ("sg13_lv_nmos", "vbnc", {"nbc", "vss"}),   # long device under the NMOS cascode bias
+        ("sg13_lv_pmos", "vbpc", {"pbc", "vdd"}),   # long device over the PMOS cascode bias
+    ),
+    "opampc": (
+        ("sg13_lv_nmos", "vbnc", {"nbc", "vss"}),   # long device under the NMOS cascode bias
+        ("sg13_lv_pmos", "vbpc", {"pbc", "vdd"}),   # long device over the PMOS cascode bias
+    ),
 }
 
 # devices that the margins read, as distinct (model, gate, channel nets)
-EXPECTED_DEVICES = {"opampa": 34, "opampb": 42, "opampc": 34}
+EXPECTED_DEVICES = {"opampa": 33, "opampb": 42, "opampc": 33}
 
 # the temperature ends at which the 4 MHz run also settles each corner's
 # process and passives at the lowest supply, where they are not corners already
