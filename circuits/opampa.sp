@@ -11,8 +11,8 @@ xbn2 vbn vbn vss vss sg13_lv_nmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u
 
 * NMOS cascode bias: cascode replica over a long triode device that shares its gate
 * The triode device's drain tracks the sinks' Vdsat over process and temperature. The fold
-* nodes sit 20 to 30 mV above the sinks' Vdsat
-* (0.27 V at slow_cold, 0.37 V at ff, 85 C, 1.08 V). A resistor alone moved them with the
+* nodes sit 20 to 40 mV above the sinks' Vdsat
+* (0.27 V at slow_cold, 0.38 V at ff, 85 C, 1.08 V). A resistor alone moved them with the
 * resistor corner and the reference current, and put the cascodes into triode at ff, wcs.
 xbc1 vbnc ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xbc2 vbnc vbnc nbcr vss sg13_lv_nmos w=4.667u l=0.5u ng=1 as=1.587p ad=1.587p ps=10.01u pd=10.01u  ; cascode density
@@ -54,14 +54,16 @@ xcpn xn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=11.52p ad=9.12p ps=66.88u 
 xtopn tn vbt vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
 * output stage: 200 uA per side
-* The output NMOS uses L = 0.13 um, where the kit's threshold is about 0.1 V higher than at 0.2 um.
-* This lifts the first-stage nodes to 0.60 V at ff, 85 C and 0.74 V at slow_cold, which is the
-* room for the sink and the NMOS cascode at 1.08 V. The gm is that of the former 10u/0.2u device.
+* The output NMOS uses L = 0.15 um, where the kit's threshold is higher than at 0.2 um. This lifts
+* the first-stage nodes to 0.56 V at ff, 85 C and 0.70 V at slow_cold, which is the room for the
+* sink and the NMOS cascode at 1.08 V. Its gm is 8 % under the former 10u/0.2u device's, which costs
+* about 4 deg of margin at fast_cold in the 1 MHz range. L = 0.13 um cost 6.5 deg, and 10u/0.15u
+* put the NMOS cascodes 23 mV into triode at ff, 85 C.
 * At 100 uA the output pole sat under the 1 MHz range's crossover, where Cf, C3 and the ADC
 * load the output with about 24 pF.
-xop outp xp vss vss sg13_lv_nmos w=6.5u l=0.13u ng=8 as=1.479p ad=1.235p ps=11.76u pd=9.54u
+xop outp xp vss vss sg13_lv_nmos w=7.5u l=0.15u ng=8 as=1.706p ad=1.425p ps=13.01u pd=10.54u
 xlp outp ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
-xon outn xn vss vss sg13_lv_nmos w=6.5u l=0.13u ng=8 as=1.479p ad=1.235p ps=11.76u pd=9.54u
+xon outn xn vss vss sg13_lv_nmos w=7.5u l=0.15u ng=8 as=1.706p ad=1.425p ps=13.01u pd=10.54u
 xln outn ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
 
 * Miller compensation, 4 MHz part: 7.9 pF with 1.34k
@@ -93,9 +95,9 @@ xcsn3 cna cnb cap_cmim w=65.42u l=65.42u
 xswn wn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=40u lser=0.5u wtgn=40u wtgp=80u ltg=0.5u
 
 * PMOS beside each branch switch's NMOS
-* The branch node sits at 0.65 V (fast_cold) to 0.74 V (slow_cold), where the NMOS alone
-* has 73 Ohm to 14 kOhm and would move the branch zero with the corner. With the PMOS in
-* parallel the switch has 46 to 172 Ohm. Its well is tied to the branch node to avoid the
+* The branch node sits at 0.60 V (fast_cold) to 0.70 V (slow_cold), where the NMOS alone
+* has 64 Ohm to 3.2 kOhm and would move the branch zero with the corner. With the PMOS in
+* parallel the switch has 46 to 206 Ohm. Its well is tied to the branch node to avoid the
 * body effect, so it needs a well of its own.
 xsin selm sel1m vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsip selm sel1m vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -11,8 +11,8 @@ xbn2 vbn vbn vss vss sg13_lv_nmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u
 
 * NMOS cascode bias: cascode replica over a long triode device that shares its gate
 * The triode device's drain tracks the sinks' Vdsat over process and temperature. The fold
-* nodes sit 20 to 30 mV above the sinks' Vdsat
-* (0.27 V at slow_cold, 0.37 V at ff, 85 C, 1.08 V). A resistor alone moved them with the
+* nodes sit 20 to 40 mV above the sinks' Vdsat
+* (0.27 V at slow_cold, 0.38 V at ff, 85 C, 1.08 V). A resistor alone moved them with the
 * resistor corner and the reference current, and put the cascodes into triode at ff, wcs.
 xbc1 vbnc ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xbc2 vbnc vbnc nbcr vss sg13_lv_nmos w=4.667u l=0.5u ng=1 as=1.587p ad=1.587p ps=10.01u pd=10.01u  ; cascode density
