@@ -18,8 +18,8 @@ from measure.signals import ReadoutError, read_table  # noqa: E402
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RANGE_MHZ")
 
 # OpampB's output-stage current per side at typical, both ranges, extracted OpampB
-# (signoff sim signoff/tia.toml operating_point --corner typical, commit c21c0ed)
-IQ_TYPICAL_UA = 709.4
+# (signoff sim signoff/tia.toml operating_point --corner typical, commit 5eb7a57)
+IQ_TYPICAL_UA = 711.8
 
 # timing of the settled transient
 RAMP_S = 1e-6
