@@ -18,7 +18,7 @@ from measure.signals import ReadoutError, read_table  # noqa: E402
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RANGE_MHZ")
 
 # OpampB's output-stage current per side at typical, both ranges, extracted OpampB
-# (signoff sim signoff/tia.toml operating_point --corner typical, commit 5eb7a57)
+# (signoff sim signoff/tia.toml operating_point --corner typical, 711.78 uA on commit caa7456)
 IQ_TYPICAL_UA = 711.8
 
 # timing of the settled transient
