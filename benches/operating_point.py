@@ -18,8 +18,8 @@ from measure.signals import ReadoutError, read_table  # noqa: E402
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RANGE_MHZ")
 
 # OpampB's output-stage current per side at typical, both ranges, extracted OpampB
-# (signoff sim signoff/tia.toml operating_point --corner typical, 711.78 uA on commit caa7456)
-IQ_TYPICAL_UA = 711.8
+# (signoff sim signoff/tia.toml operating_point --corner typical, commit c21c0ed)
+IQ_TYPICAL_UA = 709.4
 
 # timing of the settled transient
 RAMP_S = 1e-6
@@ -83,18 +83,10 @@ TRIODE = {
         ("sg13_lv_nmos", "vbcn", {"xcn", "vss"}),   # long device under the NMOS cascode bias
         ("sg13_lv_pmos", "vbcp", {"xcp", "vdd"}),   # long device over the PMOS cascode bias
     ),
-    "opampa": (
-        ("sg13_lv_nmos", "vbnc", {"nbc", "vss"}),   # long device under the NMOS cascode bias
-        ("sg13_lv_pmos", "vbpc", {"pbc", "vdd"}),   # long device over the PMOS cascode bias
-    ),
-    "opampc": (
-        ("sg13_lv_nmos", "vbnc", {"nbc", "vss"}),   # long device under the NMOS cascode bias
-        ("sg13_lv_pmos", "vbpc", {"pbc", "vdd"}),   # long device over the PMOS cascode bias
-    ),
 }
 
 # devices that the margins read, as distinct (model, gate, channel nets)
-EXPECTED_DEVICES = {"opampa": 33, "opampb": 42, "opampc": 33}
+EXPECTED_DEVICES = {"opampa": 34, "opampb": 42, "opampc": 34}
 
 # the temperature ends at which the 4 MHz run also settles each corner's
 # process and passives at the lowest supply, where they are not corners already

@@ -9,20 +9,14 @@ xbp ib ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=
 xbn1 vbn ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xbn2 vbn vbn vss vss sg13_lv_nmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 
-* NMOS cascode bias: cascode replica over a long triode device that shares its gate
-* The triode device's drain tracks the sinks' Vdsat over process and temperature. The fold
-* nodes sit 20 to 40 mV above the sinks' Vdsat
-* (0.27 V at slow_cold, 0.38 V at ff, 85 C, 1.08 V). A resistor alone moved them with the
-* resistor corner and the reference current, and put the cascodes into triode at ff, wcs.
+* NMOS cascode bias: diode at the cascode's density plus 10 uA x 33k puts the fold nodes near 0.29 V
 xbc1 vbnc ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xbc2 vbnc vbnc nbcr vss sg13_lv_nmos w=4.667u l=0.5u ng=1 as=1.587p ad=1.587p ps=10.01u pd=10.01u  ; cascode density
-xbct nbc vbnc vss vss sg13_lv_nmos w=1.7u l=4u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u  ; sets the fold node level, in triode
-xrbc nbc nbcr vss rppd w=0.5u l=28u  ; about 14k, lifts the fold nodes most at cold
+xrbn vbnc nbc vss rppd w=0.5u l=63.19u
+xbc2 nbc nbc vss vss sg13_lv_nmos w=4.667u l=0.5u ng=1 as=1.587p ad=1.587p ps=10.01u pd=10.01u
 
-* PMOS cascode bias, the same structure without the resistor
-* The top sources keep 10 to 30 mV over Vdsat (vdd - 0.16 V at slow_cold, vdd - 0.22 V at ff, 85 C).
-xbc3 vbpc vbpc pbc vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; cascode density
-xbcpt pbc vbpc vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; sets the top source drain, in triode
+* PMOS cascode bias: 10 uA x 28k leaves about 0.25 V across the top sources
+xbc3 pbc pbc vdd vdd sg13_lv_pmos w=9.333u l=0.5u ng=1 as=3.173p ad=3.173p ps=19.35u pd=19.35u
+xrbp pbc vbpc vss rppd w=0.5u l=53.58u
 xbc4 vbpc vbn vss vss sg13_lv_nmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 
 * top source reference: 10u/1u per 10 uA, gm/Id about 10 for low noise
@@ -36,34 +30,28 @@ xtail tail ib vdd vdd sg13_lv_pmos w=288u l=0.5u ng=48 as=56.52p ad=54.72p ps=31
 xinp fp inp tail tail sg13_lv_pmos w=512u l=0.5u ng=64 as=99.68p ad=97.28p ps=552.9u pd=536.3u
 xinn fn inn tail tail sg13_lv_pmos w=512u l=0.5u ng=64 as=99.68p ad=97.28p ps=552.9u pd=536.3u
 
-* fold sinks: 150 uA
-* The CMFB share runs at W/L 0.6 (gm/Id about 7). Its gate then sits high enough over its Vdsat
-* for the CMFB diode's cascode to stay saturated at ff, 85 C, 1.08 V (vcmfb 0.57 V there).
+* fold sinks: 150 uA, 1.6u/1u fingers at 10 uA (gm/Id 9)
 * Only 10 uA is fixed, less than the 30 uA top source, so a cut-off input pair cannot latch the outputs high.
 xsfp fp vbn vss vss sg13_lv_nmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xscp fp vcmfb vss vss sg13_lv_nmos w=8.4u l=1u ng=7 as=1.776p ad=1.776p ps=12.56u pd=12.56u
+xscp fp vcmfb vss vss sg13_lv_nmos w=22.4u l=1u ng=14 as=4.736p ad=4.256p ps=31.52u pd=27.72u
 xsfn fn vbn vss vss sg13_lv_nmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xscn fn vcmfb vss vss sg13_lv_nmos w=8.4u l=1u ng=7 as=1.776p ad=1.776p ps=12.56u pd=12.56u
+xscn fn vcmfb vss vss sg13_lv_nmos w=22.4u l=1u ng=14 as=4.736p ad=4.256p ps=31.52u pd=27.72u
 
 * cascodes and top sources: 30 uA per branch
 xcnp xp vbnc fp vss sg13_lv_nmos w=14u l=0.5u ng=3 as=3.36p ad=3.36p ps=20.11u pd=20.11u
-xcpp xp vbpc tp vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u  ; wide for a low Vdsat under the raised first-stage level
+xcpp xp vbpc tp vdd sg13_lv_pmos w=28u l=0.5u ng=3 as=6.72p ad=6.72p ps=38.77u pd=38.77u
 xtopp tp vbt vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 xcnn xn vbnc fn vss sg13_lv_nmos w=14u l=0.5u ng=3 as=3.36p ad=3.36p ps=20.11u pd=20.11u
-xcpn xn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u  ; wide for a low Vdsat under the raised first-stage level
+xcpn xn vbpc tn vdd sg13_lv_pmos w=28u l=0.5u ng=3 as=6.72p ad=6.72p ps=38.77u pd=38.77u
 xtopn tn vbt vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
 * output stage: 200 uA per side
-* The output NMOS uses L = 0.15 um, where the kit's threshold is higher than at 0.2 um. This lifts
-* the first-stage nodes to 0.56 V at ff, 85 C and 0.70 V at slow_cold, which is the room for the
-* sink and the NMOS cascode at 1.08 V. Its gm is 8 % under the former 10u/0.2u device's, which costs
-* about 4 deg of margin at fast_cold in the 1 MHz range. L = 0.13 um cost 6.5 deg, and 10u/0.15u
-* put the NMOS cascodes 23 mV into triode at ff, 85 C.
+* short NMOS at gm/Id 10 holds the first-stage nodes near 0.56 V, which gives both cascode stacks room
 * At 100 uA the output pole sat under the 1 MHz range's crossover, where Cf, C3 and the ADC
 * load the output with about 24 pF.
-xop outp xp vss vss sg13_lv_nmos w=7.5u l=0.15u ng=8 as=1.706p ad=1.425p ps=13.01u pd=10.54u
+xop outp xp vss vss sg13_lv_nmos w=10u l=0.2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
 xlp outp ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
-xon outn xn vss vss sg13_lv_nmos w=7.5u l=0.15u ng=8 as=1.706p ad=1.425p ps=13.01u pd=10.54u
+xon outn xn vss vss sg13_lv_nmos w=10u l=0.2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
 xln outn ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
 
 * Miller compensation, 4 MHz part: 7.9 pF with 1.34k
@@ -95,10 +83,10 @@ xcsn3 cna cnb cap_cmim w=65.42u l=65.42u
 xswn wn cna cnb outn vcm sel1m park1m vdd vss tia_switch wser=40u lser=0.5u wtgn=40u wtgp=80u ltg=0.5u
 
 * PMOS beside each branch switch's NMOS
-* The branch node sits at 0.60 V (fast_cold) to 0.70 V (slow_cold), where the NMOS alone
-* has 64 Ohm to 3.2 kOhm and would move the branch zero with the corner. With the PMOS in
-* parallel the switch has 46 to 206 Ohm. Its well is tied to the branch node to avoid the
-* body effect, so it needs a well of its own.
+* The branch node sits at 0.53 V (fast_cold) to 0.62 V (slow_cold), where the NMOS alone
+* had 54 to 585 Ohm and moved the branch zero with the corner. With the PMOS in parallel
+* the switch has 45 to 233 Ohm. Its well is tied to the branch node to avoid the body
+* effect, so it needs a well of its own.
 xsin selm sel1m vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsip selm sel1m vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xswpp wp selm cpa wp sg13_lv_pmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u
@@ -119,11 +107,11 @@ xct2 cs2 ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u p
 xrdg cs1 cs2 vss rppd w=0.5u l=18.96u
 xcm1 vcmfb cm cs1 cs1 sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xcm2 cdump vcm cs2 cs2 sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* The cascode puts the diode's drain near the fold nodes, so the 14:1 mirror holds its ratio.
-* The dump side needs no cascode, because its diode already sits at the same gate voltage.
-xcdc1 vcmfb vbnc dd1 vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  ; dd1 about 5 mV under the fold nodes
-xcd1 dd1 vcmfb vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; a fourteenth of the CMFB sink
-xcd2 cdump cdump vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; matches xcd1
+* narrow cascodes put the diodes' drains near the fold nodes, so the 14:1 mirror holds its ratio
+xcdc1 vcmfb vbnc dd1 vss sg13_lv_nmos w=2.8u l=0.5u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+xcd1 dd1 vcmfb vss vss sg13_lv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xcdc2 cdump vbnc dd2 vss sg13_lv_nmos w=2.8u l=0.5u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+xcd2 dd2 cdump vss vss sg13_lv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * wire loads
 xwfp fp vss cparasitic c=10f

@@ -309,14 +309,6 @@ repaired one.
      - model_agreement at every corner (no block deck steps there); unit
        tests of the settled read-out, the node sets, the stepping check and
        the joined swing sweeps.
-   * - R28
-     - The crossings run outside CI (fast and hot at 1.08 V among them) ran
-       ac, stability, start-up and overload but not the operating point, so
-       R27 went unseen although the plan names that crossing.
-     - medium
-     - The operating-point bench settles each corner's process and passives
-       at 1.08 V at both temperature ends (R27).
-     - as R27.
    * - R31
      - benches/reset_switch.sp copied Cf's 1 MHz part (64.5 um, where the top
        netlist had 60.66 um) and loaded the pins with one C_IN unit instead of
@@ -343,14 +335,6 @@ repaired one.
        bias devices are left out, and the count of distinct devices is
        checked for each op-amp.
      - tests of the finder on the three schematics, on the extracted OpampB
-       against its schematic, and on a small extracted-style case.
-   * - R34
-     - Three points at every corner and range would add 24 runs, ten of them
-       points that the configurations already run, while the bias does not
-       depend on the range.
-     - medium
-     - Only the 4 MHz run adds points, and only the temperature ends at
-       1.08 V that are not corners of the configuration already (typical
-       and fast_cold two each, slow_cold and slow_hot none, ss_bcs_hot one,
-       ff_wcs_cold two).
-     - CI time in the README.
+       against its schematic, and on a small extracted-style case; the
+       operating-point bench prints each op-amp's least margins (head and
+       saturation), which get their rows with the headroom repair.

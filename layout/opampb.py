@@ -1,6 +1,5 @@
 """OpampB layout from the IHP SG13G2 PCells, written to build/layout/opampb.gds."""
 
-import math
 import os
 import sys
 
@@ -18,11 +17,8 @@ OUTPUT = "build/layout/opampb.gds"
 SCHEMATIC = "circuits/opampb.sp"
 SWITCH_SCHEMATIC = "circuits/tia_switch.sp"
 
-# layout choices: resistor segments, capacitor columns, input pair sections
-# The CMFB sense resistors are drawn in one piece. Split in two, their middle
-# node left the whole TIA's operating point to source stepping or without one
-# at all (tt, ss and -20 C), although the schematic converged at once.
-SEGMENTS = {"rzp": 2, "rzn": 2, "rcp": 1, "rcn": 1}
+# layout choices: resistor segments (even), capacitor columns, input pair sections
+SEGMENTS = {"rzp": 4, "rzn": 4, "rcp": 2, "rcn": 2}
 CAP_COLUMNS = [["ccp", "cwp", "cabp", "csp"], ["ccn", "cwn", "cabn", "csn", "cgr"]]
 PAIR_SECTIONS = 2
 PAIR_TAIL = "tail"
@@ -124,10 +120,6 @@ ROW_GAP = 1.5
 TRUNK_SPACE = 0.35
 CAP_SPACE = 4.0
 
-# A long device is cut into sections with a tap between, which keeps every
-# PMOS within the 20 um latch-up reach of an NWell tie (LU.a).
-SECTION_LENGTH = 30.0
-
 
 def grid(value):
     return round(value / 0.005) * 0.005
@@ -228,14 +220,8 @@ class Row:
     def device(self, name):
         kind, width, length, ng, m, drain, gate, source, bulk = DEVICES[name]
         fingers = ng * m
-        pitch = length + 0.38
-        sections = math.ceil(fingers * pitch / SECTION_LENGTH)
-        for section in range(sections):
-            if section:
-                self.tap(bulk, kind == "pmos")
-            count = fingers * (section + 1) // sections - fingers * section // sections
-            strips = [source if index % 2 == 0 else drain for index in range(count + 1)]
-            self.mos(kind, width / ng, length, strips, [gate] * count)
+        strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        self.mos(kind, width / ng, length, strips, [gate] * fingers)
 
     def pair(self, units):
         p = PAIR
@@ -266,11 +252,7 @@ class Row:
             else:
                 rect("m1", left, self.y - pad[1], right, self.y - pad[0])
         self.below.append((first, self.x + width / 2, self.y - pad[0]))
-        end = self.x + (segments - 1) * pitch + width / 2
-        if segments % 2:
-            self.above.append((second, end, self.y + piece + pad[0]))
-        else:
-            self.below.append((second, end, self.y - pad[0]))
+        self.below.append((second, self.x + (segments - 1) * pitch + width / 2, self.y - pad[0]))
         self.height = max(self.height, piece)
         self.x += segments * pitch + DEVICE_GAP
 
