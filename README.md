@@ -168,4 +168,4 @@ The 4 MHz range is sel1m low and park1m high; the 1 MHz range is sel1m high and 
 | signoff/ | sign-off configuration, locked limits, pending list |
 | offline/ | configurations of the runs outside CI: crossings, range change, the datasheet's trim steps |
 | tests/ | unit tests of the measurements, the model, the read-outs and the reports; inputs in tests/cases/ |
-| doc/ | datasheet, records of runs (doc/records/), the documents Model of the TIA, Interferer sweeps, Range controller, Settling after a range change, Loop budget, Loops in place, Model agreement, Crossings, Compression convergence, Design review, Design failures, and plots |
+| doc/ | datasheet, records of runs (doc/records/), the documents Model of the TIA, Interferer sweeps, Range controller, Settling after a range change, Loop budget, Loops in place, Crossings, Compression convergence, Design review, Design failures, and plots |

@@ -39,9 +39,20 @@ The bench prints att5_error_db, the absolute difference between model and transi
 
 ## Agreement with the transistors
 
-Every corner's attenuation at five times the bandwidth, from the transistors and from the model, with the error that the row model_agreement holds and the noise of both, is in the generated record Model agreement, from the model and noise runs of the last sign-off run (`make loops`). One run of the bench, one corner and range, takes 25 to 35 s of one core.
+From `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each corner, on commit 9353d76 (OpampB extracted, the other blocks schematic). One run of the bench, one corner and range, took 25 to 35 s of one core.
 
-Along the whole response at typical, the model is within 0.2 dB of the transistors up to twice the bandwidth and within 1 dB from four to six times the bandwidth in both ranges. It puts less depth into the notch (at three times the bandwidth the model's response is 5.4 dB above the transistors' in the 4 MHz range and 1.5 dB above in the 1 MHz range), and from six to twenty times the bandwidth it shows up to 2.3 dB less attenuation than the circuit in the 4 MHz range and within 1.3 dB in the 1 MHz range. At forty times the bandwidth it lies 7 to 9 dB under the circuit, where the fitted poles of OpampA no longer follow its response. Interferer figures from the model are therefore pessimistic near the notch and above six times the bandwidth. The plot is made by model/plot.py (`make model-plot`) from the typical runs of the table.
+| Corner | Range | Trim code | Attenuation at 5 BW, transistors | Model | Error (limit 2 dB) |
+|---|---|---|---|---|---|
+| typical | 1 MHz | 7 | 36.84 dB | 36.35 dB | 0.49 dB |
+| typical | 4 MHz | 6 | 35.26 dB | 34.44 dB | 0.82 dB |
+| slow_cold | 1 MHz | 2 | 35.17 dB | 34.70 dB | 0.47 dB |
+| slow_cold | 4 MHz | 1 | 33.71 dB | 32.85 dB | 0.86 dB |
+| slow_hot | 1 MHz | 2 | 35.19 dB | 34.83 dB | 0.36 dB |
+| slow_hot | 4 MHz | 1 | 33.74 dB | 33.12 dB | 0.62 dB |
+| fast_cold | 1 MHz | 12 | 39.28 dB | 38.80 dB | 0.48 dB |
+| fast_cold | 4 MHz | 12 | 38.46 dB | 37.31 dB | 1.15 dB |
+
+At typical in the 4 MHz range the model's noise is 28.1 nA, against 28.0 nA in the noise row of the whole signoff run on commit 81ccb84. Along the whole response at typical, the model is within 0.2 dB of the transistors up to twice the bandwidth and within 1 dB from four to six times the bandwidth in both ranges. It puts less depth into the notch (at three times the bandwidth the model's response is 5.4 dB above the transistors' in the 4 MHz range and 1.5 dB above in the 1 MHz range), and from six to twenty times the bandwidth it shows up to 2.3 dB less attenuation than the circuit in the 4 MHz range and within 1.3 dB in the 1 MHz range. At forty times the bandwidth it lies 7 to 9 dB under the circuit, where the fitted poles of OpampA no longer follow its response. Interferer figures from the model are therefore pessimistic near the notch and above six times the bandwidth. The plot is made by model/plot.py (`make model-plot`) from the typical runs of the table.
 
 ![Model against transistors at typical](plots/model_response.png)
 
