@@ -5,7 +5,7 @@ BENCHES := ac compression offset noise supply function stability startup overloa
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: setup layout extract layout-plot cosim build main sim logic flow check-model pytest signoff pending test loops crossings datasheet sweeps model-plot range-change convergence ci-record clean
+.PHONY: setup layout extract layout-plot cosim build main sim logic flow check-model pytest signoff pending test loops crossings datasheet datasheet-text sweeps model-plot range-change convergence ci-record clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -115,6 +115,10 @@ TRIM_STEPS := signoff sim offline/datasheet.toml trim_steps --corner typical,slo
 datasheet: build
 	$(TRIM_STEPS) > /dev/null
 	$(PYTHON) -m measure.datasheet "$(TRIM_STEPS)"
+
+# the same text from the committed records alone, after a change of its words
+datasheet-text:
+	$(PYTHON) -m measure.datasheet --records
 
 # interferer sweeps with the model, from the model bench's block runs at 1.08 V (doc/sweeps.md, committed)
 SWEEP_CORNER ?= slow_cold

@@ -338,3 +338,9 @@ repaired one.
        against its schematic, and on a small extracted-style case; the
        operating-point bench prints each op-amp's least margins (head and
        saturation), which get their rows with the headroom repair.
+   * - R36
+     - The datasheet gave the model's 1 dB interferer levels as the circuit's;
+       OpampA's fold branches starve first, by 300 uA per side.
+     - medium
+     - Documents call those levels the model's.
+     - a 300 uA compression run, slow corners, not a row.

@@ -2,10 +2,13 @@
 """Write doc/datasheet.md, its plots, the README's results table and the records they come from.
 
 Usage: python3 -m measure.datasheet TRIM_COMMAND
+       python3 -m measure.datasheet --records
 It reads the last `signoff run` of each configuration (build/signoff/tia,
 tia_crossing and opampb) and the trim-step runs of make datasheet, writes a
 record of each into doc/records/, and takes every figure of the text from
-those records and the other committed records.
+those records and the other committed records. With --records it runs on the
+committed records alone and leaves them and the plots as they are, for a
+change of the text's words.
 """
 
 import csv
@@ -381,15 +384,13 @@ def facts():
     compression = max(abs(v) for name in ("compression_1m", "compression_4m", "compression_mismatch_1m",
                                           "compression_mismatch_4m")
                       for v in values("tia", name).values())
-    sweeps_run, levels = read_sweeps()
+    # the record's levels are the model's, not the circuit's, so the text names its run only
+    sweeps_run, _ = read_sweeps()
     return {
         "peaking": peaking, "peak_corner": peak_corner, "peak_mhz": peak_mhz,
         "atten_low": min(typical_atten), "atten_high": max(typical_atten),
         "compression": compression,
         "sweeps_run": sweeps_run,
-        "level_2": min(levels[(1, 2.0)], levels[(4, 2.0)]) / 1e3,
-        "level_35_4": levels[(4, 3.5)] / 1e3, "level_35_1": levels[(1, 3.5)] / 1e3,
-        "level_14": min(levels[(1, 14.0)], levels[(4, 14.0)]) / 1e3,
         "ramp_us": read_ramp(),
         "cm_mv": readout.CM_WINDOW_V * 1e3, "diff_mv": readout.DIFF_WINDOW_V * 1e3,
         "opampb_area": figure("opampb", "opampb.area_um2"),
@@ -401,9 +402,13 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
+    from_records = argv[1] == "--records"
     try:
-        write_records()
-        write_trim_record(" ".join(argv[1].split()))
+        if from_records:
+            records.clean_head()
+        else:
+            write_records()
+            write_trim_record(" ".join(argv[1].split()))
         pending = read_pending()
         rows = []
         for config, _ in CONFIGS:
@@ -412,12 +417,15 @@ def main(argv):
                    for config, _ in CONFIGS}
         trim_source, steps = read_trim_record()
         os.makedirs(PLOTS, exist_ok=True)
-        plot_response()
-        plot_trim_steps(steps)
-        plot_noise()
-        plot_loops()
-        plot_startup(read_ramp())
-        for name in ("sweeps.png", "range_change.png", "opampb_layout.png", "model_response.png"):
+        if not from_records:
+            plot_response()
+            plot_trim_steps(steps)
+            plot_noise()
+            plot_loops()
+            plot_startup(read_ramp())
+        for name in ("response_corners.png", "trim_steps.png", "noise_density.png", "loop_gain.png",
+                     "startup.png", "sweeps.png", "range_change.png", "opampb_layout.png",
+                     "model_response.png"):
             _need(os.path.join(PLOTS, name))
         text = render(row_table(rows, pending), sources, trim_source, steps, facts())
         readme = readme_block(rows, pending, sources)

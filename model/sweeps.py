@@ -115,7 +115,9 @@ def record(results, corner, command):
         "",
         f"Every figure here is from the model, with the block runs of the model bench at {corner}"
         f" ({SUPPLY_V} V), made by {command}. Note that the model has no limit other than the op-amp"
-        " swings, so the input switches and the photodiode are taken as linear.",
+        " swings, so the input switches and the photodiode are taken as linear, and OpampA's first-stage"
+        " current is not modelled either. That current limits the circuit first, so the levels for 1 dB"
+        " here are the model's and lie far above the circuit's.",
         "",
     ]
     for range_mhz, (run, rows) in sorted(results.items()):
@@ -140,7 +142,7 @@ def record(results, corner, command):
                       f" {round(case['nominal_db'], 3) + 0.0:.3f} dB beside 100 uA per side, and by 1 dB beside"
                       f" {_level(case)} uA per side."]
         lines.append("")
-    lines += ["![Compression against interferer level and frequency](plots/sweeps.png)", ""]
+    lines += ["![Compression against interferer level and frequency, model](plots/sweeps.png)", ""]
     return "\n".join(lines)
 
 

@@ -52,13 +52,13 @@ From `signoff sim signoff/tia.toml model --corner CORNER --samples 0` at each co
 | fast_cold | 1 MHz | 12 | 39.28 dB | 38.80 dB | 0.48 dB |
 | fast_cold | 4 MHz | 12 | 38.46 dB | 37.31 dB | 1.15 dB |
 
-At typical in the 4 MHz range the model's noise is 28.1 nA, against 28.0 nA in the noise row of the whole signoff run on commit 81ccb84. Along the whole response at typical, the model is within 0.2 dB of the transistors up to twice the bandwidth and within 1 dB from four to six times the bandwidth in both ranges. It puts less depth into the notch (at three times the bandwidth the model's response is 5.4 dB above the transistors' in the 4 MHz range and 1.5 dB above in the 1 MHz range), and from six to twenty times the bandwidth it shows up to 2.3 dB less attenuation than the circuit in the 4 MHz range and within 1.3 dB in the 1 MHz range. At forty times the bandwidth it lies 7 to 9 dB under the circuit, where the fitted poles of OpampA no longer follow its response. Interferer figures from the model are therefore pessimistic near the notch and above six times the bandwidth. The plot is made by model/plot.py (`make model-plot`) from the typical runs of the table.
+At typical in the 4 MHz range the model's noise is 28.1 nA, against 28.0 nA in the noise row of the whole signoff run on commit 81ccb84. Along the whole response at typical, the model is within 0.2 dB of the transistors up to twice the bandwidth and within 1 dB from four to six times the bandwidth in both ranges. It puts less depth into the notch (at three times the bandwidth the model's response is 5.4 dB above the transistors' in the 4 MHz range and 1.5 dB above in the 1 MHz range), and from six to twenty times the bandwidth it shows up to 2.3 dB less attenuation than the circuit in the 4 MHz range and within 1.3 dB in the 1 MHz range. At forty times the bandwidth it lies 7 to 9 dB under the circuit, where the fitted poles of OpampA no longer follow its response. The model's attenuation is therefore pessimistic near the notch and above six times the bandwidth. The plot is made by model/plot.py (`make model-plot`) from the typical runs of the table.
 
 ![Model against transistors at typical](plots/model_response.png)
 
 ## The model in time
 
-Compression needs the op-amps' swing limits, which a frequency response cannot hold, so `model.transient` integrates the same half circuit in time with scipy's LSODA. The summing nodes and the photodiode node are capacitive nodes, and each op-amp is a chain of its three poles and its zero whose output passes a smooth limiter. The limiter's level puts its 10 % gain error at the swing that the swing run measured. A hard clip made the solver chatter, which is why the limiter is smooth, and the op-amp's first two states slow down as they run past the rails so that they cannot wind up. Switch resistances are left out there. A 1 uA tone alone gives the same gain as the frequency response within 0.2 %, with the switch resistances the only difference. `make sweeps` uses it for the record Interferer sweeps. At 3.5 times the bandwidth and 100 uA per side, OpampB swings 49 mV per side there (1 MHz range, slow_cold, with the tone on top), against 36 mV that V = I / (w C_IN) gives for the interferer alone with the 125 pF of C_IN at that code.
+Compression needs the op-amps' swing limits, which a frequency response cannot hold, so `model.transient` integrates the same half circuit in time with scipy's LSODA. The summing nodes and the photodiode node are capacitive nodes, and each op-amp is a chain of its three poles and its zero whose output passes a smooth limiter. The limiter's level puts its 10 % gain error at the swing that the swing run measured. A hard clip made the solver chatter, which is why the limiter is smooth, and the op-amp's first two states slow down as they run past the rails so that they cannot wind up. Switch resistances are left out there, and the model in time holds no limit on OpampA's first-stage current, which limits the circuit first, so its compression levels lie far above the circuit's. A 1 uA tone alone gives the same gain as the frequency response within 0.2 %, with the switch resistances the only difference. `make sweeps` uses it for the record Interferer sweeps. At 3.5 times the bandwidth and 100 uA per side, OpampB swings 49 mV per side there (1 MHz range, slow_cold, with the tone on top), against 36 mV that V = I / (w C_IN) gives for the interferer alone with the 125 pF of C_IN at that code.
 
 ## Planted fault
 

@@ -2,7 +2,7 @@
 
 The in-band tone (20 uA peak differential at a quarter of the bandwidth) is simulated with the model in time beside an interferer of 2 to 20 times the nominal bandwidth, and its gain is compared with that of a 2 uA tone alone. Every op-amp's output is held within the swing that its block run measured (the output where its DC gain error reaches 10 %), through a smooth limiter. The level at which the tone compresses by 1 dB is found by stepping the interferer up by 6 dB from 100 uA peak per side and then bisecting.
 
-Every figure here is from the model, with the block runs of the model bench at slow_cold (1.08 V), made by `make sweeps, SWEEP_CORNER=slow_cold` on commit 18deaf3. Note that the model has no limit other than the op-amp swings, so the input switches and the photodiode are taken as linear.
+Every figure here is from the model, with the block runs of the model bench at slow_cold (1.08 V), made by `make sweeps, SWEEP_CORNER=slow_cold` on commit 18deaf3. Note that the model has no limit other than the op-amp swings, so the input switches and the photodiode are taken as linear, and OpampA's first-stage current is not modelled either. That current limits the circuit first, so the levels for 1 dB here are the model's and lie far above the circuit's.
 
 ## 1 MHz range
 
@@ -44,4 +44,4 @@ Trim code 1, -20 C. Swings per side: OpampA 405 mV, OpampB 428 mV, OpampC 398 mV
 
 At 3.5 times the bandwidth, the specification's case, the tone compresses by 0.000 dB beside 100 uA per side, and by 1 dB beside 1726 uA per side.
 
-![Compression against interferer level and frequency](plots/sweeps.png)
+![Compression against interferer level and frequency, model](plots/sweeps.png)
