@@ -1,5 +1,7 @@
 """OpampB layout from the IHP SG13G2 PCells, written to build/layout/opampb.gds."""
 
+import json
+import math
 import os
 import sys
 
@@ -113,12 +115,29 @@ LAYERS = {
     "topvia1": (125, 0), "tm1": (126, 0), "m3pin": (30, 2), "m3text": (30, 25),
 }
 
+# latch-up reach from the kit's DRC rules: any part of a P+ FET in NWell
+# to an NWell tie (LU.a), of an N+ FET outside NWell to a substrate tie (LU.b)
+RULES = os.path.join(os.environ["PDK_ROOT"],
+                     "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+with open(RULES) as rules:
+    DRC_RULES = json.load(rules)["drc_rules"]
+REACH = {"pmos": DRC_RULES["LU_a"], "nmos": DRC_RULES["LU_b"]}
+
 TRACK = 0.56  # pitch of M2 row tracks
 DEVICE_GAP = 1.2
 WELL_GAP = 3.0  # NWell to NWell of another net, clears the taps' nBuLay too
 ROW_GAP = 1.5
 TRUNK_SPACE = 0.35
 CAP_SPACE = 4.0
+
+
+def finger_pitch(length):
+    return length + 0.38
+
+
+def mos_span(length, fingers):
+    """Length of a PCell's active along the row."""
+    return fingers * finger_pitch(length) + 0.3
 
 
 def grid(value):
@@ -166,7 +185,7 @@ class Row:
         """One PCell; strips and gates list the nets finger by finger, None for a dummy gate."""
         fingers = len(gates)
         x, y = self.x, self.y
-        pitch = length + 0.38
+        pitch = finger_pitch(length)
         pcell(kind, {"w": um(width * fingers), "l": um(length), "ng": str(fingers)}, x, y)
         self.height = max(self.height, width)
         for index, net in enumerate(strips):
@@ -188,7 +207,7 @@ class Row:
         # second gate net on a poly bar below, contacted beyond both ends
         if len(nets) > 1:
             lower = [c for c, net in zip(centres, gates) if net == nets[1]]
-            ends = (x - 0.45, x + fingers * pitch + 0.3 + 0.45)
+            ends = (x - 0.45, x + mos_span(length, fingers) + 0.45)
             for c in lower:
                 rect("poly", c - length / 2, y - 0.4, c + length / 2, y)
             rect("poly", ends[0] - 0.15, y - 0.7, ends[1] + 0.15, y - 0.4)
@@ -208,7 +227,7 @@ class Row:
             rect("cont", c - 0.08, top_y + 0.47, c + 0.08, top_y + 0.63)
             rect("m1", min(c, strip) - 0.13, top_y + 0.42, max(c, strip) + 0.13, top_y + 0.68)
             rect("m1", strip - 0.08, top_y - 0.1, strip + 0.08, top_y + 0.68)
-        self.x = x + fingers * pitch + 0.3
+        self.x = x + mos_span(length, fingers)
 
     def tap(self, bulk, nwell):
         length = max(self.height, 1.0)
@@ -218,10 +237,17 @@ class Row:
         self.x += 1.0 + DEVICE_GAP
 
     def device(self, name):
+        """One device in equal sections with a tap between, so that every part
+        of it lies within latch-up reach of a tap in its row."""
         kind, width, length, ng, m, drain, gate, source, bulk = DEVICES[name]
         fingers = ng * m
-        strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-        self.mos(kind, width / ng, length, strips, [gate] * fingers)
+        sections = latchup_sections(kind, width / ng, length, fingers)
+        part = fingers // sections
+        strips = [source if index % 2 == 0 else drain for index in range(part + 1)]
+        for section in range(sections):
+            if section:
+                self.tap(bulk, kind == "pmos")
+            self.mos(kind, width / ng, length, strips, [gate] * part)
 
     def pair(self, units):
         p = PAIR
@@ -255,6 +281,19 @@ class Row:
         self.below.append((second, self.x + (segments - 1) * pitch + width / 2, self.y - pad[0]))
         self.height = max(self.height, piece)
         self.x += segments * pitch + DEVICE_GAP
+
+
+def latchup_sections(kind, width, length, fingers):
+    """Fewest equal sections that keep the farthest corner of each within
+    reach of the taps at its ends; a row's first tap may be only 1 um tall,
+    so the finger's width counts across."""
+    for sections in range(1, fingers + 1):
+        if fingers % sections:
+            continue
+        half = mos_span(length, fingers // sections) / 2
+        if math.hypot(half + DEVICE_GAP, width) <= REACH[kind]:
+            return sections
+    raise SystemExit(f"{kind} finger of {width} x {length} um: no section within latch-up reach")
 
 
 def build_row(names, y, x0):

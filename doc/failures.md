@@ -112,3 +112,6 @@ The NMOS in OpampA's 1 MHz Miller branch sat at the output common mode with the 
 
 ## Range change recorded without signal
 The first range-change record ran with no input current and showed 0 to 0.195 us of settling, so every settle count of four clocks or more passed and the record said nothing about the counts. The run now carries the function bench's tone and blocker, and its read-out takes each output less its steady response at both frequencies.
+
+## Output NMOS beyond the substrate ties' reach
+OpampB's output NMOS, 60 fingers and 47 um each, were each drawn as one PCell between two substrate ties, so the middle 9.5 um of each lay more than 20 um from a tie, against the kit's rule LU.b. The kit's DRC deck flags only an active shape with no part within reach, so DRC passed. The layout generator now draws each transistor in the fewest equal sections, with a tie between them, that keep every corner of each within the rule's reach of the ties in its row; the output NMOS are two sections of 30 fingers.

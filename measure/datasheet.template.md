@@ -100,6 +100,6 @@ The counts are set against a transistor run at slow_hot with tia_ctrl in the loo
 
 ## Layout and area
 
-OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies and its pairs' wells on their tails, and signed off on its own (DRC, LVS and its loop margin in the TIA's own network, on the extracted netlist, row opampb_pm). Its area is {opampb_area:,.0f} um2 with {opampb_wiring:,.0f} fF of wiring capacitance in Magic's extracted netlist ({opampb_run}). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to {mim:.3f} mm2. The other blocks are not drawn yet.
+OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies and its pairs' wells on their tails. Each transistor is drawn in the fewest equal sections, with a tap of its well or of the substrate between them, that keep every part of its active area within the kit's latch-up reach of a tap (its rules LU.a and LU.b), which puts the output NMOS in two sections; the kit's DRC deck flags only a transistor with no part within reach, so the layout generator holds the reach itself. It is signed off on its own (DRC, LVS and its loop margin in the TIA's own network, on the extracted netlist, row opampb_pm). Its area is {opampb_area:,.0f} um2 with {opampb_wiring:,.0f} fF of wiring capacitance in Magic's extracted netlist ({opampb_run}). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to {mim:.3f} mm2. The other blocks are not drawn yet.
 
 ![OpampB layout.](plots/opampb_layout.png)
