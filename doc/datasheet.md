@@ -6,7 +6,7 @@ handrange-tia is a fully differential transimpedance amplifier for the receive c
 
 The filter is embedded in the TIA's feedback. OpampA with Rf // Cf is the TIA, A(s). A Tow-Thomas biquad (OpampB, lossy integrator, and OpampC, integrator) takes the TIA's output and drives the shunt capacitors C_IN back into the TIA's inputs, so that H(s) = s C_IN H2(s) and the response is T(s) = A(s) / (1 + A(s) H(s)). Out-of-band current returns to the input through C_IN, so OpampA never swings with an interferer. The op-amps' gain-bandwidth sets about half of the bandwidth, so C_IN carries a 4-bit trim for each range, set at production test at 27 C and 1.20 V. The range controller tia_ctrl applies the selected range's trim word and sequences every range or trim change.
 
-Every figure below comes from `signoff run signoff/tia.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS), unless its text or caption names another run. The rows of tia_crossing come from `signoff run signoff/tia_crossing.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS) and OpampB's own row from `signoff run signoff/opampb.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS). The records of these runs, with every value of every row, are in doc/records/. OpampB is drawn, and every TIA figure marked extracted ran on its extracted netlist (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Each bench first runs the 27 C, 1.20 V trim search of its corner's process, passives and reference current, and then runs at the corner's supply and temperature.
+Every figure below comes from `signoff run signoff/tia.toml` of 2026-12-25 on commit 47f2676 (SIGNOFF PASS), unless its text or caption names another run. The rows of tia_crossing come from `signoff run signoff/tia_crossing.toml` of 2026-12-25 on commit 47f2676 (SIGNOFF PASS) and OpampB's own row from `signoff run signoff/opampb.toml` of 2026-12-25 on commit 47f2676 (SIGNOFF PASS). The records of these runs, with every value of every row, are in doc/records/. OpampB is drawn, and every TIA figure marked extracted ran on its extracted netlist (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Each bench first runs the 27 C, 1.20 V trim search of its corner's process, passives and reference current, and then runs at the corner's supply and temperature.
 
 ## Ports
 
@@ -57,36 +57,36 @@ Each row holds at every corner above and in both ranges, unless its requirement 
 | bw_1m | -3 dB bandwidth, 1 MHz range | at least 0.75, at most 1.25 MHz | 0.9994 |  | 0.9228 | slow_hot range_mhz=1 | 0.1728 | extracted | met |
 | bw_4m | -3 dB bandwidth, 4 MHz range | at least 3, at most 5 MHz |  | 3.989 | 3.646 | slow_hot range_mhz=4 | 0.6455 | extracted | met |
 | atten_1m | Least attenuation from 3.5 to 20 times the nominal bandwidth, 1 MHz range | at least 25 dB | 36.78 |  | 34.16 | slow_hot range_mhz=1 | 9.156 | extracted | met |
-| atten_4m | Least attenuation from 3.5 to 20 times the nominal bandwidth, 4 MHz range | at least 25 dB |  | 34.71 | 31.73 | slow_hot range_mhz=4 | 6.727 | extracted | met |
+| atten_4m | Least attenuation from 3.5 to 20 times the nominal bandwidth, 4 MHz range | at least 25 dB |  | 34.71 | 31.73 | slow_hot range_mhz=4 | 6.728 | extracted | met |
 | atten_stretch_1m | Stretch attenuation, 1 MHz range | at least 30 dB | 36.78 |  | 34.16 | slow_hot range_mhz=1 | 4.156 | extracted | stretch, met |
-| atten_stretch_4m | Stretch attenuation, 4 MHz range | at least 30 dB |  | 34.71 | 31.73 | slow_hot range_mhz=4 | 1.727 | extracted | stretch, met |
+| atten_stretch_4m | Stretch attenuation, 4 MHz range | at least 30 dB |  | 34.71 | 31.73 | slow_hot range_mhz=4 | 1.728 | extracted | stretch, met |
 | compression_1m | Gain drop of a 20 uA peak differential tone at BW/4 beside a 100 uA peak per side tone at 3.5 BW, against a 2 uA tone alone, 1.08 V, 1 MHz range | at most 1 dB | -0.0033 |  | -0.00055 | fast_cold range_mhz=1 vdd=1.08 | 1.001 | extracted | met |
-| compression_4m | Gain drop of a 20 uA peak differential tone at BW/4 beside a 100 uA peak per side tone at 3.5 BW, against a 2 uA tone alone, 1.08 V, 4 MHz range | at most 1 dB |  | -0.0054 | -0.00062 | fast_cold range_mhz=4 vdd=1.08 | 1.001 | extracted | met |
-| offset_1m | Untrimmed differential output offset, 1 MHz range | at most 25 mV | 3.6e-07 |  | 3.6e-07 | typical range_mhz=1 | 25 | extracted | met |
-| offset_4m | Untrimmed differential output offset, 4 MHz range | at most 25 mV |  | 1.2e-07 | 3.6e-07 | slow_cold range_mhz=4 | 25 | extracted | met |
+| compression_4m | Gain drop of a 20 uA peak differential tone at BW/4 beside a 100 uA peak per side tone at 3.5 BW, against a 2 uA tone alone, 1.08 V, 4 MHz range | at most 1 dB |  | -0.0054 | -0.00063 | fast_cold range_mhz=4 vdd=1.08 | 1.001 | extracted | met |
+| offset_1m | Untrimmed differential output offset, 1 MHz range | at most 25 mV | 2.3e-07 |  | 2.3e-07 | typical range_mhz=1 | 25 | extracted | met |
+| offset_4m | Untrimmed differential output offset, 4 MHz range | at most 25 mV |  | 1.4e-07 | 1.5e-07 | fast_cold range_mhz=4 | 25 | extracted | met |
 | offset_mismatch_1m | Offset in every mismatch sample, slow corner, 1 MHz range | at most 25 mV |  |  | 1.526 | slow_cold range_mhz=1 sample 4 | 23.47 | extracted | met |
 | offset_mismatch_4m | Offset in every mismatch sample, slow corner, 4 MHz range | at most 25 mV |  |  | 1.526 | slow_cold range_mhz=4 sample 4 | 23.47 | extracted | met |
 | compression_mismatch_1m | Compression in every mismatch sample, slow corner, 1.08 V, 1 MHz range | at most 1 dB |  |  | -0.0098 | slow_cold range_mhz=1 vdd=1.08 sample 12 | 1.01 | extracted | met |
-| compression_mismatch_4m | Compression in every mismatch sample, slow corner, 1.08 V, 4 MHz range | at most 1 dB |  |  | -0.02637 | slow_cold range_mhz=4 vdd=1.08 sample 12 | 1.026 | extracted | met |
-| noise_4m | Output noise from 1 kHz to 20 MHz over the passband transimpedance, 4 MHz range, by .noise | at most 40 nA |  | 28.23 | 31.61 | fast_cold range_mhz=4 | 8.395 | extracted | met |
-| noise_stretch_4m | Stretch noise, 4 MHz range | at most 20 nA |  | 28.23 | 31.61 | fast_cold range_mhz=4 | -11.61 | extracted | stretch, missed |
+| compression_mismatch_4m | Compression in every mismatch sample, slow corner, 1.08 V, 4 MHz range | at most 1 dB |  |  | -0.02644 | slow_cold range_mhz=4 vdd=1.08 sample 12 | 1.026 | extracted | met |
+| noise_4m | Output noise from 1 kHz to 20 MHz over the passband transimpedance, 4 MHz range, by .noise | at most 40 nA |  | 28.24 | 31.61 | fast_cold range_mhz=4 | 8.395 | extracted | met |
+| noise_stretch_4m | Stretch noise, 4 MHz range | at most 20 nA |  | 28.24 | 31.61 | fast_cold range_mhz=4 | -11.61 | extracted | stretch, missed |
 | supply_4m | Supply current, 4 MHz range, typical | at most 4 mA |  | 3.542 | 3.542 | typical range_mhz=4 | 0.4579 | extracted | met |
 | function_typical | Transimpedance of the in-band tone beside the blocker, transient, typical, 4 MHz range | at least 78.5, at most 81.5 dBOhm |  | 79.92 | 79.92 | typical range_mhz=4 | 1.416 | extracted | met |
 | function | Transimpedance of the in-band tone beside the blocker, transient, both ranges | at least 78.5, at most 81.5 dBOhm | 79.87 | 79.92 | 78.76 | fast_cold range_mhz=1 | 0.264 | extracted | met |
-| pm_opampa | OpampA differential loop phase margin in the TIA | at least 45 deg | 71.62 | 74.11 | 63.88 | fast_cold range_mhz=1 | 18.88 | extracted | met |
-| pm_opampb | OpampB differential loop phase margin in the TIA | at least 45 deg | 64.93 | 58.92 | 53.12 | fast_cold range_mhz=4 | 8.115 | extracted | met |
-| pm_opampc | OpampC differential loop phase margin in the TIA | at least 45 deg | 102 | 92.59 | 83.92 | fast_cold range_mhz=4 | 38.92 | extracted | met |
-| pm_outer | Outer feedback loop (biquad through C_IN) phase margin at its highest unity-gain crossing | at least 45 deg | 63.58 | 72.11 | 55.63 | fast_cold range_mhz=1 | 10.63 | extracted | met |
-| pm_cmfb | Worst common-mode feedback loop phase margin | at least 45 deg | 58.7 | 63.11 | 53.13 | fast_cold range_mhz=1 | 8.13 | extracted | met |
+| pm_opampa | OpampA differential loop phase margin in the TIA | at least 45 deg | 71.61 | 74.08 | 63.87 | fast_cold range_mhz=1 | 18.87 | extracted | met |
+| pm_opampb | OpampB differential loop phase margin in the TIA | at least 45 deg | 64.87 | 58.8 | 53.01 | fast_cold range_mhz=4 | 8.012 | extracted | met |
+| pm_opampc | OpampC differential loop phase margin in the TIA | at least 45 deg | 102 | 92.59 | 83.93 | fast_cold range_mhz=4 | 38.93 | extracted | met |
+| pm_outer | Outer feedback loop (biquad through C_IN) phase margin at its highest unity-gain crossing | at least 45 deg | 63.57 | 72.08 | 55.62 | fast_cold range_mhz=1 | 10.62 | extracted | met |
+| pm_cmfb | Worst common-mode feedback loop phase margin | at least 45 deg | 58.7 | 63.1 | 53.13 | fast_cold range_mhz=1 | 8.128 | extracted | met |
 | startup | Time from the end of the supply and reference ramp until every op-amp output common mode is within 20 mV of VCM and the differential output within 25 mV of zero; the whole run when never | at most 10 us | 0 | 0 | 0 | typical range_mhz=1 | 10 | extracted | met |
-| model_agreement | Model against transistors, attenuation at five times the bandwidth | at most 2 dB | 0.4868 | 0.7249 | 1.08 | fast_cold range_mhz=4 | 0.9204 | model against extracted | met |
+| model_agreement | Model against transistors, attenuation at five times the bandwidth | at most 2 dB | 0.4877 | 0.7253 | 1.082 | fast_cold range_mhz=4 | 0.9184 | model against extracted | met |
 | logic_bench | Failed checks of the self-checking logic bench | at most 0 |  |  | 0 | typical | 0 | RTL, Icarus | met |
 | logic_reset | Outputs unknown after reset in the Icarus reset test | at most 0 |  |  | 0 | typical | 0 | RTL, Icarus | met |
 | flow_setup | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns |  |  | 23.18 | typical | 23.18 | routed, OpenROAD | met |
 | flow_hold | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns |  |  | 0.198 | typical | 0.198 | routed, OpenROAD | met |
 | flow_route | Violations left by the router | at most 0 |  |  | 0 | typical | 0 | routed, OpenROAD | met |
 | notch_position | Notch frequency over the nominal bandwidth, the same 25 % window as the bandwidth rows | at least 2.25, at most 3.75 | 2.884 | 2.937 | 3.698 | fast_cold range_mhz=4 | 0.0522 | extracted | met |
-| notch_depth | Notch depth below the passband, deeper than the ideal 35.4 dB stop-band ripple | at least 40 dB | 50.18 | 60.38 | 44.76 | slow_cold range_mhz=1 | 4.757 | extracted | met |
+| notch_depth | Notch depth below the passband, deeper than the ideal 35.4 dB stop-band ripple | at least 40 dB | 50.18 | 60.45 | 44.76 | slow_cold range_mhz=1 | 4.76 | extracted | met |
 | peaking | Largest rise of the passband above its 100 kHz transimpedance, from 10 kHz to the -3 dB frequency | at most 0.5 dB | 0.02151 | 0.00083 | 0.2569 | slow_hot range_mhz=4 | 0.2431 | extracted | met |
 | gain_opampa_dc | OpampA differential DC gain at its operating point in the TIA, both ranges | at least 60 dB | 71.73 | 71.73 | 68.71 | slow_hot range_mhz=1 | 8.711 | extracted | met |
 | gain_opampb_dc | OpampB differential DC gain at its operating point in the TIA, both ranges | at least 60 dB | 67.5 | 67.25 | 61.21 | slow_hot range_mhz=4 | 1.212 | extracted | met |
@@ -94,35 +94,35 @@ Each row holds at every corner above and in both ranges, unless its requirement 
 | iq_opampb | OpampB output-stage quiescent current per side over its typical value, the worse side, both ranges | at least 0.6, at most 1.6 | 1 | 1 | 0.6588 | slow_cold range_mhz=1 | 0.05876 | extracted | met |
 | overload_recovery | Time after a 30 pC and after a 300 pC input current pulse until every op-amp output common mode is within 20 mV of VCM and the differential output within 25 mV of zero, the worse of the two; the whole 11 us window when never | at most 10 us | 2.91 | 1.16 | 4.09 | slow_hot range_mhz=1 | 5.91 | extracted | met |
 | overload_recovery_reset | Recovery as the row overload_recovery after a 300 pC pulse with every control pin low, entered from the 1 MHz range's state, and after a 300 pC pulse in tia_ctrl's reset state, the worse of the two; the whole window of about 10.5 us when never | at most 10 us |  |  | 1.67 | slow_cold range_mhz=1 reset_pins=1 | 8.33 | extracted | met |
-| reset_break_before_make | Time from a series gate line falling through vcm to its park gate line rising through vcm, when sel1m falls and park1m rises together | at least 0 ns |  |  | 0.1071 | fast_cold | 0.1071 | extracted | met |
+| reset_break_before_make | Time from a series gate line falling through vcm to its park gate line rising through vcm, when sel1m falls and park1m rises together | at least 0 ns |  |  | 0.1017 | fast_cold | 0.1017 | extracted | met |
 | trim_headroom | Code picked by the trim search at 27 C and 1.20 V, at least one step from either end | at least 1, at most 14 | 8 | 7 | 2 | slow_cold range_mhz=4 | 1 | extracted | met |
 | trim_headroom_mismatch | Code picked by the trim search in every mismatch sample, slow corner, at least one step from either end | at least 1, at most 14 |  |  | 2 | slow_cold range_mhz=4 sample 1 | 1 | extracted | met |
-| pm_opampa_top_code | OpampA differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 63.05 | fast_cold range_mhz=4 trim_force=15 | 18.05 | extracted | met |
-| pm_opampb_top_code | OpampB differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 50.92 | fast_cold range_mhz=4 trim_force=15 | 5.918 | extracted | met |
+| pm_opampa_top_code | OpampA differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 63.02 | fast_cold range_mhz=4 trim_force=15 | 18.02 | extracted | met |
+| pm_opampb_top_code | OpampB differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 50.81 | fast_cold range_mhz=4 trim_force=15 | 5.813 | extracted | met |
 | pm_opampc_top_code | OpampC differential loop margin with the trim code forced to its top | at least 45 deg |  |  | 83.97 | fast_cold range_mhz=4 trim_force=15 | 38.97 | extracted | met |
-| pm_outer_top_code | Outer loop margin with the trim code forced to its top | at least 45 deg |  |  | 55.13 | fast_cold range_mhz=1 trim_force=15 | 10.13 | extracted | met |
-| pm_cmfb_top_code | Worst common-mode loop margin with the trim code forced to its top | at least 45 deg |  |  | 52.82 | fast_cold range_mhz=1 trim_force=15 | 7.823 | extracted | met |
+| pm_outer_top_code | Outer loop margin with the trim code forced to its top | at least 45 deg |  |  | 55.12 | fast_cold range_mhz=1 trim_force=15 | 10.12 | extracted | met |
+| pm_cmfb_top_code | Worst common-mode loop margin with the trim code forced to its top | at least 45 deg |  |  | 52.82 | fast_cold range_mhz=1 trim_force=15 | 7.821 | extracted | met |
 | pm_opampa_bottom_code | OpampA differential loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 78.75 | slow_hot range_mhz=1 trim_force=0 | 33.75 | extracted | met |
-| pm_opampb_bottom_code | OpampB differential loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 67.84 | slow_hot range_mhz=4 trim_force=0 | 22.84 | extracted | met |
+| pm_opampb_bottom_code | OpampB differential loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 67.7 | slow_hot range_mhz=4 trim_force=0 | 22.7 | extracted | met |
 | pm_opampc_bottom_code | OpampC differential loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 100.2 | slow_hot range_mhz=4 trim_force=0 | 55.19 | extracted | met |
 | pm_outer_bottom_code | Outer loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 73.86 | slow_hot range_mhz=1 trim_force=0 | 28.86 | extracted | met |
 | pm_cmfb_bottom_code | Worst common-mode loop margin with the trim code forced to its bottom | at least 45 deg |  |  | 63.9 | slow_hot range_mhz=1 trim_force=0 | 18.9 | extracted | met |
-| crossing_notch_depth | Notch depth below the passband at the crossings, as the row notch_depth | at least 40 dB |  |  | 40.84 | ss_bcs_hot range_mhz=4 | 0.838 | extracted | met |
+| crossing_notch_depth | Notch depth below the passband at the crossings, as the row notch_depth | at least 40 dB |  |  | 40.82 | ss_bcs_hot range_mhz=4 | 0.818 | extracted | met |
 | crossing_startup | Start-up settling at the crossings, as the specification's row startup | at most 10 us |  |  | 0.34 | ss_bcs_hot range_mhz=4 | 9.66 | extracted | met |
 | crossing_overload_recovery | Recovery after a 30 pC and a 300 pC input pulse at the crossings, as the row overload_recovery | at most 10 us |  |  | 3.77 | ss_bcs_hot range_mhz=1 | 6.23 | extracted | met |
 | crossing_overload_recovery_reset | Recovery in the pin states around a reset at the crossings, as the row overload_recovery_reset | at most 10 us |  |  | 1.99 | ss_bcs_hot range_mhz=1 reset_pins=1 | 8.01 | extracted | met |
-| crossing_pm_opampa | OpampA differential loop margin in place at the crossings, as the row pm_opampa | at least 45 deg |  |  | 58.5 | ss_bcs_hot range_mhz=4 | 13.5 | extracted | met |
-| crossing_pm_opampb | OpampB differential loop margin in place at the crossings, as the row pm_opampb | at least 45 deg |  |  | 52.17 | ff_wcs_cold range_mhz=4 | 7.175 | extracted | met |
-| crossing_pm_opampc | OpampC differential loop margin in place at the crossings, as the row pm_opampc | at least 45 deg |  |  | 93.3 | ss_bcs_hot range_mhz=4 | 48.3 | extracted | met |
-| crossing_pm_outer | Outer loop margin in place at the crossings, as the row pm_outer | at least 45 deg |  |  | 55.14 | ss_bcs_hot range_mhz=4 | 10.14 | extracted | met |
-| crossing_pm_cmfb | Worst common-mode loop margin in place at the crossings, as the row pm_cmfb | at least 45 deg |  |  | 51.44 | ss_bcs_hot range_mhz=1 | 6.439 | extracted | met |
+| crossing_pm_opampa | OpampA differential loop margin in place at the crossings, as the row pm_opampa | at least 45 deg |  |  | 58.46 | ss_bcs_hot range_mhz=4 | 13.46 | extracted | met |
+| crossing_pm_opampb | OpampB differential loop margin in place at the crossings, as the row pm_opampb | at least 45 deg |  |  | 52 | ff_wcs_cold range_mhz=4 | 6.998 | extracted | met |
+| crossing_pm_opampc | OpampC differential loop margin in place at the crossings, as the row pm_opampc | at least 45 deg |  |  | 93.31 | ss_bcs_hot range_mhz=4 | 48.31 | extracted | met |
+| crossing_pm_outer | Outer loop margin in place at the crossings, as the row pm_outer | at least 45 deg |  |  | 55.11 | ss_bcs_hot range_mhz=4 | 10.11 | extracted | met |
+| crossing_pm_cmfb | Worst common-mode loop margin in place at the crossings, as the row pm_cmfb | at least 45 deg |  |  | 51.44 | ss_bcs_hot range_mhz=1 | 6.437 | extracted | met |
 | crossing_gain_opampa_dc | OpampA DC gain in place at the crossings, as the row gain_opampa_dc | at least 60 dB |  |  | 65.48 | ss_bcs_hot range_mhz=1 | 5.485 | extracted | met |
 | crossing_gain_opampb_dc | OpampB DC gain in place at the crossings, as the row gain_opampb_dc | at least 60 dB |  |  | 60.66 | ss_bcs_hot range_mhz=4 | 0.655 | extracted | met |
 | crossing_gain_opampc_dc | OpampC DC gain in place at the crossings, as the row gain_opampc_dc | at least 60 dB |  |  | 60.81 | ss_bcs_hot range_mhz=4 | 0.808 | extracted | met |
 | crossing_iq_opampb | OpampB quiescent current per side over its typical value at the crossings, as the row iq_opampb | at least 0.6, at most 1.6 |  |  | 0.7627 | ss_bcs_hot range_mhz=1 | 0.1627 | extracted | met |
 | crossing_trim_headroom | Code picked by the trim search at the crossings, as the row trim_headroom | at least 1, at most 14 |  |  | 11 | ss_bcs_hot range_mhz=1 | 3 | extracted | met |
-| crossing_model_agreement | Model against transistors at the crossings, as the specification's row model_agreement | at most 2 dB |  |  | 0.7149 | ss_bcs_hot range_mhz=1 | 1.285 | extracted | met |
-| opampb_pm | OpampB phase margin in its biquad feedback network with its C_IN load, both ranges | at least 45 deg | 81.86 | 105 | 79.38 | fast_cold range_mhz=1 | 34.38 | extracted | met |
+| crossing_model_agreement | Model against transistors at the crossings, as the specification's row model_agreement | at most 2 dB |  |  | 0.7165 | ss_bcs_hot range_mhz=1 | 1.283 | extracted | met |
+| opampb_pm | OpampB phase margin in its biquad feedback network with its C_IN load, both ranges | at least 45 deg | 81.8 | 105 | 79.33 | fast_cold range_mhz=1 | 34.33 | extracted | met |
 
 ## Frequency response
 
@@ -130,7 +130,7 @@ The passband is flat up to the -3 dB point: the most peaking above the 100 kHz t
 
 ![Transimpedance at every corner, after the trim. Extracted OpampB.](plots/response_corners.png)
 
-The trim moves the bandwidth in steps of 3.4 to 5.4 % (typical, slow_hot and fast_cold). At typical, codes 0 to 15 span 2.88 to 5.20 MHz in the 4 MHz range and 0.729 to 1.373 MHz in the 1 MHz range, at the corner's supply and temperature. The curves come from `signoff sim offline/datasheet.toml trim_steps --corner typical,slow_hot,fast_cold --samples 0 --at range_mhz=1,4` of 2026-12-24 on commit 95de511 (not a sign-off (signoff sim)).
+The trim moves the bandwidth in steps of 3.4 to 5.4 % (typical, slow_hot and fast_cold). At typical, codes 0 to 15 span 2.88 to 5.20 MHz in the 4 MHz range and 0.729 to 1.373 MHz in the 1 MHz range, at the corner's supply and temperature. The curves come from `signoff sim offline/datasheet.toml trim_steps --corner typical,slow_hot,fast_cold --samples 0 --at range_mhz=1,4` of 2026-12-25 on commit 47f2676 (not a sign-off (signoff sim)).
 
 ![-3 dB bandwidth against trim code. Extracted OpampB.](plots/trim_steps.png)
 
@@ -172,6 +172,6 @@ The counts are set against a transistor run at slow_hot with tia_ctrl in the loo
 
 ## Layout and area
 
-OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies and its pairs' wells on their tails, and signed off on its own (DRC, LVS and its loop margin in the TIA's own network, on the extracted netlist, row opampb_pm). Its area is 59,289 um2 with 2,903 fF of wiring capacitance in Magic's extracted netlist (`signoff run signoff/opampb.toml` of 2026-12-24 on commit 95de511 (SIGNOFF PASS)). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to 0.407 mm2. The other blocks are not drawn yet.
+OpampB is drawn with the kit's PCells, its input pair interdigitated in common centroid with dummies and its pairs' wells on their tails. Each transistor is drawn in the fewest equal sections, with a tap of its well or of the substrate between them, that keep every part of its active area within the kit's latch-up reach of a tap (its rules LU.a and LU.b), which puts the output NMOS in two sections; the kit's DRC deck flags only a transistor with no part within reach, so the layout generator holds the reach itself. It is signed off on its own (DRC, LVS and its loop margin in the TIA's own network, on the extracted netlist, row opampb_pm). Its area is 59,754 um2 with 2,911 fF of wiring capacitance in Magic's extracted netlist (`signoff run signoff/opampb.toml` of 2026-12-25 on commit 47f2676 (SIGNOFF PASS)). The MIM capacitors of the whole IP (every bank with its trim units and each op-amp's Miller capacitors, from the netlists) add up to 0.407 mm2. The other blocks are not drawn yet.
 
 ![OpampB layout.](plots/opampb_layout.png)
